@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile  library, tests, bench and sign-off targets
+# ----------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+JOBS    ?= $(shell nproc)
+TCLSH   ?= tclsh
+NGSPICE ?= ngspice
+NOHIT   := out/lib/edgestrike_tt_025C_1v80_nohit.lib
+RCX     := out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
+MEASURE := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
+           build/measure/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
+CLASSES := out/reports/classes_tt_025C_1v80_nohit.txt \
+           out/reports/classes_tt_025C_1v80_nohit_rcx.txt
+STUDY   := out/reports/hitstudy_tt_025C_1v80.txt
+
+.PHONY: lib test signoff signoff-plain signoff-rcx bench samples clean tools
+
+# ----------------------------------------------------------------------------
+# Main targets
+# ----------------------------------------------------------------------------
+lib: tools
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/hitstudy.tcl -jobs $(JOBS)
+
+test: tools
+	$(TCLSH) tests/all.tcl
+
+# A written library with no cell is not signed off; flows/signoff.tcl runs
+# its measurement run instead and says so
+signoff: signoff-plain signoff-rcx
+
+signoff-plain:
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) -jobs $(JOBS)
+
+signoff-rcx:
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_rcx.toml -library $(RCX) -jobs $(JOBS)
+
+bench: tools
+	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs $(JOBS)
+
+samples:
+	@for file in $(NOHIT) $(RCX) $(MEASURE) $(CLASSES) $(STUDY); do \
+	    test -f $$file || { echo "make: $$file does not exist, run 'make lib' first" >&2; exit 1; }; \
+	done
+	mkdir -p samples/measure
+	cp $(NOHIT) $(RCX) $(CLASSES) $(STUDY) samples/
+	cp $(MEASURE) samples/measure/
+
+clean:
+	rm -rf out build
+
+# ----------------------------------------------------------------------------
+# Tool check
+# ----------------------------------------------------------------------------
+# apt serves ngspice 44.2, so version 45 has to be built from source into
+# /usr/local/bin. The check stops here instead of deep inside a flow.
+tools:
+	@version=$$($(NGSPICE) --version 2>/dev/null | grep -Eo 'ngspice-[0-9]+(\.[0-9]+)*' | head -n 1); \
+	if [ "$${version%%.*}" != ngspice-45 ]; then \
+	    echo "make: ngspice 45 is required, '$(NGSPICE) --version' reports '$${version:-nothing}'" >&2; \
+	    echo "make: apt serves 44.2, so build ngspice 45 into /usr/local/bin" >&2; \
+	    exit 1; \
+	fi
+	@echo 'package require Tcl 8.6; foreach name {sha256 csv json cmdline struct} {package require $$name}' \
+	    | $(TCLSH) >/dev/null 2>&1 || \
+	    { echo "make: '$(TCLSH)' must be Tcl 8.6 with tcllib (apt packages tcl and tcllib)" >&2; exit 1; }

@@ -1,0 +1,537 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings, rules adopted and their coverage
+.. ---------------------------------------------------------------------------
+
+========================
+edgestrike design review
+========================
+
+edgestrike finds setup and hold of the sky130_fd_sc_hd sequential cells by
+bisection on clock-to-q pushout, with and without a particle hit on the master
+storage node, and writes Liberty from its own ngspice 45 runs. The plan was
+reviewed three times. This document keeps each finding with the rule adopted for it
+and the test that covers it in this release. A part that is not built yet is
+named by its row in ``signoff/pending``, which CI prints.
+
+1. First review
+===============
+
+The first review hunted three classes of failure (ordinary operation, limits
+and mode changes, budgets) with the kit's netlists and ngspice 45 at tt. Its
+fourteen findings are listed in the table below.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Plain dfxtp_1, 10 fC on the p diffusion, t_skew 75 ps. Both bracket
+       ends fail (244 ps against a 193 ps limit), yet the worst_q reduction
+       took about 150 ps from the other points.
+     - high
+     - The reference is the settled delay under the same hit, and the hit's
+       own delay pushout is recorded per point. An arc with any unbounded
+       t_skew leaves the worst_q variant and is listed.
+     - Not built yet (``scope:hit:sweep``, ``scope:liberty:worst_q``,
+       ``scope:review2:1:unbounded_cell_out``).
+   * - R2
+     - signoff simulates worst_q setup and hold without a hit. A 120 ps hit
+       setup tried at 84 ps shows 0.7% pushout, so the item fails on every
+       landing.
+     - high
+     - The worst_q configuration marks setup and hold as differing, with the
+       hit as reason. The constraint-median goal binds no-hit configurations
+       only, and the unseen-point bench proves the hit tables.
+     - Not built yet (``scope:liberty:worst_q``,
+       ``scope:bench:unseen_points``).
+   * - R3
+     - With 10 fC on the n diffusion the one-node model of master_pu is
+       177 mV off at t_skew 150 ps, where X17 conducts across X4. The fit
+       check at Vds 0.1 V agrees within 2% and flags nothing.
+     - high
+     - The fit is also checked at the deepest excursion that predict
+       reaches. Every point outside 60 mV is listed, and the report states
+       the excursion up to which the model held.
+     - Not built yet (``scope:cmd:fit``, ``scope:cmd:predict``,
+       ``scope:bench:prediction``).
+   * - R4
+     - ``-node auto`` looked only for an input transmission gate, so it
+       stopped on dlxtn_1 and dlclkp_2, whose input stage is a clocked
+       inverter.
+     - medium
+     - The storage node is the net driven by the clocked input stage of
+       either kind and held by the clocked keeper, whatever the order of
+       drain and source.
+     - ``tests/cell.test`` on dfxtp_1. The other five cells are not built
+       yet (``scope:cell:dfstp_4``, ``scope:cell:sdfxtp_1``,
+       ``scope:cell:edfxtp_1``, ``scope:cell:dlxtn_1``,
+       ``scope:cell:dlclkp_2``).
+   * - R5
+     - special_nfet_01v8 has bins only up to L 0.18 um and W 0.42 um, so a
+       doubled L or a 1.32 scale of X17 stops ngspice. The type check also
+       rejected ``ed::sweep_device nfet_01v8 ... -inst master_pd``.
+     - medium
+     - The length fault is planted on X21, resize refuses out-of-bin sizes
+       by name, and the type names the family of the first device of the
+       path.
+     - Partly. ``tests/cell.test`` resolves master_pd to X21, X17 and X4 by
+       their terminals. The type check is not built yet
+       (``scope:cmd:sweep_device``), nor the size refusal
+       (``scope:cmd:resize``) or the length fault
+       (``scope:fault:pulldown_length``).
+   * - R6
+     - 10 fC on the n diffusion of plain dfxtp_1 upsets from -200 to 175 ps
+       and is unbounded at 200 ps, but the onset was reported at -200 ps,
+       the start of the sweep.
+     - high
+     - Upset and unbounded bands are bisected in t_skew to 0.5 ps, and the
+       onset is the boundary on the side that does not upset. Interpolation
+       refuses a grid cell with a corner that has no value.
+     - ``tests/interp.test`` for the refused grid cell. Band bisection is not
+       built yet (``scope:hit:onset``, ``scope:hit:sweep``).
+   * - R7
+     - Magic renumbers devices (the D-input nfet is X21 in the kit netlist and
+       X22 in the extraction), so roles by instance number would fit and
+       resize the wrong devices.
+     - high
+     - Roles name devices by gate net, diffusion nets and model family,
+       resolved on each netlist with a trailing ``#`` ignored. Different
+       device counts on the two netlists are an error.
+     - ``tests/cell.test`` (roles by terminals, trailing ``#``, auto node on
+       a renamed netlist, device counts against the plain netlist) and
+       ``tests/extract.test`` (master_pd and M4 resolve to X22 on the
+       project's extraction and X21 on the kit netlist).
+   * - R8
+     - dlxtn_1 has no output transition at GATE_N rising, so its clock-to-q
+       reference is missing or negative and setup came out near 2.2 ns. The
+       disabled dlclkp_2 has no GCLK edge at all.
+     - high
+     - Each cell class has its own criterion. A missing or non-positive
+       reference is an error.
+     - ``tests/search.test`` for the reference error. The latch and clock
+       gate classes are not built yet (``scope:cell:dlxtn_1``,
+       ``scope:cell:dlclkp_2``).
+   * - R9
+     - ``-corner ss -temp 25 -vdd auto`` matches no shipped header and
+       ``-temp -40`` matches several. A first match would take 1.28 V
+       silently, and a fixed output name would overwrite another corner.
+     - medium
+     - Headers are chosen by corner, temperature and supply without
+       ccsnoise files. ``auto`` needs exactly one match, otherwise the error
+       lists the supplies, and output names come from the kit state.
+     - ``tests/kit.test`` (header choice, ss at 25 C with none, ss at -40 C
+       with six, section 3).
+   * - R10
+     - Catching the struck-node fault with the unseen-point bench re-runs 256
+       hit searches on one core (35.8 min), which brings CI to 62.6 min on
+       two cores.
+     - high
+     - The struck-node and worst-reduction faults are command entries that
+       run short own tests, and the budget gains a fault-stage row.
+     - Not built yet (``scope:fault:struck_node_moved``,
+       ``scope:fault:worst_minimum``).
+   * - R11
+     - The pulse reaches 41% of its peak 3 ps after it starts, so a straight
+       line over 10 ps t_skew steps errs by up to 12.6% of the peak setup
+       shift.
+     - high
+     - The t_skew grid gains midpoints where a direct search misses the
+       interpolated value, down to 1.25 ps. Unseen points sit at one third
+       of intervals.
+     - Not built yet (``scope:hit:sweep``, ``scope:bench:unseen_points``).
+   * - R12
+     - Setup rises steeply next to the upset onset, so a worst taken over
+       10 ps grid points there is optimistic by more than 5%.
+     - high
+     - The onset is bisected to 0.5 ps, the refined points take part in the
+       worst value, and the header states the guard band.
+     - Not built yet (``scope:hit:onset``, ``scope:liberty:worst_q``).
+   * - R13
+     - Saving every vector costs 2.6 MB a transient, 12 GB in CI against a
+       3 GB limit, and a fully swept 3x3 worst_q grid costs 553 core-hours.
+     - medium
+     - Decks save only the nets they measure, zones come from ``meas``, run
+       folders are deleted once cached, and only the centre constraint entry
+       is swept over the full t_skew range.
+     - ``tests/deck.test`` for the ``.save`` of measured nets. Zones and the
+       windowed sweep are not built yet (``scope:hit:zones``,
+       ``scope:liberty:worst_q``).
+   * - R14
+     - Cache keys on size and whole-second mtime miss after a byte-identical
+       re-extraction and hit wrongly for two resized copies of equal size.
+     - medium
+     - The key hashes the content of every included file, following
+       ``.include`` and ``.lib``, with kit files hashed once per session.
+     - ``tests/cache.test`` (content keys, identical re-write hits, equal
+       size with different content misses).
+
+2. Second review
+================
+
+A second review of the plan found the six cases below. Cases 1, 2 and 6 were
+run on plain dfxtp_1 at tt: setup of a falling D with 10 ps to 1.5 ns slews
+under a 90 ps Freeman pulse on the n diffusion of ``a_466_413#``. The figures
+come from ``make lib`` (``flows/hitstudy.tcl``), whose report is committed as
+``samples/hitstudy_tt_025C_1v80.txt`` and held to the rebuilt one by
+signoff's rebuilt check. Cases 3, 4 and 5 concern cells and a writer that are
+not built, so they were read against the plan and not simulated. No case is
+built yet; each stands in ``signoff/pending`` with its rule.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 10 22 7 26 20 10
+
+   * - Case
+     - Where
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Shortest run
+     - Status
+   * - 1
+     - worst_q variant
+     - The worst_q=10f library drops the dfxtp_1 setup check wherever a
+       t_skew is unbounded, so STA passes any late data.
+     - high
+     - An arc unbounded at a charge takes the whole cell out of that variant,
+       and the cell is listed. STA scripts stop on a missing cell, and the CI
+       sample adds a charge at which dfxtp_1 has a setup value.
+     - The plan's example was not reproduced: at 10 fC, t_skew 200 ps is
+       ``ok`` at all three slew pairs run (setup 514.6, 491.5 and 539.6 ps
+       at 10/10, 500/500 and 1500/500 ps clock/data slew), t_skew 150 ps
+       upsets, and the onset lies between 171.1 and 197.7 ps. The rule
+       stands, since an arc that is unbounded elsewhere would still be
+       dropped.
+     - Not built yet (``scope:review2:1:unbounded_cell_out``)
+   * - 2
+     - worst_q delay tables
+     - A setup measured against the struck delay is paired with no-hit delay
+       tables, so late paths under a hit come out optimistic.
+     - high
+     - Late analysis takes the greatest struck delay over the t_skew points
+       that do not upset, and early analysis keeps the no-hit delays. The
+       signoff delay item stands as a ``tool:`` row with an own bench in its
+       place.
+     - Held. At the first t_skew that does not upset, the struck reference
+       delay is 374.3 ps against 158.0 ps without a hit (2.37 times) at
+       10/10 ps slews, 1.63 times at 500/500 ps and 1.65 times at
+       1500/500 ps.
+     - Not built yet (``scope:review2:2:struck_delay_tables``)
+   * - 3
+     - Liberty arc list
+     - The D-to-Q arc of dlxtn_1 and the SET_B arcs of dfstp_4 are missing,
+       so STA leaves those paths untimed.
+     - high
+     - The combinational D-to-Q arc of dlxtn_1 is added, with the preset
+       arc, ``recovery_rising`` and ``removal_rising`` of SET_B on dfstp_4.
+       The method gains recovery and removal criteria.
+     - Not run: neither cell is characterised yet. The plan's arc list
+       indeed has no such arcs.
+     - Not built yet (``scope:review2:3:latch_and_preset_arcs``)
+   * - 4
+     - worst_q checks
+     - No check tests the written worst_q constraints under a hit.
+     - high
+     - A bench reads the written library on and off its slew grid and
+       compares each constraint with a direct worst-case search over the
+       full t_skew range, within 5% or 2 ps.
+     - Not run: no worst_q library is written yet. The plan's checks indeed
+       read no worst_q table under a hit.
+     - Not built yet (``scope:review2:4:worst_q_bench``)
+   * - 5
+     - SCE and DE searches
+     - Constraints are searched for only one of the two captured values, so
+       the other may need a longer setup or hold.
+     - medium
+     - The role tables list both side states for each edge of SCE and DE.
+       Both are searched, the greater setup and the greater hold are written,
+       and the budget is updated.
+     - Not run: a cell with a side pin is refused until side states are
+       built (``tests/contour.test``, contour-context-1).
+     - Not built yet (``scope:review2:5:side_states``)
+   * - 6
+     - SETU charge axis
+     - The charge axis is never refined and CI strikes one charge only, so
+       interpolation in Q is never tested.
+     - medium
+     - Charge intervals are refined by the same midpoint rule as t_skew. The
+       CI sample holds two neighbouring shipped charges with unseen points
+       between them, and the budgets are recomputed.
+     - Held. At 10/10 ps slews and t_skew 200 ps, setup is 179.2 ps at
+       5 fC and 514.6 ps at 10 fC; at 6 fC it is 211.9 ps, and the linear
+       value from 5 and 10 fC misses it by 34.4 ps (at 7.5 fC by 54.7 ps).
+       At 500/500 ps and 175 ps the misses are 25.7 and 55.8 ps. All four
+       are past 5% or 2 ps.
+     - Not built yet (``scope:review2:6:charge_refinement``)
+
+3. Findings of this landing
+===========================
+
+Building the method on dfxtp_1 at tt showed the cases below. The class
+figures come from the measurement run of ``make lib``, which runs ``signoff
+run CONFIG -D libset=measure -D libdir=build/measure/lib --only reference``
+on the unfiltered library of each netlist and writes the class reports
+committed under ``samples/``. The convention trials come from
+``bin/edgestrike flows/conventions.tcl -kind plain`` and ``-kind extracted``
+followed by ``signoff run build/study/KIND_NAME.toml --only
+reference,goals`` on each library it wrote (3x3 constraint grids). The
+entries at the kit's own values come from ``bin/edgestrike
+flows/kitpoints.tcl -kind plain`` and ``-kind extracted``, run after ``make
+lib``, which gives one transient with the data edge at the kit's setup or
+hold for each table entry.
+
+.. list-table:: Findings of this landing
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1 (C1)
+     - Plain dfxtp_1: signoff's constraint median against the kit is 30.0%
+       (setup, hold and pulse width) against the locked goal of 25%, so
+       nothing could land. By class, read from ``models/reference.tt.csv``
+       of the unfiltered measurement run, the medians are 37.3% (setup
+       rise), 14.1% (setup fall), 40.7% (hold rise), 21.7% (hold fall),
+       7.6% and 9.2% (high and low pulse width), 28.5% and 37.8% (clock-to-q
+       rise and fall delay) and 13.6% and 14.9% (rise and fall transition).
+       The plan's planning search gave 20.4% overall, which was not
+       reproduced.
+     - high
+     - A class that misses is a model that misses. dfxtp_1 is left out of
+       the written plain library whole and stands in ``signoff/pending``
+       with the median of every class. The bound is unchanged. No
+       convention closes the gap: 1.7 fF on Q gives 29.9%, 0.5 fF 29.1%,
+       23.6 fF 30.9%, 162 fF 33.3% and a reference settled 4 ns early 29.8%,
+       and with the data edge at the kit's own value the cell captures no
+       new value at 36 of the 100 entries. Own minus kit splits into a mean
+       (-32.8 to 16.0 ps over the four constraint classes), a part that
+       follows the clock slew (up to -69.0 and 74.7 ps) and one that
+       follows the data slew (up to -51.9 and 50.9 ps), with 0.6 to 2.9 ps
+       RMS left over.
+     - ``make lib`` (measurement run, ``samples/classes_tt_025C_1v80_nohit.txt``),
+       ``flows/signoff.tcl`` (rows against ``signoff/pending``),
+       ``tests/classes.test``
+   * - L2 (C2)
+     - Extracted dfxtp_1: the constraint median is 11.9% against the locked
+       goal of 10%. By class the medians are 21.4% (setup rise), 11.3%
+       (setup fall), 16.0% (hold rise), 7.6% (hold fall), 1.6% and 6.5%
+       (high and low pulse width), 3.2% and 3.8% (clock-to-q rise and fall
+       delay) and 14.6% and 4.3% (rise and fall transition), although the
+       median over all delays and transitions is 5.4%.
+     - high
+     - As L1: dfxtp_1 is left out of the written extracted library whole
+       and listed with every class median. Own minus kit splits into a mean
+       (-8.9 to 26.6 ps over the constraint classes), a clock-slew part (up
+       to -21.9 and 20.3 ps) and a data-slew part (up to -17.0 and 18.8 ps),
+       with 0.45 to 2.9 ps RMS left over. The shift grows with the clock
+       slew, which points at the clock path of the cell and its models
+       rather than at a measurement convention. The conventions the plan
+       names move the overall figure little (1.7 fF on Q 11.8%, 0.5 fF
+       11.4%, 23.6 fF 11.4%, 162 fF 17.9%, a reference settled 4 ns early
+       11.8%). With the data edge at the kit's own value the cell captures
+       no new value at 33 of the 100 entries and needs more than 10%
+       push-out at 28 more, which points at the device models rather than
+       the criterion. The rise transition class misses by a mean of
+       52.6 ps that grows with the load (the load part spans -50.4 to
+       166.2 ps), so it is not a constraint convention either.
+     - ``make lib`` (measurement run, ``samples/classes_tt_025C_1v80_nohit_rcx.txt``),
+       ``flows/signoff.tcl``, ``tests/classes.test``
+   * - L3
+     - The ss corner at -40 C has six shipped headers without ccsnoise
+       (1v28, 1v35, 1v40, 1v44, 1v60, 1v76), not seven as the plan states.
+     - low
+     - The error of ``-vdd auto`` lists the six.
+     - ``tests/kit.test``
+   * - L4
+     - tcllib's ``sha256 -filename`` reads through the event loop, so a
+       cache key computed inside one search resumed other searches inside
+       it until Tcl stopped with too many nested evaluations.
+     - high
+     - Files are read in one piece and hashed as data.
+     - ``tests/cache.test`` (keys); the nesting showed only under a loaded
+       pool and has no test of its own.
+   * - L5
+     - Magic lists the coupling capacitors in a different order on every
+       run, so a re-extraction changed the netlist text and every cache key
+       that follows it.
+     - medium
+     - The extraction sorts and renumbers its capacitor lines.
+     - ``tests/extract.test`` (a second extraction is byte-identical)
+   * - L6
+     - A search costs 16 transients, not 15: the reference delay is a
+       transient of its own beside the two ends and 13 halvings.
+     - low
+     - Stated in the README with the bench figures. The count is still
+       fixed before the search starts.
+     - ``tests/search.test``, ``flows/bench.tcl``
+   * - L7
+     - On the plain netlist the supply charge of a 10 ps rising clock edge
+       depends on the timestep control: ngspice's default ``trtol`` gives
+       3.49 fC with Q at 1, against 3.70 fC with the ``trtol`` of 0.15 in
+       the library's decks, 6% less.
+     - medium
+     - Every edge energy is integrated over its ramp and 2 ns, with the
+       decks' own options, and the README states the window. The second
+       simulation uses the same window and options.
+     - ``tests/secondsim.test`` (clock edge energies within 2%)
+   * - L8
+     - The kit's D pin energy (5.0 fJ for rise plus fall at a 10 ps slew)
+       matches an edge with the clock high, when only the input stage
+       switches. With the clock low the master follows D and the edge costs
+       30.6 fJ on the extracted netlist.
+     - low
+     - The D table holds the clock-low energy, the larger, and the README
+       says so. The clock-high energy stands in ``signoff/pending`` under
+       ``scope:arcs:energy``.
+     - ``make signoff-rcx`` (measurement run, arcs, energy of D)
+
+4. Findings after the first build
+=================================
+
+The first build of the method and a second look at the plan brought the
+findings below. C1 and C2 are L1 and L2 of section 3. S1 to S6 are the cases
+1 to 6 of section 2, where their runs are given.
+
+.. list-table:: Findings after the first build
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C3
+     - A left-out constraint class leaves a flip-flop without a check on
+       that edge, and OpenSTA does not read the header comment that names
+       it.
+     - medium
+     - A cell with any class that misses leaves the library whole, and the
+       project's OpenSTA script stops on a design that uses a cell that no
+       library read defines, naming the cell and its instances. OpenSTA
+       3.1 itself only warns and links a black box.
+     - ``tests/sta.test`` (sta-2.1, sta-2.2, and a dfxtp_1 pair on every
+       library of ``make lib``)
+   * - C4
+     - A search costs its halvings plus three transients, 16 for the full
+       bracket, not 15.
+     - low
+     - As L6.
+     - ``tests/search.test``, ``flows/bench.tcl``
+   * - C5
+     - ss at -40 C has six headers without ccsnoise, not seven.
+     - low
+     - As L3.
+     - ``tests/kit.test``
+   * - S1
+     - worst_q at 10 fC wrote a cell without the setup check of an
+       unbounded arc, so STA timed D with no setup check.
+     - high
+     - The whole cell leaves the variant, STA scripts stop on a missing
+       cell, and the CI charge has a setup value at every entry.
+     - The STA stop is built (``tests/sta.test``). The variant is not
+       (``scope:review2:1:unbounded_cell_out``, ``scope:liberty:worst_q``).
+   * - S2
+     - worst_q paired hit setups with no-hit delays. The struck reference
+       delay is 2.37 times the no-hit one at 10 ps slews.
+     - high
+     - A late-delay derate file for OpenSTA holds the greatest struck delay,
+       and the no-hit tables stay for early analysis.
+     - Not built yet (``scope:review2:2:struck_delay_tables``)
+   * - S3
+     - No D-to-Q arc on dlxtn_1 and no SET_B arcs on dfstp_4.
+     - high
+     - Latch D-to-Q arc, preset arc, recovery and removal with their
+       criteria.
+     - Not built yet (``scope:review2:3:latch_and_preset_arcs``)
+   * - S4
+     - Nothing tests the written worst_q constraints under a hit.
+     - high
+     - A bench reads the written variant on and off its grid against
+       direct worst-case searches.
+     - Not built yet (``scope:review2:4:worst_q_bench``)
+   * - S5
+     - SCE of sdfxtp_1 and DE of edfxtp_1 have two side states each, and
+       one table per edge covers one.
+     - medium
+     - Both side states are searched and the greater setup and hold are
+       written.
+     - Not built yet (``scope:review2:5:side_states``). A cell with a side
+       pin is refused meanwhile (``tests/contour.test``, contour-context-1).
+   * - S6
+     - The charge axis is never refined, and a straight line between 5 and
+       10 fC misses direct searches by 25.7 to 55.8 ps.
+     - high
+     - Charges are refined by the midpoint rule to 1 fC, and CI sweeps two
+       neighbouring charges with unseen points between them.
+     - Not built yet (``scope:review2:6:charge_refinement``)
+
+5. Review of the changed plan
+=============================
+
+The changes of section 4 were reviewed once more. The findings and what
+was done with each are listed below.
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Leaving out one class at a time writes extracted dfxtp_1 with hold
+       fall only, so OpenSTA shows no setup violation on D however late the
+       data.
+     - high
+     - A cell with any class that misses is left out of that library
+       whole. dfxtp_1 leaves both no-hit libraries, and each written
+       library now holds no cell. Such a library cannot be signed off, so
+       its configuration is not run, and its measurement run of
+       ``lock``, ``liberty``, ``arcs``, ``logic``, ``reference``,
+       ``rebuilt`` and ``faults`` stands in and gates CI.
+     - ``tests/classes.test`` (classes-3.1, 3.2, 3.5), ``make lib``,
+       ``flows/signoff.tcl``. The worst_q variant keeps its own gate and is
+       not built yet (``scope:liberty:worst_q``).
+   * - P2
+     - Struck late delays in worst_q fail signoff's arcs check on every
+       landing (137% at 10 ps slews).
+     - high
+     - The variant keeps no-hit delays, and the late delay goes into an
+       OpenSTA derate file checked by the worst_q bench.
+     - Not built yet (``scope:review2:2:struck_delay_tables``,
+       ``scope:review2:4:worst_q_bench``)
+   * - P3
+     - With two charges, refinement and a whole-table bench, the CI sample
+       needs about 110 minutes on two cores.
+     - high
+     - CI runs fixed short samples with stated search counts and a
+       20-minute cap each, and the whole-table bench runs outside CI.
+     - Not built yet (``scope:hit:sweep``, ``scope:bench:unseen_points``)
+   * - P4
+     - A left-out class is no longer in signoff's CSV, so its listed figure
+       goes stale and it can never come back.
+     - medium
+     - Every landing measures an unfiltered library with signoff's
+       reference check. A class that the library holds and the CSV lacks is
+       an error, and CI fails when the rows that run produces differ from
+       the committed ones, so a cell whose classes pass is written again.
+     - ``tests/classes.test`` (classes-3.6, 3.7, 6.1 to 6.5),
+       ``flows/signoff.tcl``
+   * - P5
+     - The worst value next to the onset depends on where the grid lands,
+       so a bench searching more finely finds a greater value and fails.
+     - medium
+     - The worst is taken over a closed range ending a guard band before
+       the onset, and the bench adds a coarse full-range scan.
+     - Not built yet (``scope:hit:onset``, ``scope:liberty:worst_q``)

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  run cost of the no-hit tables on both netlists
+# ----------------------------------------------------------------------------
+# Run as: bin/edgestrike flows/bench.tcl ?-jobs 2? ?-cell dfxtp_1?
+# Each netlist is characterised from an empty cache of its own, so every
+# point is simulated.
+
+set options [ed::util::options $argv [dict create jobs 2 cell dfxtp_1 out out] flows/bench.tcl]
+set jobs [dict get $options jobs]
+set kit [ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto]
+set rows {}
+
+foreach kind {plain extracted} {
+    set ed::cache::dir [file join $::ed::root build bench $kind cache]
+    file delete -force $ed::cache::dir
+    set ed::contour::searches {}
+    ed::run::reset
+
+    set cellOptions [list -node auto -kind $kind]
+    if {$kind eq "extracted"} {
+        lappend cellOptions -netlist [ed::extract::run [dict get $options cell]]
+    }
+    ed::cell [dict get $options cell] {*}$cellOptions
+    set start [clock milliseconds]
+    ed::contour [dict get $options cell] -edge rise -pushout 0.1 -jobs $jobs -run "make bench (flows/bench.tcl -jobs $jobs)"
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set stats [ed::run::statistics]
+    set counts $ed::contour::searches
+    set busy [expr {[dict get $stats tran_seconds] + [dict get $stats load_seconds]}]
+    lappend rows [list $kind [llength $counts] [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts] \
+        [dict get $stats points] [dict get $stats loads] \
+        [format %.0f [expr {100.0 * [dict get $stats tran_seconds] / $busy}]] [format %.0f $wall]]
+}
+
+# Report
+set lines {}
+lappend lines "edgestrike run cost, [dict get $options cell] no-hit tables at tt, $jobs jobs"
+lappend lines "Run: make bench (flows/bench.tcl -jobs $jobs)"
+lappend lines ""
+lappend lines [format "%-10s %9s %17s %11s %12s %18s %9s" netlist searches "transients/search" transients "model loads" "transient share %" "wall s"]
+foreach row $rows {
+    lassign $row kind searches least most points loads share wall
+    set perSearch [expr {$least == $most ? $least : "$least to $most"}]
+    lappend lines [format "%-10s %9d %17s %11d %12d %18s %9s" $kind $searches $perSearch $points $loads $share $wall]
+}
+lappend lines ""
+lappend lines "Transients per search count the reference delay, the two bracket ends and the halvings."
+lappend lines "The transient share is the time workers spent on points over the time spent on points and model loads."
+set report [file join [dict get $options out] reports bench.txt]
+ed::util::writefile $report [join $lines \n]\n
+puts [join $lines \n]
+puts "wrote $report"

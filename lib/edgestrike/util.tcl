@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# util.tcl  values, options and errors shared by every stage
+# ----------------------------------------------------------------------------
+namespace eval ed::util {}
+
+# Errors
+proc ed::util::fail {message {code EDGESTRIKE}} {
+    return -code error -errorcode [list EDGESTRIKE $code] $message
+}
+
+# SPICE values
+# A number with an optional SPICE scale suffix; the unit is implied by the caller.
+proc ed::util::value {text {what value}} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set word [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $word -> number suffix]} {
+        fail "bad $what '$text': expected a number with an optional SPICE suffix (f p n u m k meg)"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {double($number) * [dict get $scales $suffix]}]
+}
+
+# A Liberty unit such as 1ns or 10pW in SI, from a table of lower-case
+# suffixes and their scales; empty when the text is not one of them
+proc ed::util::unit {text scales} {
+    set pattern "^\\s*(\[0-9.\]+)\\s*([join [dict keys $scales] |])\\s*\$"
+    if {![regexp $pattern [string tolower $text] -> number suffix] || ![string is double -strict $number]} {
+        return ""
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+proc ed::util::values {list {what value}} {
+    set out {}
+    foreach item $list {
+        lappend out [value $item $what]
+    }
+    return $out
+}
+
+# Choices
+proc ed::util::oneof {word accepted what} {
+    if {$word ni $accepted} {
+        fail "unknown $what '$word'; accepted: [join $accepted {, }]"
+    }
+    return $word
+}
+
+# Options
+# Parse -name value pairs against a dict of defaults; unknown options are errors.
+proc ed::util::options {arguments defaults {command command}} {
+    set result $defaults
+    if {[llength $arguments] % 2} {
+        fail "$command: options come in pairs, got '[join $arguments { }]'"
+    }
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
+            set known [lmap item [dict keys $defaults] {string cat - $item}]
+            fail "$command: unknown option '$name'; accepted: [join $known {, }]"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# Cell names
+proc ed::util::fullname {name} {
+    if {[string match sky130_fd_sc_hd__* $name]} {
+        return $name
+    }
+    return sky130_fd_sc_hd__$name
+}
+
+proc ed::util::shortname {name} {
+    regsub {^sky130_fd_sc_hd__} $name {} name
+    return $name
+}
+
+# Net names compare without a trailing '#', which some extractions drop
+proc ed::util::netkey {net} {
+    return [string tolower [string trimright $net #]]
+}
+
+# Files
+proc ed::util::readfile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write by rename so that an interrupted writer leaves no partial file
+proc ed::util::writefile {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
+# Programs
+# PATH is searched afresh on every call, because auto_execok keeps what it
+# found and a test may change PATH.
+proc ed::util::program {name} {
+    if {![info exists ::env(PATH)]} {
+        return ""
+    }
+    foreach folder [split $::env(PATH) :] {
+        set candidate [file join [expr {$folder eq "" ? "." : $folder}] $name]
+        if {[file isfile $candidate] && [file executable $candidate]} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
+# Session state
+proc ed::util::state {key} {
+    variable ::ed::session
+    if {![dict exists $session $key]} {
+        fail "no $key loaded; run ed::$key first"
+    }
+    return [dict get $session $key]
+}
+
+proc ed::util::setstate {key value} {
+    variable ::ed::session
+    dict set session $key $value
+    return $value
+}

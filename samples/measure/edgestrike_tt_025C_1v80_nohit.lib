@@ -1,0 +1,328 @@
+/* Made by edgestrike from its own ngspice runs. */
+/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind plain), unfiltered measurement library */
+/* Netlist: plain (sky130_fd_sc_hd.spice) */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+/* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
+/* Delay and constraint tables are measured with no hit. */
+library ("edgestrike_tt_025C_1v80_nohit") {
+    define(driver_model, library, string);
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+        tree_type : "balanced_tree";
+    }
+    default_operating_conditions : "tt_025C_1v80";
+    voltage_map ("VSS", 0.0);
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("LOWLVPWR", 1.8);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPWRIN", 1.8);
+    driver_model : "ramp";
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7_7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_5_5") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5");
+        index_2("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("width_4") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4");
+    }
+
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        area : 20.019200;
+        leakage_power () {
+            value : 0.016772310;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.012704094;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.018406440;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.014183424;
+            when : "!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.012605868;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.010382562;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.020728440;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.018349740;
+            when : "CLK&D&Q";
+        }
+        cell_leakage_power : 0.015516610;
+        driver_waveform_rise : "ramp";
+        driver_waveform_fall : "ramp";
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0013310;
+            rise_capacitance : 0.0013310;
+            fall_capacitance : 0.0013301;
+            max_transition : 1.500000;
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0068119, 0.0067117, 0.0065252, 0.0063387, 0.0062822, 0.0065308, 0.0075271");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0107961, 0.0106540, 0.0105064, 0.0103743, 0.0103581, 0.0106209, 0.0115615");
+                }
+            }
+            timing () {
+                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail */
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("width_4") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
+                    values("0.098210, 0.425000, 0.833333, 2.500000");
+                }
+                fall_constraint ("width_4") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
+                    values("0.128483, 0.425000, 0.833333, 2.500000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0010897;
+            rise_capacitance : 0.0010895;
+            fall_capacitance : 0.0010897;
+            max_transition : 1.500000;
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0075659, 0.0075162, 0.0074626, 0.0073794, 0.0073307, 0.0074666, 0.0081244");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0103457, 0.0102537, 0.0101554, 0.0100745, 0.0100682, 0.0102927, 0.0110218");
+                }
+            }
+            timing () {
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.034668, 0.092529, 0.118408, 0.140381, 0.143555", \
+                        "0.010254, 0.059814, 0.080078, 0.095947, 0.094971", \
+                        "0.009033, 0.056641, 0.075684, 0.089844, 0.088135", \
+                        "0.021484, 0.067383, 0.085205, 0.097900, 0.095459", \
+                        "0.042969, 0.087891, 0.104980, 0.116943, 0.114014");
+                }
+                fall_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.081299, 0.192383, 0.284912, 0.428467, 0.544434", \
+                        "0.032227, 0.143066, 0.234131, 0.379150, 0.497314", \
+                        "0.014160, 0.124023, 0.214600, 0.359863, 0.479492", \
+                        "0.000732, 0.110596, 0.200195, 0.345215, 0.465332", \
+                        "0.003662, 0.112793, 0.201904, 0.346680, 0.467041");
+                }
+            }
+            timing () {
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.021240, -0.071777, -0.090088, -0.099609, -0.092285", \
+                        "-0.002930, -0.048584, -0.065186, -0.074219, -0.067871", \
+                        "-0.004150, -0.048828, -0.064941, -0.073975, -0.067871", \
+                        "-0.020020, -0.063721, -0.079346, -0.088379, -0.082764", \
+                        "-0.043701, -0.086914, -0.102295, -0.111084, -0.105713");
+                }
+                fall_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.041016, -0.149658, -0.231689, -0.357666, -0.458740", \
+                        "0.003418, -0.104736, -0.189209, -0.323730, -0.434082", \
+                        "0.021729, -0.087158, -0.171387, -0.307373, -0.419922", \
+                        "0.033936, -0.074951, -0.159180, -0.296143, -0.410156", \
+                        "0.030762, -0.076904, -0.161133, -0.298584, -0.413818");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            function : "IQ";
+            max_capacitance : 0.1620580;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.167742, 0.175190, 0.192282, 0.234626, 0.343079, 0.624937, 1.362612", \
+                        "0.172395, 0.179842, 0.196929, 0.239309, 0.347729, 0.629587, 1.367258", \
+                        "0.183100, 0.190546, 0.207636, 0.250005, 0.358417, 0.640292, 1.377966", \
+                        "0.203614, 0.211064, 0.228155, 0.270517, 0.378912, 0.660796, 1.398475", \
+                        "0.231930, 0.239371, 0.256460, 0.298841, 0.407253, 0.689110, 1.426796", \
+                        "0.264402, 0.271855, 0.288944, 0.331294, 0.439689, 0.721585, 1.459269", \
+                        "0.287018, 0.294474, 0.311556, 0.353899, 0.462321, 0.744199, 1.481885");
+                }
+                cell_fall ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.150237, 0.155765, 0.166342, 0.187435, 0.235568, 0.358525, 0.680385", \
+                        "0.154841, 0.160379, 0.170947, 0.192042, 0.240163, 0.363128, 0.684989", \
+                        "0.165602, 0.171133, 0.181707, 0.202795, 0.250915, 0.373882, 0.695745", \
+                        "0.185349, 0.190881, 0.201453, 0.222543, 0.270660, 0.393633, 0.715495", \
+                        "0.211643, 0.217171, 0.227752, 0.248812, 0.296948, 0.419913, 0.741777", \
+                        "0.240441, 0.245977, 0.256551, 0.277642, 0.325757, 0.448736, 0.770590", \
+                        "0.254165, 0.259697, 0.270267, 0.291361, 0.339492, 0.462460, 0.784317");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.014737, 0.022577, 0.043798, 0.101816, 0.254705, 0.655310, 1.706390", \
+                        "0.014737, 0.022584, 0.043794, 0.101852, 0.254699, 0.655329, 1.706389", \
+                        "0.014738, 0.022584, 0.043807, 0.101855, 0.254600, 0.655290, 1.706388", \
+                        "0.014742, 0.022577, 0.043810, 0.101851, 0.254522, 0.655333, 1.706391", \
+                        "0.014747, 0.022570, 0.043795, 0.101852, 0.254691, 0.655346, 1.706379", \
+                        "0.014753, 0.022586, 0.043816, 0.101847, 0.254605, 0.655325, 1.706389", \
+                        "0.014789, 0.022635, 0.043890, 0.101809, 0.254795, 0.655361, 1.706362");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.010863, 0.014607, 0.023350, 0.045331, 0.104673, 0.265551, 0.688480", \
+                        "0.010862, 0.014607, 0.023350, 0.045331, 0.104679, 0.265370, 0.688453", \
+                        "0.010863, 0.014605, 0.023352, 0.045330, 0.104680, 0.265384, 0.688420", \
+                        "0.010863, 0.014607, 0.023345, 0.045342, 0.104678, 0.265546, 0.688475", \
+                        "0.010863, 0.014607, 0.023351, 0.045322, 0.104687, 0.265531, 0.688404", \
+                        "0.010866, 0.014609, 0.023359, 0.045330, 0.104661, 0.265331, 0.688444", \
+                        "0.010868, 0.014613, 0.023354, 0.045334, 0.104603, 0.265568, 0.688481");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.0191696, 0.0205831, 0.0241941, 0.0334350, 0.0573158, 0.1194105, 0.2708420", \
+                        "0.0190708, 0.0204837, 0.0240956, 0.0333387, 0.0572173, 0.1193133, 0.2710094", \
+                        "0.0188447, 0.0202584, 0.0238688, 0.0331130, 0.0569907, 0.1190847, 0.2713748", \
+                        "0.0185668, 0.0199810, 0.0235913, 0.0328334, 0.0567119, 0.1188075, 0.2723936", \
+                        "0.0184182, 0.0198320, 0.0234424, 0.0326840, 0.0565619, 0.1186581, 0.2748200", \
+                        "0.0185837, 0.0199972, 0.0236071, 0.0328619, 0.0567131, 0.1188219, 0.2785622", \
+                        "0.0195016, 0.0209134, 0.0245206, 0.0337570, 0.0576359, 0.1197399, 0.2818129");
+                }
+                fall_power ("energy_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.0194016, 0.0182735, 0.0151099, 0.0063110, -0.0172253, -0.0791360, -0.2414868", \
+                        "0.0192839, 0.0181565, 0.0149918, 0.0061931, -0.0173430, -0.0792542, -0.2416049", \
+                        "0.0190758, 0.0179474, 0.0147837, 0.0059843, -0.0175516, -0.0794628, -0.2418135", \
+                        "0.0189048, 0.0177773, 0.0146127, 0.0058138, -0.0177221, -0.0796331, -0.2419838", \
+                        "0.0188925, 0.0177639, 0.0145997, 0.0058019, -0.0177336, -0.0796445, -0.2419950", \
+                        "0.0192088, 0.0180809, 0.0149163, 0.0061173, -0.0174177, -0.0793298, -0.2416796", \
+                        "0.0203015, 0.0191737, 0.0160085, 0.0072104, -0.0163255, -0.0782360, -0.2405867");
+                }
+            }
+        }
+    }
+}

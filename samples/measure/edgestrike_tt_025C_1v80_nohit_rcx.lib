@@ -1,0 +1,328 @@
+/* Made by edgestrike from its own ngspice runs. */
+/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind extracted), unfiltered measurement library */
+/* Netlist: extracted (sky130_fd_sc_hd__dfxtp_1.spice) */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+/* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
+/* Delay and constraint tables are measured with no hit. */
+library ("edgestrike_tt_025C_1v80_nohit_rcx") {
+    define(driver_model, library, string);
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+        tree_type : "balanced_tree";
+    }
+    default_operating_conditions : "tt_025C_1v80";
+    voltage_map ("VSS", 0.0);
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("LOWLVPWR", 1.8);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPWRIN", 1.8);
+    driver_model : "ramp";
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7_7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_5_5") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5");
+        index_2("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("width_4") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4");
+    }
+
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        area : 20.019200;
+        leakage_power () {
+            value : 0.016515072;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.012440700;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.018165960;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.013936572;
+            when : "!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.012360456;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.010125720;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.020483100;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.018092880;
+            when : "CLK&D&Q";
+        }
+        cell_leakage_power : 0.015265057;
+        driver_waveform_rise : "ramp";
+        driver_waveform_fall : "ramp";
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0020370;
+            rise_capacitance : 0.0020370;
+            fall_capacitance : 0.0020363;
+            max_transition : 1.500000;
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0191240, 0.0190459, 0.0188775, 0.0185084, 0.0181601, 0.0180810, 0.0186999");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0238932, 0.0237277, 0.0234982, 0.0232453, 0.0229715, 0.0229468, 0.0235740");
+                }
+            }
+            timing () {
+                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail */
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("width_4") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
+                    values("0.163395, 0.425000, 0.833333, 2.500000");
+                }
+                fall_constraint ("width_4") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
+                    values("0.235173, 0.425000, 0.833333, 2.500000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0018290;
+            rise_capacitance : 0.0018284;
+            fall_capacitance : 0.0018290;
+            max_transition : 1.500000;
+            internal_power () {
+                rise_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0131699, 0.0131089, 0.0130387, 0.0129428, 0.0128391, 0.0128669, 0.0133679");
+                }
+                fall_power ("energy_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    values("0.0173792, 0.0172657, 0.0171321, 0.0170085, 0.0169207, 0.0170523, 0.0177003");
+                }
+            }
+            timing () {
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.071533, 0.141357, 0.181641, 0.228516, 0.252686", \
+                        "0.015869, 0.082031, 0.117187, 0.157715, 0.177979", \
+                        "0.000000, 0.064209, 0.097656, 0.135254, 0.153320", \
+                        "-0.009766, 0.052246, 0.084473, 0.119385, 0.135742", \
+                        "-0.006836, 0.053955, 0.085205, 0.119141, 0.134277");
+                }
+                fall_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.107666, 0.219971, 0.328857, 0.510986, 0.659668", \
+                        "0.040527, 0.152344, 0.258301, 0.437500, 0.585449", \
+                        "0.002197, 0.114258, 0.218506, 0.396240, 0.544189", \
+                        "-0.043945, 0.069336, 0.171875, 0.347656, 0.494629", \
+                        "-0.068115, 0.045166, 0.146973, 0.321533, 0.467773");
+                }
+            }
+            timing () {
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.031982, -0.096191, -0.126953, -0.156738, -0.166016", \
+                        "0.010010, -0.051514, -0.080566, -0.109131, -0.118652", \
+                        "0.023682, -0.036621, -0.065186, -0.093506, -0.103271", \
+                        "0.030518, -0.028320, -0.056885, -0.084961, -0.094727", \
+                        "0.024658, -0.033447, -0.062012, -0.090332, -0.100098");
+                }
+                fall_constraint ("vio_5_5") {
+                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.037598, -0.147949, -0.242676, -0.391113, -0.509521", \
+                        "0.024902, -0.084717, -0.181152, -0.336914, -0.464600", \
+                        "0.061768, -0.050049, -0.146484, -0.304199, -0.434326", \
+                        "0.103516, -0.008789, -0.105713, -0.264160, -0.395996", \
+                        "0.124268, 0.013184, -0.083496, -0.242187, -0.374512");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            function : "IQ";
+            max_capacitance : 0.1620580;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.271698, 0.278930, 0.296086, 0.338512, 0.447277, 0.729401, 1.467215", \
+                        "0.276418, 0.283654, 0.300799, 0.343238, 0.452000, 0.734113, 1.471938", \
+                        "0.287414, 0.294655, 0.311814, 0.354238, 0.462998, 0.745120, 1.482938", \
+                        "0.312562, 0.319798, 0.336950, 0.379377, 0.488137, 0.770285, 1.508082", \
+                        "0.358135, 0.365376, 0.382522, 0.424956, 0.533715, 0.815839, 1.553658", \
+                        "0.420782, 0.428023, 0.445188, 0.487590, 0.596335, 0.878507, 1.616322", \
+                        "0.493932, 0.501185, 0.518355, 0.560735, 0.669495, 0.951653, 1.689504");
+                }
+                cell_fall ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.287122, 0.292445, 0.303562, 0.326219, 0.375856, 0.499132, 0.820997", \
+                        "0.291784, 0.297106, 0.308227, 0.330884, 0.380511, 0.503783, 0.825666", \
+                        "0.302639, 0.307960, 0.319083, 0.341755, 0.391382, 0.514685, 0.836526", \
+                        "0.327373, 0.332701, 0.343828, 0.366476, 0.416101, 0.539374, 0.861248", \
+                        "0.371696, 0.377021, 0.388143, 0.410795, 0.460426, 0.583693, 0.905568", \
+                        "0.431593, 0.436915, 0.448050, 0.470697, 0.520331, 0.643637, 0.965476", \
+                        "0.499283, 0.504604, 0.515734, 0.538387, 0.588023, 0.711297, 1.033166");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.025600, 0.033231, 0.053953, 0.111048, 0.263796, 0.664320, 1.715247", \
+                        "0.025607, 0.033223, 0.053950, 0.111059, 0.263791, 0.664311, 1.715247", \
+                        "0.025606, 0.033222, 0.053950, 0.111061, 0.263796, 0.664318, 1.715247", \
+                        "0.025610, 0.033229, 0.053959, 0.111048, 0.263780, 0.664307, 1.715247", \
+                        "0.025616, 0.033230, 0.053954, 0.111062, 0.263796, 0.664319, 1.715248", \
+                        "0.025659, 0.033278, 0.053961, 0.111030, 0.263765, 0.664270, 1.715249", \
+                        "0.025779, 0.033368, 0.054031, 0.111078, 0.263787, 0.664322, 1.715252");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.018345, 0.022072, 0.030893, 0.052638, 0.110492, 0.269516, 0.692383", \
+                        "0.018353, 0.022064, 0.030893, 0.052634, 0.110501, 0.269607, 0.692321", \
+                        "0.018346, 0.022064, 0.030895, 0.052649, 0.110483, 0.269572, 0.692379", \
+                        "0.018346, 0.022064, 0.030886, 0.052649, 0.110474, 0.269578, 0.692344", \
+                        "0.018349, 0.022071, 0.030898, 0.052650, 0.110473, 0.269577, 0.692391", \
+                        "0.018346, 0.022064, 0.030892, 0.052642, 0.110500, 0.269585, 0.692392", \
+                        "0.018363, 0.022074, 0.030906, 0.052643, 0.110478, 0.269547, 0.692380");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.0380561, 0.0394374, 0.0430118, 0.0522470, 0.0761355, 0.1382961, 0.2877098", \
+                        "0.0379799, 0.0393611, 0.0429357, 0.0521716, 0.0760595, 0.1382205, 0.2879474", \
+                        "0.0378165, 0.0391989, 0.0427744, 0.0520094, 0.0758972, 0.1380585, 0.2884748", \
+                        "0.0374054, 0.0387874, 0.0423620, 0.0515966, 0.0754864, 0.1376463, 0.2895224", \
+                        "0.0369739, 0.0383549, 0.0419291, 0.0511643, 0.0750521, 0.1372143, 0.2919632", \
+                        "0.0368088, 0.0381885, 0.0417624, 0.0509909, 0.0748778, 0.1370487, 0.2960348", \
+                        "0.0373229, 0.0387029, 0.0422743, 0.0515014, 0.0753852, 0.1375545, 0.2995249");
+                }
+                fall_power ("energy_7_7") {
+                    index_1("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.650743, 1.500000");
+                    index_2("0.0005000, 0.0013105, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620580");
+                    values("0.0399641, 0.0387734, 0.0355481, 0.0267689, 0.0032798, -0.0586073, -0.2209459", \
+                        "0.0398780, 0.0386866, 0.0354619, 0.0266827, 0.0031937, -0.0586934, -0.2210321", \
+                        "0.0396847, 0.0384935, 0.0352690, 0.0264904, 0.0030011, -0.0588861, -0.2212247", \
+                        "0.0392732, 0.0380823, 0.0348580, 0.0260780, 0.0025878, -0.0592996, -0.2216382", \
+                        "0.0389332, 0.0377421, 0.0345173, 0.0257377, 0.0022482, -0.0596387, -0.2219773", \
+                        "0.0389109, 0.0377194, 0.0344951, 0.0257159, 0.0022269, -0.0596607, -0.2219993", \
+                        "0.0396434, 0.0384518, 0.0352277, 0.0264486, 0.0029590, -0.0589278, -0.2212664");
+                }
+            }
+        }
+    }
+}

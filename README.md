@@ -1,0 +1,165 @@
+# edgestrike
+
+edgestrike characterises the sky130_fd_sc_hd sequential cells under a particle hit. The hit is a current pulse on the master storage node of the cell, and setup and hold are found by bisection on clock-to-q pushout, with and without the hit, in the project's own ngspice 45 runs on the kit's netlists. The results are written as Liberty that OpenSTA and Yosys read. The kit's shipped Liberty header supplies only conventions (units, thresholds, driver waveform and index axes), and no table is copied from a shipped file. The package is Tcl 8.6 with tcllib (namespace `ed`, package `edgestrike`).
+
+## 1. Set-up
+
+On a fresh machine the libraries are built and tested with two commands.
+
+```
+make lib
+make test
+```
+
+`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`. `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
+
+The tools listed below must be present.
+
+| Tool | Version | Source |
+|---|---|---|
+| tclsh | 8.6 with tcllib | apt packages `tcl` and `tcllib` |
+| ngspice | 45 | `/usr/local/bin` |
+| Magic | as installed with the kit | the C-only extraction of the kit layout |
+| Yosys | as installed | the mapping test of every written library |
+| OpenSTA | as installed (`sta`) | `sta/link.tcl` and its test |
+| signoff | as installed on the machine | the project's sign-off, which also drives OpenSTA and Yosys |
+| PDK | sky130A | `$PDK_ROOT`, default `/opt/pdk` |
+
+ngspice 45 cannot come from apt, which serves 44.2. `make lib`, `make test` and `make bench` first check that `ngspice --version` reports 45 and that tclsh is 8.6 with tcllib, and they stop with a message naming the missing tool.
+
+`signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`.
+
+The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool (by default the number of cores), and `PDK_ROOT` defaults to `/opt/pdk`.
+
+| Target | Action |
+|---|---|
+| `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl`, each with `-jobs $(JOBS)` |
+| `test` | `tclsh tests/all.tcl` |
+| `signoff` | `signoff-plain` and `signoff-rcx`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml` or `signoff/edgestrike_rcx.toml` (section 5) |
+| `bench` | `bin/edgestrike flows/bench.tcl -jobs $(JOBS)` |
+| `samples` | copies both written libraries, both class reports and the hit study report to `samples/`, and both measurement libraries to `samples/measure/` |
+| `clean` | removes `out/` and `build/` |
+
+## 2. Commands
+
+The commands are typed in `tclsh` after `package require edgestrike`, or placed in a script run by `bin/edgestrike`. Each command reads and extends the session state left by the ones before it. The commands of this release are listed below.
+
+| Command | Purpose | Output |
+|---|---|---|
+| `ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto` | Selects the kit, model section, corner and supply. `-vdd auto` needs exactly one shipped header at that corner and temperature. | kit state |
+| `ed::cell dfxtp_1 -node auto` | Loads a cell subcircuit and picks the struck node. `-kind extracted -netlist PATH` loads an extraction and checks its roles and device counts against the plain netlist. | cell state |
+| `ed::nodes dfxtp_1` | Lists the internal nets of a loaded cell with their roles. | list |
+| `ed::strike -shape freeman -tau 90p -q {0 5f 10f 20f} -tskew {-200p 400p 10p} -diff n` | Defines the hit (shape, tau, charges, t_skew sweep and struck diffusion). | strike state |
+| `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with each grid refined where its midpoints need it. | result set, report |
+| `ed::contour::start dfxtp_1` | Checks the options of `ed::contour` and returns a context for single searches. | context |
+| `ed::contour::struck_search CONTEXT setup 0 10p 10p {charge 10f tau 90p tskew 250p diff n}` | One setup or hold search under a hit on the struck node, with its status (`ok`, `upset`, `unbounded`, `unconstrained`, `inverted`), the value where ok, the struck and no-hit references and their ratio. | dict |
+| `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to 0.5 ps in a fixed count of transients. | dict |
+| `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. | `.lib` |
+| `ed::classes::reference CONFIG LIBDIR tt JOBS` | Runs signoff's reference check on an unfiltered library through the netlist's own configuration and returns its `models/reference.tt.csv`. | CSV path |
+| `ed::classes::judge CLASSES HELD BOUND` | Judges the class medians of the CSV (`ed::classes::measure [ed::classes::read CSV]`) against the bound, for every class that the library holds. | written or left out per cell |
+| `ed::extract::run dfxtp_1` | Runs `magic/extract.tcl` on the kit layout and checks the netlist it writes. | netlist path |
+
+Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Values take SPICE suffixes (f, p, n, u, m, k, meg), with the unit implied by the option. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
+
+The commands `ed::sweep_device`, `ed::fit`, `ed::predict`, `ed::resize` and `ed::write_lut` are not built yet. Each stands in `signoff/pending` under `scope:cmd:NAME`, as do the hit sweeps and the other five cells.
+
+## 3. Method in brief
+
+A data arrival passes when Q starts from the old value, reaches the new value, keeps it, and its clock-to-q delay is at most 1.1 times the reference delay (the kit's `violation_delay_degrade_pct` of 10). The reference is measured with the data settled 2 ns from the clock edge, at the same slews and load and with the same hit or none. Setup is the least data-to-clock time that passes, with the data held until long after the edge. Hold is the least clock-to-data time after the edge that passes, with the data set up long before, and it is often negative in these cells. A reference that is missing or not positive stops the search with an error. The criterion is written as a comment into every Liberty file and report.
+
+The minimum pulse width of the clock is written as a `min_pulse_width` group on CLK, indexed by the clock slew. It is the least pulse width, between the input threshold crossings, after which Q reaches the captured value and keeps it with a delay at most 1.1 times that after a pulse 2 ns wider. A high pulse (`rise_constraint`) captures the settled data on its own rising edge. A low pulse (`fall_constraint`) follows a first capture of the old value and a change of the data while the clock is high, and captures on its closing edge. Each entry is the wider of the two captured values. No pulse is narrower than its two full ramps, so at slow clock slews the answer is that floor (0.833 ns at 0.5 ns) wherever the cell already captures there. A width search bisects 1 ns above the floor 12 times.
+
+Leakage is written as one `leakage_power` group for each held state of CLK, D and Q, with the state as its `when`. Each comes from an operating point whose `.nodeset` places every storage net of the role table at its level in that state (with the clock low the master follows D, with it high it holds Q). The default `gmin` of 1e-12 S would add more current than the cell leaks, so the leakage decks set it to 1e-15 S. On the extracted netlist the states lie between 10.1 and 20.5 pW, where the kit's tables give 8.0 to 9.2 pW (run `make lib`).
+
+The internal energy of Q is written as an `internal_power` group on Q related to CLK, on the grid of the clock-to-q tables, from the same transients. STA adds half the load's C V^2 for each output toggle as switching power, so that half is left out of both edges, and at large loads `fall_power` is negative. The CLK and D pins carry an `internal_power` group of their own by slew, the supply energy of an edge that leaves Q unchanged, less the leakage over its 2 ns window. The clock edges are the mean of the two stored values with D equal to Q. The D edges are taken with the clock low, when the master follows D, and are the mean of the two stored values. With the clock high only the input stage of D switches, and that smaller energy is not characterised yet (signoff's ngspice gives 5.2 fJ for rise plus fall at a 10 ps slew, against 30.6 fJ with the clock low, run `signoff run signoff/edgestrike_rcx.toml`). On the extracted netlist at a 10 ps clock slew the energies lie 0.020 to 0.021 pJ above the kit's at every load but the largest rising one (0.010 pJ), run `make lib`. That offset is close to the kit's own CLK pin energy of 0.018 to 0.024 pJ, which suggests that the kit gives the clock path's share to the CLK pin.
+
+Each search simulates the reference and both ends of its bracket (setup -0.5 ns to 1.5 ns, hold -1 ns to 1 ns). One end must pass and the other fail, otherwise the point is `unbounded` (both fail) or `unconstrained` (both pass) and no value exists for it, which stops a no-hit run with an error naming the point. The bracket is then halved 13 times, a count fixed from its 2 ns width before the search starts, which leaves it 0.244 ps wide. A search therefore costs 16 transients: the reference, the two ends and 13 halvings.
+
+Each transient starts from the operating point with the old output stored by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure. A measure cache keyed by the SHA-256 of the deck, of every file it includes and of the point lets a re-run simulate only what changed.
+
+Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then simulated directly and compared with the bilinear value. An interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup and hold, for at most three and one rounds. On dfxtp_1 at tt the 7x7 delay grid needed no split and the 3x3 constraint grid became 5x5 (run `make lib`).
+
+The hit current is the pulse of Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets (section II.A, equation 1), attached to the struck net from the top level of the deck. Its tau of 90 ps is a 90 nm figure from that study and is not calibrated for sky130, which every report and Liberty header states. t_skew is the clock edge time minus the hit time, so a positive t_skew is a hit before the edge.
+
+The measurement conventions are listed below. Thresholds and the driver waveform are read from the shipped header of the same corner, and every library states them in its own header.
+
+| Quantity | Convention |
+|---|---|
+| Delay points | 50% of the supply on input and output |
+| Slews | 20% to 80% of the supply, `slew_derate_from_library` 1.0 |
+| Input edges | the header's `ramp` driver waveform, a straight ramp from 0 to 100% in slew / 0.6 |
+| Index axes | those of the kit's tables for the same cell, refined as above |
+| Load in constraint searches | 1.7 fF on Q |
+| Pin capacitance | charge drawn by the pin over a 50 ps rising and falling ramp, divided by the swing |
+| Leakage | operating point of each of the eight held states of CLK, D and Q, power drawn from the supply at `gmin` 1e-15 S; `cell_leakage_power` is their mean |
+| Internal energy of Q | supply energy of each clock-to-q transient from the start of the clock ramp to its end, less half the load's C V^2 on either edge and the mean leakage over that window, in pJ (the header's voltage unit squared times its capacitance unit) |
+| Internal energy of CLK and D | supply energy of one rising and one falling edge with Q unchanged, each over its ramp and 2 ns, less the mean leakage, averaged over the stored values (D with the clock low) |
+| Simulator options | gear integration, `reltol=1e-3`, `trtol=0.15`, one thread a run |
+
+The load on Q and the settling time of the reference were measured against the kit's constraint tables with `flows/conventions.tcl`, and neither brings the constraint medians within their goals (section 5). `flows/kitpoints.tcl` places the data edge at the kit's own setup or hold value at every entry, after `signoff run` on the configuration of that netlist, and reports the delay against the settled reference or the lack of a capture.
+
+## 4. Outputs
+
+Generated files are placed under `out/` and `build/`, which git ignores. The locations are listed below.
+
+| Path | Contents |
+|---|---|
+| `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`), holding only cells whose classes all pass |
+| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._rcx.txt`) a library, the hit study report and the bench report |
+| `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
+| `build/measure/` | `edgestrike.rows` and `edgestrike_rcx.rows`, the pending rows of the cells left out |
+| `build/signoff/` | signoff's folders, among them `edgestrike-measure/models/reference.tt.csv` of the measurement run |
+| `build/extract/` | the project's Magic extraction of each cell |
+| `build/` | per-cell netlists, run folders, the measure cache and test scratch folders |
+| `samples/` | committed copies of the written libraries, the class reports and the hit study report, and under `samples/measure/` of the measurement libraries, made by `make samples` |
+
+Every Liberty header names the run that made it, the netlist kind, the criterion and the borrowed tau. signoff's rebuilt check holds each file in `samples/` equal to the file just built, so a sample is refreshed with `make samples` whenever the library changes.
+
+## 5. Verification
+
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations.
+
+### 5.1 Arc classes
+
+A class is one table of one timing group of a cell: the related and the constrained or output pin, the `timing_type` and the table (for example D `hold_rising` `fall_constraint`, or Q `rising_edge` `cell_fall`). The measurement run of `make lib` writes every class into the unfiltered library under `build/measure/lib/`, runs `signoff run CONFIG -D libset=measure -D libdir=build/measure/lib --only reference` on it, and reads the relative error of every entry against the kit from signoff's `models/reference.tt.csv`. A class misses when its median is over `reference_plain_pct` or `reference_extracted_pct` of the locked limits file (25% plain, 10% extracted). A cell with any class that misses is left out of the written library whole, because a flip-flop written without one of its checks lets STA pass failing data. Its header names the cell, and `signoff/pending` holds the row `edgestrike-written:liberty:CELL/tt/present` (or `edgestrike_rcx-written:...`) with the median of every class. A class that the library holds and the CSV lacks, or a CSV line that does not parse, stops the run. The class report gives each class its median relative and absolute error, a histogram and the split of own minus kit into a mean, a part that follows the clock slew and one that follows the data slew or load.
+
+The class medians of dfxtp_1 at tt are listed below (run `make lib`, reports `samples/classes_tt_025C_1v80_nohit.txt` and `..._rcx.txt`).
+
+| Class (related pin CLK) | Plain netlist | Extracted netlist |
+|---|---|---|
+| D `setup_rising` `rise_constraint` | 37.3% | 21.4% |
+| D `setup_rising` `fall_constraint` | 14.1% | 11.3% |
+| D `hold_rising` `rise_constraint` | 40.7% | 16.0% |
+| D `hold_rising` `fall_constraint` | 21.7% | 7.6% |
+| CLK `min_pulse_width` `rise_constraint` | 7.6% | 1.6% |
+| CLK `min_pulse_width` `fall_constraint` | 9.2% | 6.5% |
+| Q `rising_edge` `cell_rise` | 28.5% | 3.2% |
+| Q `rising_edge` `cell_fall` | 37.8% | 3.8% |
+| Q `rising_edge` `rise_transition` | 13.6% | 14.6% |
+| Q `rising_edge` `fall_transition` | 14.9% | 4.3% |
+| Bound | 25% | 10% |
+
+dfxtp_1 is therefore left out of both written libraries, which hold no cell. The reasons are given in `doc/design_review.rst`, section 3 (L1 and L2).
+
+### 5.2 Sign-off
+
+`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a cell whose classes come within their bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,rebuilt,faults`, which fails CI when any of those checks fails. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
+
+The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed below.
+
+| Figure | Plain netlist | Extracted netlist | Bound |
+|---|---|---|---|
+| Median error of delays and transitions against the kit | 24.5% | 5.4% | 25% plain, 10% extracted |
+| Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
+| Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
+
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `make` and `patch` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2` and `make signoff-rcx JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails.
+
+## 6. Speed
+
+The run cost of the no-hit tables of dfxtp_1 with two ngspice jobs on two cores is listed below (run `taskset -c 6,7 bin/edgestrike flows/bench.tcl -jobs 2`, report `out/reports/bench.txt`). A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The transients count 28 more for the input edge energies, and the eight leakage states are eight decks of one operating point each, which is why a netlist needs 10 model loads.
+
+| Netlist | Searches | Transients per search | Transients | Model loads | Share of ngspice time in transient analysis | Wall time |
+|---|---|---|---|---|---|---|
+| plain | 120 | 2 to 16 | 2068 | 10 | 79% | 171 s |
+| extracted | 120 | 2 to 16 | 2068 | 10 | 83% | 171 s |
