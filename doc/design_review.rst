@@ -133,8 +133,13 @@ fourteen findings are listed in the table below.
      - high
      - The struck-node and worst-reduction faults are command entries that
        run short own tests, and the budget gains a fault-stage row.
-     - Not built yet (``scope:fault:struck_node_moved``,
-       ``scope:fault:worst_minimum``).
+     - The struck-node fault is two command entries of
+       ``signoff/edgestrike.toml``: ``tests/cell.test`` (cell-8.1, the
+       structural rule on the plain netlist and the extraction) and
+       ``tests/struck.test`` (struck-6, a 20 fC n hit 300 ps before the edge
+       upsets on the node of the structural rule and not on the output
+       buffer input ``a_1059_315#``), 1 s and 22 s. The worst-reduction
+       fault is not built yet (``scope:fault:worst_minimum``).
    * - R11
      - The pulse reaches 41% of its peak 3 ps after it starts, so a straight
        line over 10 ps t_skew steps errs by up to 12.6% of the peak setup

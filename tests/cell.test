@@ -419,4 +419,17 @@ test cell-6.3 {net roles of a cell that is not loaded} -body {
     errorof {ed::nodes dlxtn_1}
 } -match glob -result {cell 'dlxtn_1' is not loaded; loaded cells: *dfxtp_1*}
 
+# ============================================================================
+# Struck node of the loaded cell
+# ============================================================================
+
+test cell-8.1 {ed::cell -node auto strikes a_466_413# on the plain netlist and the extraction} -body {
+    set extracted [ed::extract::run dfxtp_1 [scratch cell_extraction]]
+    set plain [ed::cell dfxtp_1 -node auto]
+    inscratch cell_extracted {
+        set cell [ed::cell dfxtp_1 -kind extracted -netlist $extracted -table $realtable -node auto]
+    }
+    list [dict get $plain node] [dict get $cell node]
+} -result {a_466_413# a_466_413#}
+
 cleanupTests

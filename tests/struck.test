@@ -10,7 +10,9 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set ed::cache::dir [file join [scratch struck] cache]
 set kit [ed::kit sky130A]
-set cell [ed::cell dfxtp_1 -node auto]
+# The master storage node is named here, so that a fault in the -node auto
+# rule reaches struck-6 below instead of stopping the whole file
+set cell [ed::cell dfxtp_1 -node a_466_413#]
 set context [ed::contour::context $kit $cell [dict create pushout 0.1 constraint_load 1.7e-15 settled 2e-9]]
 
 proc strike {charge tskew} {
@@ -105,5 +107,33 @@ test struck-5 {the onset lies between 180 ps and 250 ps, and a source-line hit u
     list [expr {[dict get $onset upset] > 180e-12 && [dict get $onset clear] < 250e-12}] \
         [expr {[dict get $onset clear] - [dict get $onset upset] <= 0.5e-12}] $found(sides)
 } -result {1 1 {1 0}}
+
+# ============================================================================
+# Struck node against the output buffer input
+# ============================================================================
+
+# Upset of the settled reference of a falling-D setup under STRIKE
+proc settled {key context strike} {
+    set bench [ed::contour::prepare $context setup 0 10e-12 10e-12 [ed::contour::checked_strike $strike]]
+    set ::found($key) [dict exists $bench upset]
+}
+
+# At 20 fC the master upsets from -300 ps up to an onset near 348 ps. The same
+# hit on a_1059_315#, the gate of the output buffer (X11, X23), only delays Q
+# at every t_skew from -300 ps to 450 ps in 25 ps steps.
+test struck-6 {20 fC 300 ps before the edge upsets on the node of the structural rule, not on the output buffer input} -body {
+    set netlist [ed::netlist::read [dict get $kit spice] [dict get $cell name]]
+    set picked [dict get [ed::cell::structure [dict get $cell table] $netlist] node]
+    set auto [ed::contour::context $kit [ed::cell dfxtp_1 -node $picked] [dict get $context options]]
+    set buffered [ed::contour::context $kit [ed::cell dfxtp_1 -node a_1059_315#] [dict get $context options]]
+    ed::run::task {settled auto $auto [strike 20f 300p]}
+    ed::run::task {settled buffer $buffered [strike 20f 300p]}
+    try {
+        ed::run::wait
+    } finally {
+        ed::run::shutdown
+    }
+    list [dict get $auto node] $found(auto) [dict get $buffered node] $found(buffer)
+} -result {a_466_413# 1 a_1059_315# 0}
 
 cleanupTests

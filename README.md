@@ -17,7 +17,8 @@ The tools listed below must be present.
 
 | Tool | Version | Source |
 |---|---|---|
-| tclsh | 8.6 with tcllib | apt packages `tcl` and `tcllib` |
+| tclsh | 8.6 with tcllib | apt packages `tcl`, `tcllib` and `tcllib-critcl` (a C SHA-256 for the cache keys, far faster than tcllib's Tcl one) |
+| gnuplot | as packaged | apt package `gnuplot-nox`, for the pictures of the hit sweeps |
 | ngspice | 45 | `/usr/local/bin` |
 | Magic | as installed with the kit | the C-only extraction of the kit layout |
 | Yosys | as installed | the mapping test of every written library |
@@ -153,7 +154,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `make` and `patch` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2` and `make signoff-rcx JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2` and `make signoff-rcx JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails.
 
 ## 6. Speed
 
