@@ -397,6 +397,21 @@ hold for each table entry.
        says so. The clock-high energy stands in ``signoff/pending`` under
        ``scope:arcs:energy``.
      - ``make signoff-rcx`` (measurement run, arcs, energy of D)
+   * - L9
+     - The interdependent contour of plain dfxtp_1 (rising data pulse, 10 ps
+       slews) gives S0 = 34.7 ps and H0 = -41.0 ps, and a hold of 124.3,
+       3.1, -3.8, -21.3 and -34.8 ps at setups 0, 10, 20, 50 and 100 ps
+       past S0. Far past S0 the hold should return to H0, but it reaches
+       only -38.6 ps at 200 ps and -39.3 ps at 1.9 ns.
+     - medium
+     - None yet. H0 starts from an operating point, where the net
+       ``a_561_413#`` between the two series PMOS of the master keeper
+       (X10, X2) holds 1.80 V. A data edge before the clock leaves it at
+       2.19 V, above the supply, and that charge leaks away only over
+       hundreds of ns, so the two holds differ by about 1.7 ps. The test
+       stays in as a listed miss.
+     - ``tests/interdependent.test`` (interdependent-3, listed in
+       ``signoff/pending`` as ``tests:interdependent-3``)
 
 4. Findings after the first build
 =================================

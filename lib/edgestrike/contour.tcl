@@ -805,8 +805,9 @@ proc ed::contour::input_values {context x1 x2} {
 # One setup or hold search under a strike {charge tau tskew diff} on the
 # cell's struck node. The result holds the status (ok, upset, unbounded,
 # unconstrained, inverted), the value where ok, the struck and no-hit
-# references, and the delay push-out of the hit itself.
-proc ed::contour::struck_search {context type new clockSlew dataSlew strike} {
+# references, and the delay push-out of the hit itself. BRACKET {low high}
+# replaces the full bracket of the search type.
+proc ed::contour::struck_search {context type new clockSlew dataSlew strike {bracket {}}} {
     variable brackets
     variable searches
     set strike [checked_strike $strike]
@@ -826,7 +827,10 @@ proc ed::contour::struck_search {context type new clockSlew dataSlew strike} {
     dict set result reference $reference
     dict set result pushout [expr {$reference / [dict get $plain reference]}]
 
-    lassign [dict get $brackets $type] low high
+    if {![llength $bracket]} {
+        set bracket [dict get $brackets $type]
+    }
+    lassign $bracket low high
     set found [ed::search::bisect [list ::ed::contour::judge $context $bench] $low $high]
     lappend searches [expr {[dict get $found transients] + 1}]
     foreach key {status value low high low_pass high_pass transients} {
