@@ -14,8 +14,9 @@ MEASURE := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
 CLASSES := out/reports/classes_tt_025C_1v80_nohit.txt \
            out/reports/classes_tt_025C_1v80_nohit_rcx.txt
 STUDY   := out/reports/hitstudy_tt_025C_1v80.txt
+SETU    := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
 
-.PHONY: lib test signoff signoff-plain signoff-rcx bench samples clean tools
+.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit bench samples clean tools
 
 # ----------------------------------------------------------------------------
 # Main targets
@@ -24,29 +25,36 @@ lib: tools
 	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/hitstudy.tcl -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/ci_sample.tcl -jobs $(JOBS)
 
 test: tools
 	$(TCLSH) tests/all.tcl
 
 # A written library with no cell is not signed off; flows/signoff.tcl runs
 # its measurement run instead and says so
-signoff: signoff-plain signoff-rcx
+signoff: signoff-plain signoff-rcx signoff-hit
 
 signoff-plain:
-	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) \
+	    -rows build/measure/edgestrike.rows -prefix edgestrike-written:liberty: -jobs $(JOBS)
 
 signoff-rcx:
-	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_rcx.toml -library $(RCX) -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_rcx.toml -library $(RCX) \
+	    -rows build/measure/edgestrike_rcx.rows -prefix edgestrike_rcx-written:liberty: -jobs $(JOBS)
+
+signoff-hit:
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_hit.toml \
+	    -rows build/measure/setu.rows -prefix setu: -jobs $(JOBS)
 
 bench: tools
 	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs $(JOBS)
 
 samples:
-	@for file in $(NOHIT) $(RCX) $(MEASURE) $(CLASSES) $(STUDY); do \
+	@for file in $(NOHIT) $(RCX) $(MEASURE) $(CLASSES) $(STUDY) $(SETU); do \
 	    test -f $$file || { echo "make: $$file does not exist, run 'make lib' first" >&2; exit 1; }; \
 	done
 	mkdir -p samples/measure
-	cp $(NOHIT) $(RCX) $(CLASSES) $(STUDY) samples/
+	cp $(NOHIT) $(RCX) $(CLASSES) $(STUDY) $(SETU) samples/
 	cp $(MEASURE) samples/measure/
 
 clean:

@@ -22,7 +22,7 @@ X1 {{PORTS}} {{SUBCKT}}
 Cload {{OUTPUT_NET}} 0 1f
 {{HIT}}
 
-.save v({{CLOCK_NET}}) v({{DATA_NET}}) v({{OUTPUT_NET}}) i(vclk) i(vd) i(vpwr)
+.save v({{CLOCK_NET}}) v({{DATA_NET}}) v({{OUTPUT_NET}}) i(vclk) i(vd) i(vpwr){{PROBES}}
 
 .control
 set num_threads=1

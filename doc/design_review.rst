@@ -37,8 +37,10 @@ fourteen findings are listed in the table below.
      - The reference is the settled delay under the same hit, and the hit's
        own delay pushout is recorded per point. An arc with any unbounded
        t_skew leaves the worst_q variant and is listed.
-     - Not built yet (``scope:hit:sweep``, ``scope:liberty:worst_q``,
-       ``scope:review2:1:unbounded_cell_out``).
+     - The struck reference and the delay push-out of every point, and the
+       ``unbounded`` status without a value, are built (``ed::sweep``,
+       ``tests/sweep.test`` sweep-6.3). The worst_q part is not
+       (``scope:liberty:worst_q``, ``scope:review2:1:unbounded_cell_out``).
    * - R2
      - signoff simulates worst_q setup and hold without a hit. A 120 ps hit
        setup tried at 84 ps shows 0.7% pushout, so the item fails on every
@@ -92,8 +94,10 @@ fourteen findings are listed in the table below.
      - Upset and unbounded bands are bisected in t_skew to 0.5 ps, and the
        onset is the boundary on the side that does not upset. Interpolation
        refuses a grid cell with a corner that has no value.
-     - ``tests/interp.test`` for the refused grid cell. Band bisection is not
-       built yet (``scope:hit:onset``, ``scope:hit:sweep``).
+     - ``tests/interp.test`` and ``tests/lut.test`` for the refused grid
+       cell. Band edges are bisected to 0.5 ps and the onset is the end that
+       does not upset (``ed::sweep``); ``tests/sweep.test`` (sweep-6.2)
+       simulates the onset again, and 1 ps past it, on plain dfxtp_1.
    * - R7
      - Magic renumbers devices (the D-input nfet is X21 in the kit netlist and
        X22 in the extraction), so roles by instance number would fit and
@@ -148,14 +152,19 @@ fourteen findings are listed in the table below.
      - The t_skew grid gains midpoints where a direct search misses the
        interpolated value, down to 1.25 ps. Unseen points sit at one third
        of intervals.
-     - Not built yet (``scope:hit:sweep``, ``scope:bench:unseen_points``).
+     - ``ed::sweep::refine_tskew`` and the unseen bench of
+       ``signoff/edgestrike_hit.toml`` (``make signoff-hit``), whose points
+       lie a third into intervals of the written table. In the CI sample of
+       extracted dfxtp_1 the t_skew rule split 2 intervals.
    * - R12
      - Setup rises steeply next to the upset onset, so a worst taken over
        10 ps grid points there is optimistic by more than 5%.
      - high
      - The onset is bisected to 0.5 ps, the refined points take part in the
        worst value, and the header states the guard band.
-     - Not built yet (``scope:hit:onset``, ``scope:liberty:worst_q``).
+     - The onset and the guard band are built (``ed::sweep``,
+       ``tests/sweep.test``); the worst value over the refined points is
+       part of the worst_q variant, not built yet (``scope:liberty:worst_q``).
    * - R13
      - Saving every vector costs 2.6 MB a transient, 12 GB in CI against a
        3 GB limit, and a fully swept 3x3 worst_q grid costs 553 core-hours.
@@ -163,9 +172,10 @@ fourteen findings are listed in the table below.
      - Decks save only the nets they measure, zones come from ``meas``, run
        folders are deleted once cached, and only the centre constraint entry
        is swept over the full t_skew range.
-     - ``tests/deck.test`` for the ``.save`` of measured nets. Zones and the
-       windowed sweep are not built yet (``scope:hit:zones``,
-       ``scope:liberty:worst_q``).
+     - ``tests/deck.test`` for the ``.save`` of measured nets. Zones come from
+       ``meas`` on the data node and the clocked gates of the input stage
+       (``ed::sweep::zone``, ``tests/sweep.test`` sweep-6.4). The windowed
+       worst_q sweep is not built yet (``scope:liberty:worst_q``).
    * - R14
      - Cache keys on size and whole-second mtime miss after a byte-identical
        re-extraction and hit wrongly for two resized copies of equal size.
@@ -272,7 +282,8 @@ built yet; each stands in ``signoff/pending`` with its rule.
        value from 5 and 10 fC misses it by 34.4 ps (at 7.5 fC by 54.7 ps).
        At 500/500 ps and 175 ps the misses are 25.7 and 55.8 ps. All four
        are past 5% or 2 ps.
-     - Not built yet (``scope:review2:6:charge_refinement``)
+     - Built: ``ed::sweep::refine_charge`` and the CI sample at 5 and
+       10 fC with unseen points between them (L10).
 
 3. Findings of this landing
 ===========================
@@ -412,6 +423,25 @@ hold for each table entry.
        stays in as a listed miss.
      - ``tests/interdependent.test`` (interdependent-3, listed in
        ``signoff/pending`` as ``tests:interdependent-3``)
+   * - L10
+     - Extracted dfxtp_1 at 0.5 ns clock and data slew under a hit: setup
+       and hold rise without bound as the charge nears the onset of upset
+       at a given t_skew (setup of a rising D on the p diffusion at
+       -11.9 ps: 156.7, 179.4, 214.9 and 471.9 ps at 5, 6.25, 7.5 and
+       8.75 fC, then upset at 10 fC). The charge rule
+       stops at its 1 fC floor, and unseen points a third into the last
+       charge intervals miss the straight line by up to 6.5 times the bound
+       of 5% or 2 ps (setup of a falling D on the n diffusion at 9.17 fC and
+       -9.6 ps: 742 ps in the table, 559 ps searched).
+     - high
+     - No bound or floor is changed. A row of charge whose interval an
+       unseen point proves wrong is left out of the table with every row
+       above it, and the smaller table is judged again. Six of the eight
+       curves of the CI sample lose their upper rows, and each stands in
+       ``signoff/pending`` as ``setu:...`` with the point that misses.
+     - ``make lib`` (``flows/ci_sample.tcl``), ``samples/setu_dfxtp_1_tt_025C_1v80_rcx.txt``,
+       ``make signoff-hit`` (unseen bench), ``tests/sweep.test``
+       (sweep-5.1 to 5.7)
 
 4. Findings after the first build
 =================================
@@ -492,7 +522,7 @@ findings below. C1 and C2 are L1 and L2 of section 3. S1 to S6 are the cases
      - high
      - Charges are refined by the midpoint rule to 1 fC, and CI sweeps two
        neighbouring charges with unseen points between them.
-     - Not built yet (``scope:review2:6:charge_refinement``)
+     - As case 6 of section 2 (L10).
 
 5. Review of the changed plan
 =============================
@@ -537,7 +567,9 @@ was done with each are listed below.
      - high
      - CI runs fixed short samples with stated search counts and a
        20-minute cap each, and the whole-table bench runs outside CI.
-     - Not built yet (``scope:hit:sweep``, ``scope:bench:unseen_points``)
+     - The hit sample is built (``flows/ci_sample.tcl``, its counts and time
+       in the README). The worst_q sample is not
+       (``scope:liberty:worst_q``).
    * - P4
      - A left-out class is no longer in signoff's CSV, so its listed figure
        goes stale and it can never come back.

@@ -331,7 +331,7 @@ test classes-6.4 {committed rows are those of the named configuration} -body {
         {edgestrike_rcx-written:liberty:c/tt/present  extracted reason}
         {scope:cell:dfstp_4  not built}
     } \n]
-    list [ed::classes::committed $path edgestrike] [ed::classes::committed $path edgestrike_rcx]
+    list [ed::classes::committed $path edgestrike-written:liberty:] [ed::classes::committed $path edgestrike_rcx-written:liberty:]
 } -result {{{edgestrike-written:liberty:c/tt/present  plain reason}} {{edgestrike_rcx-written:liberty:c/tt/present  extracted reason}}}
 
 test classes-6.5 {a missing rows file is refused} -body {

@@ -90,7 +90,7 @@ proc ed::cell {name args} {
     }
 
     # Subcircuit file for the decks
-    set subckt [file join $::ed::root build netlists $kind $full.spice]
+    set subckt [file join [ed::cell::folder] $kind $full.spice]
     ed::util::writefile $subckt "[dict get $netlist text]\n"
 
     set cell [dict create \
@@ -120,6 +120,15 @@ proc ed::cell {name args} {
 # ============================================================================
 # Role tables
 # ============================================================================
+
+# Folder of the subcircuit files that decks include; a bench sets its own
+proc ed::cell::folder {} {
+    variable folder
+    if {![info exists folder] || $folder eq ""} {
+        return [file join $::ed::root build netlists]
+    }
+    return $folder
+}
 
 proc ed::cell::tablepath {short} {
     set path [file join $::ed::root cells $short.tcl]

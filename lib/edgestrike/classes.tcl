@@ -382,14 +382,14 @@ proc ed::classes::reference {config libdir corner jobs} {
 # Committed rows
 # ----------------------------------------------------------------------------
 
-# Rows of the pending list under NAME-written:liberty:, as committed
-proc ed::classes::committed {path name} {
+# Rows of the pending list whose key starts with PREFIX, as committed
+proc ed::classes::committed {path prefix} {
     if {![file exists $path]} {
         ed::util::fail "pending list $path does not exist"
     }
     set rows {}
     foreach line [split [ed::util::readfile $path] \n] {
-        if {[string match "$name-written:liberty:*" $line]} {
+        if {[string first $prefix $line] == 0} {
             lappend rows [string trim $line]
         }
     }

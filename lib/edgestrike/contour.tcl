@@ -278,6 +278,7 @@ proc ed::contour::deck {kit cell context q0 point {struck ""}} {
     # The struck deck carries a silent hit source that each point shapes
     dict set values HIT        [expr {$struck eq "" ? "" : "Ihit x1.$struck 0 PWL(0 0 1 0)"}]
     dict set values POINT      $point
+    dict set values PROBES     ""
     return [ed::deck::fill ff_timing $values]
 }
 

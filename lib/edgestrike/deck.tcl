@@ -38,11 +38,16 @@ proc ed::deck::fill {name values} {
 }
 
 # Common values
-# Model, netlist, supply and temperature lines shared by every template.
+# Model, netlist, supply and temperature lines shared by every template. A kit
+# with a header file (signoff's, in its benches) includes it for the models.
 proc ed::deck::common {kit cell} {
     lassign [dict get $kit models] models section
+    set line ".lib $models $section"
+    if {[dict exists $kit header_file]} {
+        set line ".include [dict get $kit header_file]"
+    }
     dict create \
-        MODELS  ".lib $models $section" \
+        MODELS  $line \
         NETLIST ".include [dict get $cell subckt]" \
         SUBCKT  [dict get $cell name] \
         TEMP    [dict get $kit temp] \

@@ -1,0 +1,973 @@
+# ----------------------------------------------------------------------------
+# sweep.tcl  setup and hold under a hit over t_skew and charge
+# ----------------------------------------------------------------------------
+namespace eval ed::sweep {
+    # Along a row the previous value narrows the next bracket to +-40 ps
+    variable narrow       40e-12
+    variable resolution   0.5e-12
+    variable finest       1.25e-12
+    variable finestCharge 1e-15
+    variable budget       {5 2e-12}
+
+    # Curves of the sweep in progress and the points their tasks found
+    variable curves [dict create]
+    variable found
+    array set found {}
+}
+
+# ----------------------------------------------------------------------------
+# Curves and points
+# ----------------------------------------------------------------------------
+
+# Liberty's arc and data edge as the search type and the captured value:
+# rise_constraint of setup captures a 1, rise_constraint of hold keeps a 0
+proc ed::sweep::sense {arc edge} {
+    ed::util::oneof $arc {setup hold} "constraint arc"
+    ed::util::oneof $edge {rise fall} "data edge"
+    set rising [expr {$edge eq "rise"}]
+    return [expr {$arc eq "setup" ? $rising : !$rising}]
+}
+
+proc ed::sweep::key {value} {
+    return [format %.6e $value]
+}
+
+# A value as its key reads back, so that a grid value and a point key agree
+proc ed::sweep::canonical {value} {
+    return [expr {double([key $value])}]
+}
+
+# Points of one curve as {charge {tskew point}}, keys from ed::sweep::key
+proc ed::sweep::point {curve charge tskew} {
+    set points [dict get $curve points]
+    set c [key $charge]
+    set t [key $tskew]
+    if {![dict exists $points $c $t]} {
+        return {}
+    }
+    return [dict get $points $c $t]
+}
+
+proc ed::sweep::ok {point} {
+    expr {[llength $point] && [dict get $point status] eq "ok"}
+}
+
+# A new curve: one constrained pin, arc and data edge at one slew pair under
+# a hit {tau diff}, over sorted charges and t_skews
+proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
+    sense $arc $edge
+    set hit [ed::contour::checked_strike [dict merge {charge 0} $hit] {tau diff}]
+    if {![llength $charges] || ![llength $tskews]} {
+        ed::util::fail "a curve needs at least one charge and one t_skew"
+    }
+    set cell [dict get $context cell]
+    set clockSlew [ed::util::value $clockSlew "clock slew"]
+    set dataSlew [ed::util::value $dataSlew "data slew"]
+    set charges [lmap charge $charges {canonical [ed::strike::charge $charge]}]
+    set tskews [lmap tskew $tskews {canonical [ed::util::value $tskew t_skew]}]
+    return [dict create \
+        cell       [dict get $cell name] \
+        pin        [dict get $context data] \
+        arc        $arc \
+        edge       $edge \
+        clock_slew $clockSlew \
+        data_slew  $dataSlew \
+        load       [dict get $context options constraint_load] \
+        diff       [dict get $hit diff] \
+        tau        [dict get $hit tau] \
+        charges    [lsort -real -unique $charges] \
+        tskews     [lsort -real -unique $tskews] \
+        points     [dict create] \
+        bands      {} \
+        onsets     {} \
+        refined    [dict create tskew 0 charge 0 band 0]]
+}
+
+# Points added to a curve by one rule
+proc ed::sweep::count {id rule added} {
+    variable curves
+    dict set curves $id refined $rule [expr {[dict get $curves $id refined $rule] + $added}]
+}
+
+# The curve keys of a point or a band
+proc ed::sweep::label {curve} {
+    dict filter $curve key cell pin arc edge clock_slew data_slew load diff
+}
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+# One search of a curve at (charge, tskew). GUESS, a value near the expected
+# one, narrows the bracket; a narrow bracket that does not bracket is widened
+# to the full one.
+proc ed::sweep::search {context curve charge tskew {guess {}}} {
+    variable narrow
+    set new [sense [dict get $curve arc] [dict get $curve edge]]
+    set strike [dict create charge $charge tau [dict get $curve tau] tskew $tskew diff [dict get $curve diff]]
+    set arguments [list $context [dict get $curve arc] $new [dict get $curve clock_slew] [dict get $curve data_slew] $strike]
+    set result {}
+    if {$guess ne ""} {
+        set result [ed::contour::struck_search {*}$arguments [list [expr {$guess - $narrow}] [expr {$guess + $narrow}]]]
+    }
+    if {![llength $result] || [dict get $result status] ni {ok upset}} {
+        set result [ed::contour::struck_search {*}$arguments]
+    }
+    set status [dict get $result status]
+    if {$status eq "inverted"} {
+        ed::util::fail "[dict get $curve arc] [dict get $curve edge] at [format %g [expr {$charge * 1e15}]] fC, t_skew [format %g [expr {$tskew * 1e12}]] ps: the bracket passes at its early end and fails at its late end"
+    }
+    return [dict merge [label $curve] [dict create \
+        charge    $charge \
+        tskew     $tskew \
+        status    $status \
+        value     [dict get $result value] \
+        zone      "" \
+        reference [dict get $result reference] \
+        pushout   [dict get $result pushout]]]
+}
+
+# Task body: the points of one row of one curve, nearest known value first
+proc ed::sweep::row {context id charge tskews} {
+    variable curves
+    variable found
+    set curve [dict get $curves $id]
+    set guess ""
+    foreach tskew $tskews {
+        set guess [nearest $curve $charge $tskew]
+        if {[info exists last] && [ok $last]} {
+            set guess [dict get $last value]
+        }
+        set last [search $context $curve $charge $tskew $guess]
+        set found($id,[key $charge],[key $tskew]) $last
+    }
+}
+
+# Value of the known ok point of a row nearest to TSKEW, or empty
+proc ed::sweep::nearest {curve charge tskew} {
+    set best ""
+    set distance ""
+    set c [key $charge]
+    if {![dict exists $curve points $c]} {
+        return ""
+    }
+    dict for {t point} [dict get $curve points $c] {
+        if {![ok $point]} {
+            continue
+        }
+        set gap [expr {abs($t - $tskew)}]
+        if {$distance eq "" || $gap < $distance} {
+            set distance $gap
+            set best [dict get $point value]
+        }
+    }
+    return $best
+}
+
+# Take what the tasks found into the curves
+proc ed::sweep::collect {} {
+    variable curves
+    variable found
+    foreach name [array names found] {
+        lassign [split $name ,] id c t
+        dict set curves $id points $c $t $found($name)
+    }
+    array unset found
+}
+
+# Search every missing point of the full grid of every curve, one task a row.
+# A row of zero charge is the no-hit search, so one search serves the row.
+proc ed::sweep::fill {context} {
+    variable curves
+    dict for {id curve} $curves {
+        foreach charge [dict get $curve charges] {
+            set missing {}
+            foreach tskew [lsort -real -decreasing [dict get $curve tskews]] {
+                if {![llength [point $curve $charge $tskew]]} {
+                    lappend missing $tskew
+                }
+            }
+            if {![llength $missing]} {
+                continue
+            }
+            if {$charge == 0} {
+                ed::run::task [list ::ed::sweep::unstruck $context $id $missing]
+            } else {
+                ed::run::task [list ::ed::sweep::row $context $id $charge $missing]
+            }
+        }
+    }
+    ed::run::wait
+    collect
+}
+
+proc ed::sweep::unstruck {context id tskews} {
+    variable curves
+    variable found
+    set curve [dict get $curves $id]
+    set first [search $context $curve 0 [lindex $tskews 0]]
+    foreach tskew $tskews {
+        set found($id,[key 0],[key $tskew]) [dict replace $first tskew $tskew]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bands of upset and unbounded t_skew
+# ----------------------------------------------------------------------------
+
+# Task body: bisect the edge between an ok point and a point that upsets or
+# cannot be bracketed to the resolution, with a count fixed before it starts.
+# Every point searched on the way joins the row.
+proc ed::sweep::edge {context id charge good bad} {
+    variable curves
+    variable found
+    variable resolution
+    set curve [dict get $curves $id]
+    set goodPoint [point $curve $charge $good]
+    set count [ed::search::halvings [expr {min($good, $bad)}] [expr {max($good, $bad)}] $resolution]
+    for {set step 0} {$step < $count} {incr step} {
+        set middle [canonical [expr {($good + $bad) / 2.0}]]
+        set found($id,[key $charge],[key $middle]) [set middlePoint \
+            [search $context $curve $charge $middle [dict get $goodPoint value]]]
+        if {[ok $middlePoint]} {
+            set good $middle
+            set goodPoint $middlePoint
+        } else {
+            set bad $middle
+        }
+    }
+}
+
+# Pairs of neighbouring t_skews in a row where an ok point meets one that
+# upsets or is unbounded, as {good bad}
+proc ed::sweep::edges {curve charge} {
+    set edges {}
+    set tskews [dict get $curve tskews]
+    foreach left [lrange $tskews 0 end-1] right [lrange $tskews 1 end] {
+        set a [point $curve $charge $left]
+        set b [point $curve $charge $right]
+        if {[ok $a] && [dict get $b status] in {upset unbounded guard}} {
+            lappend edges [list $left $right]
+        } elseif {[ok $b] && [dict get $a status] in {upset unbounded guard}} {
+            lappend edges [list $right $left]
+        }
+    }
+    return $edges
+}
+
+# Bisect every band edge of every curve, add the t_skews found to the grid and
+# fill the other rows there
+proc ed::sweep::bands {context} {
+    variable curves
+    set before [dict map {id curve} $curves {llength [dict get $curve tskews]}]
+    dict for {id curve} $curves {
+        foreach charge [dict get $curve charges] {
+            foreach pair [edges $curve $charge] {
+                ed::run::task [list ::ed::sweep::edge $context $id $charge {*}$pair]
+            }
+        }
+    }
+    ed::run::wait
+    collect
+    grow
+    fill $context
+    dict for {id curve} $curves {
+        count $id band [expr {[llength [dict get $curves $id tskews]] - [dict get $before $id]}]
+        dict set curves $id bands {}
+        dict set curves $id onsets {}
+    }
+    onsets $context
+}
+
+# Every t_skew of any row joins the grid of its curve
+proc ed::sweep::grow {} {
+    variable curves
+    dict for {id curve} $curves {
+        set tskews [dict get $curve tskews]
+        dict for {c row} [dict get $curve points] {
+            lappend tskews {*}[dict keys $row]
+        }
+        dict set curves $id tskews [lsort -real -unique [lmap tskew $tskews {expr {double($tskew)}}]]
+    }
+}
+
+# Onsets and guard bands. In each row, a run of unbounded points between the
+# last ok point and an upset point is the guard band: its far end is bisected
+# with settled transients, and the onset is the end that does not upset.
+# Runs of upset or unbounded points are listed as bands with their ends.
+proc ed::sweep::onsets {context} {
+    variable curves
+    variable bands {}
+    dict for {id curve} $curves {
+        foreach charge [dict get $curve charges] {
+            foreach run [runs $curve $charge] {
+                ed::run::task [list ::ed::sweep::onset $context $id $charge $run]
+            }
+        }
+    }
+    ed::run::wait
+    foreach band $bands {
+        lassign $band id entry
+        dict set curves $id bands [linsert [dict get $curves $id bands] end [dict get $entry band]]
+        if {[dict exists $entry onsets]} {
+            dict set curves $id onsets [concat [dict get $curves $id onsets] [dict get $entry onsets]]
+        }
+        foreach tskew [dict get $entry guard] {
+            dict set curves $id points [key [dict get $entry band charge]] [key $tskew] status guard
+        }
+    }
+}
+
+# Runs of neighbouring points that are not ok, with the ok or grid end beside
+# each, as {status {tskews} before after}
+proc ed::sweep::runs {curve charge} {
+    set runs {}
+    set tskews [dict get $curve tskews]
+    set current {}
+    set before ""
+    foreach tskew $tskews {
+        set status [dict get [point $curve $charge $tskew] status]
+        if {$status eq "guard"} {
+            set status unbounded
+        }
+        if {$status in {upset unbounded}} {
+            lappend current [list $tskew $status]
+            continue
+        }
+        if {[llength $current]} {
+            lappend runs [list $current $before $tskew]
+            set current {}
+        }
+        set before [expr {$status eq "ok" ? $tskew : ""}]
+    }
+    if {[llength $current]} {
+        lappend runs [list $current $before ""]
+    }
+    return $runs
+}
+
+# Task body: one run of a row. An unbounded stretch next to an ok point and
+# followed by upset points is a guard band; its edge with the upset points is
+# bisected by ed::contour::onset to the resolution.
+proc ed::sweep::onset {context id charge run} {
+    variable curves
+    variable bands
+    variable resolution
+    set curve [dict get $curves $id]
+    lassign $run members before after
+    set statuses [lmap member $members {lindex $member 1}]
+    set first [lindex $members 0 0]
+    set last [lindex $members end 0]
+    set entry [dict create guard {} band [dict merge [label $curve] [dict create \
+        charge $charge kind [expr {"upset" in $statuses ? "upset" : "unbounded"}] from $first to $last]]]
+
+    # The side of the run next to an ok point, and the order from it
+    foreach {side ordered} [list $after [lreverse $members] $before $members] {
+        if {$side eq ""} {
+            continue
+        }
+        set guard {}
+        set upset ""
+        foreach member $ordered {
+            lassign $member tskew status
+            if {$status eq "upset"} {
+                set upset $tskew
+                break
+            }
+            lappend guard $tskew
+        }
+        if {$upset eq ""} {
+            continue
+        }
+        set clear [expr {[llength $guard] ? [lindex $guard end] : $side}]
+        set new [sense [dict get $curve arc] [dict get $curve edge]]
+        set edge [ed::contour::onset $context [dict get $curve arc] $new \
+            [dict get $curve clock_slew] [dict get $curve data_slew] \
+            [dict create charge $charge tau [dict get $curve tau] diff [dict get $curve diff]] \
+            $clear $upset $resolution]
+        dict lappend entry onsets [dict merge [label $curve] [dict create \
+            charge $charge onset [dict get $edge clear] upset [dict get $edge upset] \
+            ok $side guard [expr {[llength $guard] ? [list [lindex $guard 0] [dict get $edge clear]] : {}}]]]
+        dict set entry guard [concat [dict get $entry guard] $guard]
+    }
+    lappend bands [list $id $entry]
+}
+
+# ----------------------------------------------------------------------------
+# Midpoint refinement
+# ----------------------------------------------------------------------------
+
+# Task body: direct searches at the midpoints of one row, as {tskew point}
+proc ed::sweep::midpoints {context id charge pairs} {
+    variable curves
+    variable found
+    set curve [dict get $curves $id]
+    foreach pair $pairs {
+        lassign $pair left right
+        set a [point $curve $charge $left]
+        set b [point $curve $charge $right]
+        set middle [canonical [expr {($left + $right) / 2.0}]]
+        set guess [expr {([dict get $a value] + [dict get $b value]) / 2.0}]
+        set found($id,[key $charge],[key $middle]) [search $context $curve $charge $middle $guess]
+    }
+}
+
+# Split t_skew intervals of every curve while the direct search at the
+# midpoint misses the straight line between its ends by more than the budget
+# in any row, down to the finest interval. Rounds are bounded by the floor.
+proc ed::sweep::refine_tskew {context} {
+    variable curves
+    variable finest
+    variable budget
+    while 1 {
+        set asked [dict create]
+        dict for {id curve} $curves {
+            set tskews [dict get $curve tskews]
+            foreach charge [dict get $curve charges] {
+                if {$charge == 0} {
+                    continue
+                }
+                set pairs {}
+                foreach left [lrange $tskews 0 end-1] right [lrange $tskews 1 end] {
+                    if {($right - $left) / 2.0 >= $finest - 1e-18
+                            && [ok [point $curve $charge $left]] && [ok [point $curve $charge $right]]} {
+                        lappend pairs [list $left $right]
+                    }
+                }
+                if {[llength $pairs]} {
+                    dict set asked $id $charge $pairs
+                    ed::run::task [list ::ed::sweep::midpoints $context $id $charge $pairs]
+                }
+            }
+        }
+        if {![dict size $asked]} {
+            return
+        }
+        ed::run::wait
+        variable found
+        set split 0
+        dict for {id rows} $asked {
+            set curve [dict get $curves $id]
+            set added {}
+            dict for {charge pairs} $rows {
+                foreach pair $pairs {
+                    lassign $pair left right
+                    set middle [canonical [expr {($left + $right) / 2.0}]]
+                    set direct $found($id,[key $charge],[key $middle])
+                    set line [expr {([dict get [point $curve $charge $left] value] + [dict get [point $curve $charge $right] value]) / 2.0}]
+                    if {![ok $direct] || [ed::interp::exceeds [dict get $direct value] $line {*}$budget]} {
+                        lappend added $middle
+                    }
+                }
+            }
+            foreach middle [lsort -real -unique $added] {
+                dict set curves $id tskews [lsort -real [concat [dict get $curves $id tskews] $middle]]
+                count $id tskew 1
+                foreach charge [dict get $curve charges] {
+                    set name $id,[key $charge],[key $middle]
+                    if {[info exists found($name)]} {
+                        dict set curves $id points [key $charge] [key $middle] $found($name)
+                    }
+                }
+                incr split
+            }
+        }
+        array unset found
+        fill $context
+        if {!$split} {
+            return
+        }
+    }
+}
+
+# The same rule across charges: an interval of charge is split where the
+# direct search at its middle charge misses the straight line between the two
+# rows at any t_skew, down to the finest charge interval
+proc ed::sweep::refine_charge {context} {
+    variable curves
+    variable finestCharge
+    variable budget
+    variable found
+    while 1 {
+        set asked [dict create]
+        dict for {id curve} $curves {
+            set charges [dict get $curve charges]
+            foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
+                if {($high - $low) / 2.0 < $finestCharge - 1e-21} {
+                    continue
+                }
+                set middle [canonical [expr {($low + $high) / 2.0}]]
+                set tskews {}
+                foreach tskew [dict get $curve tskews] {
+                    if {[ok [point $curve $low $tskew]] && [ok [point $curve $high $tskew]]} {
+                        lappend tskews $tskew
+                    }
+                }
+                if {[llength $tskews]} {
+                    dict set asked $id [list $low $high] $tskews
+                    ed::run::task [list ::ed::sweep::across $context $id $low $high $tskews]
+                }
+            }
+        }
+        if {![dict size $asked]} {
+            return
+        }
+        ed::run::wait
+        set split 0
+        dict for {id intervals} $asked {
+            set curve [dict get $curves $id]
+            dict for {interval tskews} $intervals {
+                lassign $interval low high
+                set middle [canonical [expr {($low + $high) / 2.0}]]
+                set misses 0
+                foreach tskew $tskews {
+                    set direct $found($id,[key $middle],[key $tskew])
+                    set line [expr {([dict get [point $curve $low $tskew] value] + [dict get [point $curve $high $tskew] value]) / 2.0}]
+                    if {![ok $direct] || [ed::interp::exceeds [dict get $direct value] $line {*}$budget]} {
+                        incr misses
+                    }
+                }
+                if {$misses} {
+                    dict set curves $id charges [lsort -real [concat [dict get $curves $id charges] $middle]]
+                    count $id charge 1
+                    foreach tskew $tskews {
+                        dict set curves $id points [key $middle] [key $tskew] $found($id,[key $middle],[key $tskew])
+                    }
+                    incr split
+                }
+            }
+        }
+        array unset found
+        fill $context
+        if {!$split} {
+            return
+        }
+    }
+}
+
+# Task body: direct searches at the middle charge of an interval
+proc ed::sweep::across {context id low high tskews} {
+    variable curves
+    variable found
+    set curve [dict get $curves $id]
+    set middle [canonical [expr {($low + $high) / 2.0}]]
+    foreach tskew $tskews {
+        set guess [expr {([dict get [point $curve $low $tskew] value] + [dict get [point $curve $high $tskew] value]) / 2.0}]
+        set found($id,[key $middle],[key $tskew]) [search $context $curve $middle $tskew $guess]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Zones and dips
+# ----------------------------------------------------------------------------
+
+# Nets of the input stage: the data node between the data device M1 and the
+# clocked device M2, and the gates of the clocked devices M2 and M3
+proc ed::sweep::stage {cell} {
+    set devices [dict create]
+    foreach device [dict get $cell devices] {
+        dict set devices [dict get $device name] $device
+    }
+    foreach alias {M1 M2 M3} {
+        if {![dict exists $cell roles $alias]} {
+            ed::util::fail "[dict get $cell short] has no device of role $alias, so its zones cannot be found"
+        }
+    }
+    set m2 [dict get $devices [lindex [dict get $cell roles M2] 0]]
+    set m3 [dict get $devices [lindex [dict get $cell roles M3] 0]]
+    set node [ed::util::netkey [dict get $cell node]]
+    set data ""
+    foreach net [list [dict get $m2 drain] [dict get $m2 source]] {
+        if {[ed::util::netkey $net] ne $node} {
+            set data $net
+        }
+    }
+    return [dict create data $data clock [list [dict get $m2 gate] [dict get $m3 gate]]]
+}
+
+# Control lines that time the first move of a net away from either rail
+proc ed::sweep::starts {name net vdd} {
+    set net [string tolower $net]
+    list \
+        "meas tran ${name}_up when v(x1.$net)=[expr {0.1 * $vdd}] rise=1" \
+        "meas tran ${name}_down when v(x1.$net)=[expr {0.9 * $vdd}] fall=1"
+}
+
+proc ed::sweep::earliest {measures names} {
+    set times {}
+    foreach name $names {
+        foreach suffix {up down} {
+            set value [dict get $measures ${name}_$suffix]
+            if {$value ne "failed"} {
+                lappend times $value
+            }
+        }
+    }
+    if {![llength $times]} {
+        return ""
+    }
+    return [lindex [lsort -real $times] 0]
+}
+
+# Task body: t1 and t2 of one curve from a transient without a hit whose data
+# moves at the curve's own no-hit setup or hold. A hit peaks tau/2 after it
+# starts, so t1 = t_clock - t_data + tau/2 and t2 = t_clock - t_gate + tau/2,
+# where t_data and t_gate are the first moves of the data node and of the
+# clocked gates.
+proc ed::sweep::zone {context id} {
+    variable curves
+    variable found
+    set curve [dict get $curves $id]
+    set arc [dict get $curve arc]
+    set new [sense $arc [dict get $curve edge]]
+    set clockSlew [dict get $curve clock_slew]
+    set dataSlew [dict get $curve data_slew]
+    set value [ed::contour::constraint_search $context $arc $new $clockSlew $dataSlew]
+
+    set stage [stage [dict get $context cell]]
+    set vdd [dict get $context vdd]
+    set q0 [expr {!$new}]
+    set deck [ed::deck::fill ff_timing [dict replace [ed::contour::deck_values [dict get $context kit] \
+        [dict get $context cell] $context $q0] \
+        CLOCK0 0 DATA0 0 SIDE "" HIT "" POINT "" \
+        PROBES " [join [lmap net [concat [dict get $stage data] [dict get $stage clock]] {string cat v(x1.[string tolower $net])}]]"]]
+    set bench [ed::contour::prepare $context $arc $new $clockSlew $dataSlew]
+    set clockTime [dict get $bench clock_time]
+    if {$arc eq "setup"} {
+        set changes [list [list [expr {$clockTime - $value}] $q0 $new $dataSlew]]
+        set data0 $q0
+    } else {
+        set changes [list [list [expr {$clockTime + $value}] $new $q0 $dataSlew]]
+        set data0 $new
+    }
+    set commands [ed::contour::commands $context $clockTime $clockSlew $data0 $changes \
+        [dict get $bench load] $new [dict get $bench stop]]
+    append commands \n [join [starts data [dict get $stage data] $vdd] \n]
+    set index 0
+    set names {}
+    foreach net [dict get $stage clock] {
+        append commands \n [join [starts gate$index $net $vdd] \n]
+        lappend names gate$index
+        incr index
+    }
+    set measures [ed::run::simulate $deck $commands]
+    set data [earliest $measures data]
+    set gate [earliest $measures $names]
+    set what "[dict get $curve arc] [dict get $curve edge] at clock slew [format %.4g $clockSlew] s"
+    if {$data eq "" || $gate eq ""} {
+        ed::util::fail "$what: the data node or the clocked gates never moved, so the zones cannot be found"
+    }
+    set half [expr {[dict get $curve tau] / 2.0}]
+    set found($id,zones) [dict merge [label $curve] [dict create \
+        t1 [expr {$clockTime - $data + $half}] t2 [expr {$clockTime - $gate + $half}] nohit $value]]
+}
+
+# Zone of a t_skew: 3 once the peak falls after the clocked gates move, 2
+# once it falls after the data node moves, 1 before
+proc ed::sweep::zoneof {zones tskew} {
+    if {$tskew <= [dict get $zones t2]} {
+        return 3
+    }
+    if {$tskew <= [dict get $zones t1]} {
+        return 2
+    }
+    return 1
+}
+
+proc ed::sweep::zones {context} {
+    variable curves
+    variable found
+    dict for {id curve} $curves {
+        ed::run::task [list ::ed::sweep::zone $context $id]
+    }
+    ed::run::wait
+    dict for {id curve} $curves {
+        set zones $found($id,zones)
+        dict set curves $id zones $zones
+        dict for {c row} [dict get $curve points] {
+            dict for {t point} $row {
+                dict set curves $id points $c $t zone [zoneof $zones $t]
+            }
+        }
+        dict set curves $id dips [dips [dict get $curves $id]]
+    }
+    array unset found
+}
+
+# Local minima of setup inside zone 2, the least of each row
+proc ed::sweep::dips {curve} {
+    if {[dict get $curve arc] ne "setup"} {
+        return {}
+    }
+    set dips {}
+    set tskews [dict get $curve tskews]
+    foreach charge [dict get $curve charges] {
+        set best {}
+        foreach left [lrange $tskews 0 end-2] middle [lrange $tskews 1 end-1] right [lrange $tskews 2 end] {
+            set points [lmap tskew [list $left $middle $right] {point $curve $charge $tskew}]
+            if {![ok [lindex $points 0]] || ![ok [lindex $points 1]] || ![ok [lindex $points 2]]} {
+                continue
+            }
+            lassign [lmap point $points {dict get $point value}] a b c
+            if {[dict get [lindex $points 1] zone] == 2 && $b < $a && $b < $c
+                    && (![llength $best] || $b < [dict get $best value])} {
+                set best [dict merge [label $curve] [dict create charge $charge tskew $middle value $b]]
+            }
+        }
+        if {[llength $best]} {
+            lappend dips $best
+        }
+    }
+    return $dips
+}
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+# Every curve of SPECS {arc edge clockSlew dataSlew diff} over the charges and
+# the t_skew grid under a hit {tau}: the grid searched, band edges bisected,
+# t_skew and charge intervals refined, the bands of the refined rows found
+# again, and the zones. Returns the curves.
+proc ed::sweep::run {context specs charges tskews hit} {
+    variable curves
+    set curves [dict create]
+    set id 0
+    foreach spec $specs {
+        lassign $spec arc edge clockSlew dataSlew diff
+        dict set curves [incr id] [curve $context $arc $edge $clockSlew $dataSlew \
+            [dict merge $hit [list diff $diff]] $charges $tskews]
+    }
+    try {
+        fill $context
+        bands $context
+        refine_tskew $context
+        refine_charge $context
+        bands $context
+        zones $context
+    } finally {
+        ed::run::shutdown
+    }
+    return [dict values $curves]
+}
+
+# Points of a curve as a flat list, charge then t_skew
+proc ed::sweep::points {curve} {
+    set points {}
+    foreach charge [dict get $curve charges] {
+        foreach tskew [dict get $curve tskews] {
+            lappend points [point $curve $charge $tskew]
+        }
+    }
+    return $points
+}
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+# Hit sweep of a loaded cell under the session strike: every arc and data
+# edge at every slew pair {clock data}, on each diffusion of the strike. The
+# curves go into the session's setu state for ed::write_lut.
+proc ed::sweep {name args} {
+    set strike [ed::util::state strike]
+    set options [ed::util::options $args [dict create \
+        slews {{500p 500p}} arcs {setup hold} edges {rise fall} pushout 0.1 jobs 0 run ed::sweep] ed::sweep]
+    set context [ed::contour::start $name -pushout [dict get $options pushout] \
+        -jobs [dict get $options jobs] -run [dict get $options run]]
+    set specs {}
+    foreach slews [dict get $options slews] {
+        if {[llength $slews] != 2} {
+            ed::util::fail "ed::sweep: a slew pair is {clock data}, got '$slews'"
+        }
+        foreach arc [dict get $options arcs] {
+            foreach edge [dict get $options edges] {
+                foreach diff [dict get $strike diff] {
+                    lappend specs [list $arc $edge {*}$slews $diff]
+                }
+            }
+        }
+    }
+    set curves [ed::sweep::run $context $specs [dict get $strike q] [dict get $strike points] \
+        [dict create tau [dict get $strike tau]]]
+
+    # Session state for the table and the report
+    set cell [dict get $context cell]
+    set entry [dict create kind [dict get $cell kind] run [dict get $options run] \
+        criterion [ed::search::criterion [dict get $options pushout]] tau [dict get $strike tau] \
+        points {} bands {} onsets {} zones {} dips {} refined {tskew 0 charge 0 band 0} curves $curves]
+    foreach curve $curves {
+        dict set entry points [concat [dict get $entry points] [ed::sweep::points $curve]]
+        foreach key {bands onsets dips} {
+            dict set entry $key [concat [dict get $entry $key] [dict get $curve $key]]
+        }
+        dict lappend entry zones [dict get $curve zones]
+        dict for {rule count} [dict get $curve refined] {
+            dict set entry refined $rule [expr {[dict get $entry refined $rule] + $count}]
+        }
+    }
+    set setu [expr {[catch {ed::util::state setu} known] ? {} : $known}]
+    dict set setu [dict get $cell name] $entry
+    ed::util::setstate setu $setu
+    return $entry
+}
+
+# ----------------------------------------------------------------------------
+# Unseen points
+# ----------------------------------------------------------------------------
+
+# The curves of a table's points, as selectors
+proc ed::sweep::selectors {points} {
+    set selectors {}
+    foreach point $points {
+        set selector [dict filter $point key cell pin arc edge clock_slew data_slew load diff]
+        if {$selector ni $selectors} {
+            lappend selectors $selector
+        }
+    }
+    return $selectors
+}
+
+# Points a third of the way into intervals of a written table, in t_skew and
+# in charge, where no search of the sweep has run. In each curve and charge
+# interval they lie in the first and the middle t_skew interval whose four
+# corners hold values. The choice reads only the grid and its statuses.
+proc ed::sweep::unseen {points} {
+    set chosen {}
+    foreach selector [selectors $points] {
+        lassign [ed::lut::grid $points $selector] tskews charges rows
+        for {set column 0} {$column < [llength $charges] - 1} {incr column} {
+            set candidates {}
+            for {set row 0} {$row < [llength $tskews] - 1} {incr row} {
+                set corners [list [lindex $rows $row $column] [lindex $rows $row $column+1] \
+                    [lindex $rows $row+1 $column] [lindex $rows $row+1 $column+1]]
+                if {[llength [lsearch -all -not -regexp $corners {^[-+0-9.eE]+$}]] == 0} {
+                    lappend candidates $row
+                }
+            }
+            if {![llength $candidates]} {
+                continue
+            }
+            set low [lindex $charges $column]
+            set charge [expr {$low + ([lindex $charges $column+1] - $low) / 3.0}]
+            foreach row [lsort -integer -unique [list [lindex $candidates 0] [lindex $candidates [expr {[llength $candidates] / 2}]]]] {
+                set left [lindex $tskews $row]
+                set tskew [expr {$left + ([lindex $tskews $row+1] - $left) / 3.0}]
+                lappend chosen [list $selector $charge $tskew]
+            }
+        }
+    }
+    return $chosen
+}
+
+# Error of the table at a point against a direct search, over the larger of
+# 5% of the direct value and 2 ps
+proc ed::sweep::ratio {table direct} {
+    set limit [expr {max(0.05 * abs($direct), 2e-12)}]
+    return [expr {abs($table - $direct) / $limit}]
+}
+
+# Task body: the direct search at one unseen point, with the full bracket
+proc ed::sweep::direct {context tau key selector charge tskew} {
+    variable found
+    if {abs([dict get $selector load] - [dict get $context options constraint_load]) > 1e-21} {
+        ed::util::fail "the table's load [dict get $selector load] F is not the load of the searches"
+    }
+    set found($key) [search $context [dict merge $selector [dict create tau $tau]] $charge $tskew]
+}
+
+# The table against direct searches at its unseen points. Returns one dict a
+# point with the table value, the direct point and the ratio; a direct search
+# without a value has no ratio.
+proc ed::sweep::compare {context points tau} {
+    variable found
+    array unset found
+    set chosen [unseen $points]
+    set index 0
+    foreach item $chosen {
+        lassign $item selector charge tskew
+        ed::run::task [list ::ed::sweep::direct $context $tau $index $selector $charge $tskew]
+        incr index
+    }
+    ed::run::wait
+    set results {}
+    set index 0
+    foreach item $chosen {
+        lassign $item selector charge tskew
+        set table [ed::lut::value $points $selector $charge $tskew]
+        set direct $found($index)
+        set ratio ""
+        if {[ok $direct]} {
+            set ratio [ratio $table [dict get $direct value]]
+        }
+        lappend results [dict merge $selector [dict create charge $charge tskew $tskew \
+            table $table direct $direct ratio $ratio]]
+        incr index
+    }
+    array unset found
+    return $results
+}
+
+# One line a compared point
+proc ed::sweep::line {result} {
+    set direct [dict get $result direct]
+    set value [expr {[ok $direct] ? [format %9.2f [expr {[dict get $direct value] * 1e12}]] : [format %9s [dict get $direct status]]}]
+    set ratio [expr {[dict get $result ratio] eq "" ? "none" : [format %.3f [dict get $result ratio]]}]
+    format "%s %s %-5s %-4s %s %6.3f fC %8.3f ps  table %9.2f ps  direct %s ps  ratio %s" \
+        [ed::util::shortname [dict get $result cell]] [dict get $result pin] [dict get $result arc] \
+        [dict get $result edge] [dict get $result diff] [expr {[dict get $result charge] * 1e15}] \
+        [expr {[dict get $result tskew] * 1e12}] [expr {[dict get $result table] * 1e12}] $value $ratio
+}
+
+# ----------------------------------------------------------------------------
+# Rows left out
+# ----------------------------------------------------------------------------
+
+# Rows of charge that unseen points prove wrong. A point that misses, or whose
+# direct search has no value, condemns the upper row of its charge interval
+# and every row above it in its curve, so that what stays is one range of
+# charge from the lowest row. Returns {selector {cut point}}, with CUT the
+# lowest charge left out and POINT the compared point that set it, the one of
+# the greatest ratio where several did.
+proc ed::sweep::cuts {points compared} {
+    set cuts [dict create]
+    foreach result $compared {
+        set ratio [dict get $result ratio]
+        if {$ratio ne "" && $ratio <= 1.0} {
+            continue
+        }
+        set selector [dict filter $result key cell pin arc edge clock_slew data_slew load diff]
+        lassign [ed::lut::grid $points $selector] tskews charges rows
+        set cut ""
+        foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
+            if {[dict get $result charge] > $low && [dict get $result charge] < $high} {
+                set cut $high
+            }
+        }
+        if {$cut eq ""} {
+            ed::util::fail "unseen point at [format %g [expr {[dict get $result charge] * 1e15}]] fC lies in no charge interval of its curve"
+        }
+        if {[dict exists $cuts $selector]} {
+            lassign [dict get $cuts $selector] known worst
+            set other [dict get $worst ratio]
+            if {$known < $cut || ($known == $cut && ($other eq "" || ($ratio ne "" && $ratio <= $other)))} {
+                continue
+            }
+        }
+        dict set cuts $selector [list $cut $result]
+    }
+    return $cuts
+}
+
+# The points without the rows that CUTS leaves out
+proc ed::sweep::without {points cuts} {
+    set kept {}
+    foreach point $points {
+        set selector [dict filter $point key cell pin arc edge clock_slew data_slew load diff]
+        if {[dict exists $cuts $selector] && [dict get $point charge] >= [lindex [dict get $cuts $selector] 0] * (1 - 1e-9)} {
+            continue
+        }
+        lappend kept $point
+    }
+    return $kept
+}

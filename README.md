@@ -11,7 +11,7 @@ make lib
 make test
 ```
 
-`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`. `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
+`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`, and `flows/ci_sample.tcl`, the hit sweep of extracted dfxtp_1 that writes the SETU table `out/setu/dfxtp_1_tt_025C_1v80_rcx.csv`, its report `out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt` and a picture under `out/pictures/` (section 3.1). `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
 
 The tools listed below must be present.
 
@@ -34,11 +34,11 @@ The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool 
 
 | Target | Action |
 |---|---|
-| `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl`, each with `-jobs $(JOBS)` |
+| `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
 | `test` | `tclsh tests/all.tcl` |
-| `signoff` | `signoff-plain` and `signoff-rcx`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml` or `signoff/edgestrike_rcx.toml` (section 5) |
+| `signoff` | `signoff-plain`, `signoff-rcx` and `signoff-hit`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml` or `signoff/edgestrike_hit.toml` (section 5) |
 | `bench` | `bin/edgestrike flows/bench.tcl -jobs $(JOBS)` |
-| `samples` | copies both written libraries, both class reports and the hit study report to `samples/`, and both measurement libraries to `samples/measure/` |
+| `samples` | copies both written libraries, both class reports, the hit study report and the SETU report to `samples/`, and both measurement libraries to `samples/measure/` |
 | `clean` | removes `out/` and `build/` |
 
 ## 2. Commands
@@ -55,6 +55,10 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 | `ed::contour::start dfxtp_1` | Checks the options of `ed::contour` and returns a context for single searches. | context |
 | `ed::contour::struck_search CONTEXT setup 0 10p 10p {charge 10f tau 90p tskew 250p diff n}` | One setup or hold search under a hit on the struck node, with its status (`ok`, `upset`, `unbounded`, `unconstrained`, `inverted`), the value where ok, the struck and no-hit references and their ratio. | dict |
 | `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to 0.5 ps in a fixed count of transients. | dict |
+| `ed::contour::interdependent CONTEXT 0 500p 10p {0 10p 20p 50p 100p} ?STRIKE?` | The interdependent contour: S0, H0 and the least hold at each setup S0 + d of the data pulse that captures the given value. | dict |
+| `ed::sweep dfxtp_1 -slews {{500p 500p}}` | Setup and hold of both data edges under the session strike, on each of its diffusions, over its charges and t_skew grid, with band edges, onsets, refinement and zones (section 3.1). | SETU state, curves |
+| `ed::write_lut out/setu` | Writes the SETU table of each swept cell as CSV, named from the kit state with `_rcx` for the extracted netlist. | CSV per cell |
+| `ed::lut::value POINTS SELECTOR Q TSKEW` | Bilinear interpolation of a table read back by `ed::lut::read`, refused in a grid cell with a corner that has no value. | seconds |
 | `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. | `.lib` |
 | `ed::classes::reference CONFIG LIBDIR tt JOBS` | Runs signoff's reference check on an unfiltered library through the netlist's own configuration and returns its `models/reference.tt.csv`. | CSV path |
 | `ed::classes::judge CLASSES HELD BOUND` | Judges the class medians of the CSV (`ed::classes::measure [ed::classes::read CSV]`) against the bound, for every class that the library holds. | written or left out per cell |
@@ -62,7 +66,7 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 
 Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Values take SPICE suffixes (f, p, n, u, m, k, meg), with the unit implied by the option. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
 
-The commands `ed::sweep_device`, `ed::fit`, `ed::predict`, `ed::resize` and `ed::write_lut` are not built yet. Each stands in `signoff/pending` under `scope:cmd:NAME`, as do the hit sweeps and the other five cells.
+The commands `ed::sweep_device`, `ed::fit`, `ed::predict` and `ed::resize` are not built yet. Each stands in `signoff/pending` under `scope:cmd:NAME`, as do the worst_q library and the other five cells.
 
 ## 3. Method in brief
 
@@ -99,6 +103,29 @@ The measurement conventions are listed below. Thresholds and the driver waveform
 
 The load on Q and the settling time of the reference were measured against the kit's constraint tables with `flows/conventions.tcl`, and neither brings the constraint medians within their goals (section 5). `flows/kitpoints.tcl` places the data edge at the kit's own setup or hold value at every entry, after `signoff run` on the configuration of that netlist, and reports the delay against the settled reference or the lack of a capture.
 
+### 3.1 Hit sweep and SETU table
+
+`ed::sweep` searches setup and hold of both data edges at each (charge, t_skew, diffusion) point of the session strike, against the reference taken with the same hit and the data settled, and records the hit's own delay push-out (that reference over the no-hit one) beside each point. A point whose settled reference does not capture the new value is `upset`, and a search whose bracket ends both fail or both pass is `unbounded` or `unconstrained`. None of these carries a value, and no value is invented for them. Along a row of t_skew the nearest known value narrows the bracket to plus or minus 40 ps, which is widened to the full bracket when it does not bracket. The points of one curve (cell, pin, arc, data edge, slews, load and diffusion) always form a full grid in t_skew and charge, so every row is searched at every t_skew that any row gains.
+
+The sweep then applies the rules listed below, in this order.
+
+| Step | Rule | Floor |
+|---|---|---|
+| Band edges | every edge between an `ok` point and an `upset` or `unbounded` one is bisected with full searches | 0.5 ps |
+| Onset and guard band | unbounded points between the last `ok` point and an upset band form the guard band (status `guard`), and the edge of the upset band is bisected with settled transients; the onset is its end that does not upset | 0.5 ps |
+| t_skew refinement | the midpoint of each interval with two `ok` ends is searched directly, and the interval is split while it misses the straight line by more than 5% or 2 ps in any row | 1.25 ps |
+| Charge refinement | the same rule across neighbouring charges, at every t_skew with two `ok` ends | 1 fC |
+| Band edges again | for the rows that charge refinement added | 0.5 ps |
+| Zones | t1 and t2 per curve from one transient without a hit, with the data at its no-hit setup or hold | |
+
+t1 is t_clock - t_data + tau/2 and t2 is t_clock - t_gate + tau/2, where t_data and t_gate are the times at which the data node of the input stage (between M1 and M2 of the role table) and the first of the clocked gates (of M2 and M3) have moved 10% of the supply away from their rail, taken with `meas` in the deck. A hit peaks tau/2 after it starts, so zone 3 holds the points whose peak falls after the gates move (t_skew at most t2), zone 2 those whose peak falls after the data node moves (up to t1) and zone 1 the rest. A dip is the least local minimum of setup in zone 2 of a row. The report says so where no dip or onset is found.
+
+The table is proven at unseen points, a third of the way into intervals in both t_skew and charge, where no search of the sweep has run. In each curve and interval of charge they lie in the first and in the middle t_skew interval whose four corners hold values, a choice that reads only the grid and its statuses. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. Near the onset of upset, setup and hold grow without bound as the charge rises, so a straight line between rows 1.25 fC apart can miss by several times the bound. A row of charge whose interval misses is therefore left out of the table with every row above it, the smaller table is judged again at its own unseen points, and each curve that lost rows stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx` with the point that missed. The floors and the bound are never changed to keep a row.
+
+The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (3.1 ps for a falling D) and the onsets of upset at 10 fC. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
+
+`signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at its unseen points with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
+
 ## 4. Outputs
 
 Generated files are placed under `out/` and `build/`, which git ignores. The locations are listed below.
@@ -106,7 +133,9 @@ Generated files are placed under `out/` and `build/`, which git ignores. The loc
 | Path | Contents |
 |---|---|
 | `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`), holding only cells whose classes all pass |
-| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._rcx.txt`) a library, the hit study report and the bench report |
+| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._rcx.txt`) a library, the hit study report, the SETU report and the bench report |
+| `out/setu/` | the SETU tables, one CSV a cell and netlist |
+| `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded |
 | `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
 | `build/measure/` | `edgestrike.rows` and `edgestrike_rcx.rows`, the pending rows of the cells left out |
 | `build/signoff/` | signoff's folders, among them `edgestrike-measure/models/reference.tt.csv` of the measurement run |
