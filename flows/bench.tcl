@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.tcl  run cost of the no-hit tables on both netlists
+# bench.tcl  run cost of the no-hit tables and the hit sample
 # ----------------------------------------------------------------------------
 # Run as: bin/edgestrike flows/bench.tcl ?-jobs 2? ?-cell dfxtp_1?
 # Each netlist is characterised from an empty cache of its own, so every
@@ -33,6 +33,19 @@ foreach kind {plain extracted} {
         [format %.0f [expr {100.0 * [dict get $stats tran_seconds] / $busy}]] [format %.0f $wall]]
 }
 
+# CI hit sample, from an empty cache of its own
+set folder [file join $::ed::root build bench sample]
+file delete -force $folder
+set start [clock milliseconds]
+set output [exec [info nameofexecutable] [file join $::ed::root bin edgestrike] flows/ci_sample.tcl \
+    -jobs $jobs -out [file join $folder out] -cache [file join $folder cache] 2>@stderr]
+set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+if {![regexp {searches (\d+), transients (\d+), simulated (\d+), from the cache \d+, model loads (\d+), transient share (\d+)%} \
+        $output -> searches transients points loads share]} {
+    ed::util::fail "flows/ci_sample.tcl printed no run counts"
+}
+set sample [list $searches $transients $points $loads $share [format %.0f $wall]]
+
 # Report
 set lines {}
 lappend lines "edgestrike run cost, [dict get $options cell] no-hit tables at tt, $jobs jobs"
@@ -44,6 +57,10 @@ foreach row $rows {
     set perSearch [expr {$least == $most ? $least : "$least to $most"}]
     lappend lines [format "%-10s %9d %17s %11d %12d %18s %9s" $kind $searches $perSearch $points $loads $share $wall]
 }
+lappend lines ""
+lassign $sample searches transients points loads share wall
+lappend lines "CI hit sample (flows/ci_sample.tcl): $searches searches of [format %.1f [expr {double($transients) / $searches}]] transients on average,"
+lappend lines "$points points simulated, $loads model loads, transient share $share%, wall $wall s"
 lappend lines ""
 lappend lines "Transients per search count the reference delay, the two bracket ends and the halvings."
 lappend lines "The transient share is the time workers spent on points over the time spent on points and model loads."

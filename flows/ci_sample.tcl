@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # ci_sample.tcl  CI hit sample of extracted dfxtp_1
 # ----------------------------------------------------------------------------
-# Run as: bin/edgestrike flows/ci_sample.tcl ?-jobs N? ?-out out?
+# Run as: bin/edgestrike flows/ci_sample.tcl ?-jobs N? ?-out out? ?-cache DIR?
 #
 # The D pin of extracted dfxtp_1 at the centre constraint entry (clock and
 # data slew 0.5 ns, 1.7 fF on Q), setup and hold of both data edges on both
@@ -11,8 +11,11 @@
 # is taken without a hit and at the worst setup under 10 fC on the n
 # diffusion.
 
-set options [ed::util::options $argv [dict create jobs 0 out out] flows/ci_sample.tcl]
+set options [ed::util::options $argv [dict create jobs 0 out out cache ""] flows/ci_sample.tcl]
 set out [dict get $options out]
+if {[dict get $options cache] ne ""} {
+    set ed::cache::dir [dict get $options cache]
+}
 set kit [ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto]
 set cell [ed::cell dfxtp_1 -node auto -kind extracted -netlist [ed::extract::run dfxtp_1]]
 set run "make lib (flows/ci_sample.tcl)"
@@ -124,7 +127,11 @@ file mkdir [file dirname $picture]
 ed::report::picture $picture [dict get [ed::util::state setu] [dict get $cell name]]
 
 set statistics [ed::run::statistics]
-puts "searches [llength $::ed::contour::searches], transients [::tcl::mathop::+ 0 {*}$::ed::contour::searches], simulated [dict get $statistics points], from the cache [dict get $statistics hits], model loads [dict get $statistics loads]"
+set busy [expr {[dict get $statistics tran_seconds] + [dict get $statistics load_seconds]}]
+puts [format "searches %d, transients %d, simulated %d, from the cache %d, model loads %d, transient share %.0f%%" \
+    [llength $::ed::contour::searches] [::tcl::mathop::+ 0 {*}$::ed::contour::searches] \
+    [dict get $statistics points] [dict get $statistics hits] [dict get $statistics loads] \
+    [expr {$busy > 0 ? 100.0 * [dict get $statistics tran_seconds] / $busy : 0}]]
 puts "wrote [join $tables {, }]"
 puts "wrote $report"
 puts "wrote $picture"

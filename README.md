@@ -183,13 +183,16 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2` and `make signoff-rcx JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2` and `make signoff-hit JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`, while other simulations shared the machine) the job took 1307 s at commit bda49bc: 970 s for `make lib` (of which about 600 s for the hit sample), 176 s for `make test` (665 passed, one listed miss), and 111 s, 7 s and 40 s for the three sign-off steps.
 
 ## 6. Speed
 
-The run cost of the no-hit tables of dfxtp_1 with two ngspice jobs on two cores is listed below (run `taskset -c 6,7 bin/edgestrike flows/bench.tcl -jobs 2`, report `out/reports/bench.txt`). A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The transients count 28 more for the input edge energies, and the eight leakage states are eight decks of one operating point each, which is why a netlist needs 10 model loads.
+The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from an empty cache of its own with two ngspice jobs on two cores, is listed below (run `taskset -c 6,7 bin/edgestrike flows/bench.tcl -jobs 2`, report `out/reports/bench.txt`, on a machine that was running other simulations at the same time). A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each with the full bracket and 12 with a bracket narrowed to plus or minus 40 ps. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The no-hit transients count 28 more for the input edge energies, and the eight leakage states are eight decks of one operating point each, which is why a netlist needs 10 model loads.
 
-| Netlist | Searches | Transients per search | Transients | Model loads | Share of ngspice time in transient analysis | Wall time |
+| Run | Searches | Transients per search | Transients | Model loads | Share of ngspice time in transient analysis | Wall time |
 |---|---|---|---|---|---|---|
-| plain | 120 | 2 to 16 | 2068 | 10 | 79% | 171 s |
-| extracted | 120 | 2 to 16 | 2068 | 10 | 83% | 171 s |
+| no-hit tables, plain | 120 | 2 to 16 | 2068 | 10 | 74% | 121 s |
+| no-hit tables, extracted | 120 | 2 to 16 | 2068 | 10 | 79% | 127 s |
+| CI hit sample, extracted | 859 | 11.5 on average | 7889 | 13 | 95% | 745 s |
+
+The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Band edges, refinement and the rows that charge refinement adds bring it to 859 searches, with the direct searches at the unseen points and the interdependent contours counted. Section 14 of the plan estimated about 370 searches for a sample of one entry and 4,400 searches a pin for the full library of one netlist; the full library has not been run yet.
