@@ -18,21 +18,7 @@ if {$table eq ""} {
 }
 set written [ed::lut::read $table]
 
-# signoff's own models and netlist, and a fresh cache and netlist folder
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set folder $::env(SIGNOFF_DIR)
-    dict set kit header_file $::env(SIGNOFF_HEADER)
-    ed::util::setstate kit $kit
-    set netlist $::env(SIGNOFF_NETLIST)
-} else {
-    set folder [file join $::ed::root build bench unseen]
-    file delete -force $folder
-    set netlist [ed::extract::run dfxtp_1]
-}
-set ed::cache::dir [file join $folder cache]
-set ed::cell::folder [file join $folder netlists]
-file mkdir $ed::cache::dir
-
+set netlist [ed::extract::bench dfxtp_1 [file join $::ed::root build bench unseen]]
 set cell [ed::cell dfxtp_1 -node auto -kind extracted -netlist $netlist]
 set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs [dict get $options jobs] \
     -run "flows/unseen.tcl -table [file tail $table]"]

@@ -431,7 +431,7 @@ test lut-6.1 {run, kit, netlist, criterion, borrowed tau and refined count} -bod
 test lut-6.2 {zone boundaries per curve, aligned} -body {
     set text [report 6.2 [result]]
     lrange [split $text \n] 10 14
-} -result {{Curves and zone boundaries (slews, t1 and t2 in ps, load in fF)} {  curve  pin  arc    edge  clock slew  data slew  load  diffusion         t1         t2} {      1  D    hold   fall        10.0       10.0   1.7  n          not found  not found} {      2  D    setup  fall        10.0       10.0   1.7  n               50.0      250.0} {      3  D    setup  fall        10.0       10.0   1.7  p          not found  not found}}
+} -result {{Curves and zone boundaries (slews, t1 and t2 in ps, load in fF)} {  curve  pin  arc    edge  clock slew  data slew  load  diffusion         t1         t2} {      1  D    hold   fall        10.0       10.0   1.7  n          not found  not found} {      2  D    setup  fall        10.0       10.0   1.7  n              250.0       50.0} {      3  D    setup  fall        10.0       10.0   1.7  p          not found  not found}}
 
 test lut-6.3 {the dip and the onset where found} -body {
     set text [report 6.3 [result]]

@@ -174,3 +174,29 @@ proc ed::extract::check {netlist cell kitspice {layout {}}} {
     }
     return $extracted
 }
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+# Netlist, models, cache and netlist folder of a bench. Under signoff the
+# bench runs on signoff's own header and netlist in its folder; run by hand
+# it takes the project's extraction in FOLDER, emptied first. Either way the
+# cache starts empty, so every point is simulated afresh.
+proc ed::extract::bench {cell folder} {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+        set kit [ed::util::state kit]
+        dict set kit header_file $::env(SIGNOFF_HEADER)
+        ed::util::setstate kit $kit
+        set netlist $::env(SIGNOFF_NETLIST)
+    } else {
+        file delete -force $folder
+        set netlist [ed::extract::run $cell]
+    }
+    set ::ed::cache::dir [file join $folder cache]
+    set ::ed::cell::folder [file join $folder netlists]
+    file delete -force $::ed::cache::dir
+    file mkdir $::ed::cache::dir
+    return $netlist
+}

@@ -869,11 +869,13 @@ proc ed::report::picture {path result args} {
                 }
             }
 
-            # Shades and labels are cut to the panel, because a label outside
-            # the x range is still drawn and would land in the next panel
+            # Zone 3 lies at and below t2, zone 2 up to t1 and zone 1 above,
+            # as ed::sweep::zoneof places points. Shades and labels are cut to
+            # the panel, because a label outside the x range is still drawn
+            # and would land in the next panel.
             if {[llength $bounds]} {
-                lassign [lsort -real $bounds] t1 t2
-                set spans [list 1 $left $t1 2 $t1 $t2 3 $t2 $right]
+                lassign $bounds t1 t2
+                set spans [list 3 $left $t2 2 $t2 $t1 1 [expr {max($t1, $t2)}] $right]
                 foreach {zone from to} $spans {
                     set from [expr {max($from, $left)}]
                     set to [expr {min($to, $right)}]

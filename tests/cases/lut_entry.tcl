@@ -16,7 +16,7 @@ onsets {
 }
 zones {
     {cell sky130_fd_sc_hd__dfxtp_1 pin D arc setup edge fall clock_slew 10e-12 data_slew 10e-12 load 1.7e-15 diff n
-     t1 50e-12 t2 250e-12}
+     t1 250e-12 t2 50e-12}
 }
 dips {
     {cell sky130_fd_sc_hd__dfxtp_1 pin D arc setup edge fall clock_slew 10e-12 data_slew 10e-12 load 1.7e-15 diff n
