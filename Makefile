@@ -16,7 +16,7 @@ CLASSES := out/reports/classes_tt_025C_1v80_nohit.txt \
 STUDY   := out/reports/hitstudy_tt_025C_1v80.txt
 SETU    := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
 
-.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit bench samples clean tools
+.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-device bench samples clean tools
 
 # ----------------------------------------------------------------------------
 # Main targets
@@ -32,7 +32,7 @@ test: tools
 
 # A written library with no cell is not signed off; flows/signoff.tcl runs
 # its measurement run instead and says so
-signoff: signoff-plain signoff-rcx signoff-hit
+signoff: signoff-plain signoff-rcx signoff-hit signoff-device
 
 signoff-plain:
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) \
@@ -45,6 +45,9 @@ signoff-rcx:
 signoff-hit:
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_hit.toml \
 	    -rows build/measure/setu.rows -prefix setu: -jobs $(JOBS)
+
+signoff-device:
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_device.toml -jobs $(JOBS)
 
 bench: tools
 	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs $(JOBS)

@@ -59,8 +59,11 @@ fourteen findings are listed in the table below.
      - The fit is also checked at the deepest excursion that predict
        reaches. Every point outside 60 mV is listed, and the report states
        the excursion up to which the model held.
-     - Not built yet (``scope:cmd:fit``, ``scope:cmd:predict``,
-       ``scope:bench:prediction``).
+     - ``tests/device.test`` checks both fits at 0.1, 0.4, 0.6 and 0.9 V
+       (device-4.5 misses at 0.9 V and is listed in ``signoff/pending``).
+       The predict bench of ``signoff/edgestrike_device.toml`` (``make
+       signoff-device``) lists every point outside the domain with its error
+       and states the excursion up to which the model held (L12).
    * - R4
      - ``-node auto`` looked only for an input transmission gate, so it
        stopped on dlxtn_1 and dlclkp_2, whose input stage is a clocked
@@ -81,11 +84,13 @@ fourteen findings are listed in the table below.
      - The length fault is planted on X21, resize refuses out-of-bin sizes
        by name, and the type names the family of the first device of the
        path.
-     - Partly. ``tests/cell.test`` resolves master_pd to X21, X17 and X4 by
-       their terminals. The type check is not built yet
-       (``scope:cmd:sweep_device``), nor the size refusal
-       (``scope:cmd:resize``) or the length fault
-       (``scope:fault:pulldown_length``).
+     - ``tests/cell.test`` resolves master_pd to X21, X17 and X4 by their
+       terminals, and ``tests/device.test`` checks the family of the first
+       device, with special_nfet_01v8 accepted for nfet_01v8. The length
+       fault doubles X21 where the netlist is read and is caught by the
+       kept fit (device-5.1, fault ``pulldown_length`` of
+       ``signoff/edgestrike_device.toml``). The size refusal is not built
+       yet (``scope:cmd:resize``).
    * - R6
      - 10 fC on the n diffusion of plain dfxtp_1 upsets from -200 to 175 ps
        and is unbounded at 200 ps, but the onset was reported at -200 ps,
@@ -442,6 +447,34 @@ hold for each table entry.
      - ``make lib`` (``flows/ci_sample.tcl``), ``samples/setu_dfxtp_1_tt_025C_1v80_rcx.txt``,
        ``make signoff-hit`` (unseen bench), ``tests/sweep.test``
        (sweep-5.1 to 5.7)
+   * - L11
+     - The Shichman-Hodges fit repeats its point selection
+       (0 < Vds <= (Vgs - Vth) / 2) until Vth settles. For master_pd of
+       dfxtp_1 on Vds grids of 20, 10, 5 and 4 mV the selection alternates
+       between two sets, and Vth between 0.2132 and 0.2323 V on the 20 mV
+       grid, so the fit never settles.
+     - medium
+     - The fit refuses a result that does not settle in 10 rounds, as
+       specified, and the sweep's default Vds step is 7.5 mV, on which both
+       paths settle (master_pd in 8 rounds, master_pu in 9). That the result
+       depends on the grid shows that the series path has no single
+       threshold, as L12 finds from the currents.
+     - ``tests/device.test`` (device-3.3 on the 20 mV grid, the fits on the
+       default grid)
+   * - L12
+     - The master_pd fit (k 1.309e-4 A/V^2, Vth 0.2207 V on both netlists)
+       gives 0.895 times the cell current at Vds 0.1 V, past the 10% of
+       the check, while master_pu (k 3.387e-5 A/V^2, Vth 0.4286 V) gives
+       0.979. At 0.9 V the ratios are 1.327 and 1.139.
+     - medium
+     - None, and no bound is changed. master_pd is X21 in series with the
+       pass pair X17/X4, whose gate stays at the supply, so its current
+       grows more slowly with Vgs than one device would. The failing checks
+       stay in as listed misses. The prediction still holds within 47.7 mV
+       inside its domain (limit 60 mV), run ``make signoff-device``, with
+       C_node 4.00 fF by charge against 4.06 fF by the ac susceptance.
+     - ``tests/device.test`` (device-4.1, 4.2 and 4.5, listed in
+       ``signoff/pending``), ``make signoff-device``
 
 4. Findings after the first build
 =================================

@@ -2,8 +2,8 @@
 # signoff.tcl  sign-off of one configuration and its left-out parts
 # ----------------------------------------------------------------------------
 # Run as: bin/edgestrike flows/signoff.tcl -config signoff/NAME.toml
-#         -rows FILE -prefix KEY ?-library out/lib/LIB? ?-measure build/measure?
-#         ?-jobs N?
+#         ?-rows FILE -prefix KEY? ?-library out/lib/LIB?
+#         ?-measure build/measure? ?-jobs N?
 
 set options [ed::util::options $argv [dict create \
     config  "" \
@@ -12,10 +12,11 @@ set options [ed::util::options $argv [dict create \
     library "" \
     measure build/measure \
     jobs    0] flows/signoff.tcl]
-foreach key {config rows prefix} {
-    if {[dict get $options $key] eq ""} {
-        ed::util::fail "flows/signoff.tcl: -$key is required"
-    }
+if {[dict get $options config] eq ""} {
+    ed::util::fail "flows/signoff.tcl: -config is required"
+}
+if {([dict get $options rows] eq "") != ([dict get $options prefix] eq "")} {
+    ed::util::fail "flows/signoff.tcl: -rows and -prefix go together"
 }
 set config  [dict get $options config]
 set library [dict get $options library]
@@ -28,15 +29,18 @@ set jobs [expr {[dict get $options jobs] > 0 ? [list -j [dict get $options jobs]
 # Left-out parts
 # The rows that make lib produced must equal the committed ones, so that a
 # part that comes within its bounds is written again at once.
-set produced  [ed::classes::produced [dict get $options rows]]
-set committed [ed::classes::committed signoff/pending [dict get $options prefix]]
-set differences [ed::classes::compare $produced $committed]
-if {[llength $differences]} {
-    puts "==== $config: the parts left out differ from signoff/pending"
-    foreach line $differences {
-        puts "  $line"
+set committed {}
+if {[dict get $options rows] ne ""} {
+    set produced  [ed::classes::produced [dict get $options rows]]
+    set committed [ed::classes::committed signoff/pending [dict get $options prefix]]
+    set differences [ed::classes::compare $produced $committed]
+    if {[llength $differences]} {
+        puts "==== $config: the parts left out differ from signoff/pending"
+        foreach line $differences {
+            puts "  $line"
+        }
+        exit 1
     }
-    exit 1
 }
 
 # A written library with no cell cannot be signed off, so its measurement

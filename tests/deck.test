@@ -29,7 +29,7 @@ test deck-fill-2 {a placeholder left without a value is an error} -body {
 
 test deck-fill-3 {an unknown template names the accepted ones} -body {
     errorof {ed::deck::fill nosuch {}}
-} -result {unknown deck template 'nosuch'; accepted: ff_leakage, ff_timing, strike_polarity}
+} -result {unknown deck template 'nosuch'; accepted: device_cell, device_dc, ff_leakage, ff_timing, node_held, strike_polarity}
 
 test deck-fill-4 {a template must begin with a title line} -body {
     write [file join $folder notitle.sp] ".option scale=1e-6\n.end\n"

@@ -9,7 +9,7 @@ namespace eval ed {
 }
 
 # Load order follows the data flow
-foreach part {util kit netlist cell extract strike deck cache run interp search contour interdependent sweep liberty classes lut report} {
+foreach part {util kit netlist cell extract strike deck cache run interp search contour interdependent sweep device liberty classes lut report predict} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

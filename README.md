@@ -36,7 +36,7 @@ The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool 
 |---|---|
 | `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
 | `test` | `tclsh tests/all.tcl` |
-| `signoff` | `signoff-plain`, `signoff-rcx` and `signoff-hit`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml` or `signoff/edgestrike_hit.toml` (section 5) |
+| `signoff` | `signoff-plain`, `signoff-rcx`, `signoff-hit` and `signoff-device`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml`, `signoff/edgestrike_hit.toml` or `signoff/edgestrike_device.toml` (section 5) |
 | `bench` | `bin/edgestrike flows/bench.tcl -jobs $(JOBS)` |
 | `samples` | copies both written libraries, both class reports, the hit study report and the SETU report to `samples/`, and both measurement libraries to `samples/measure/` |
 | `clean` | removes `out/` and `build/` |
@@ -59,6 +59,10 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 | `ed::sweep dfxtp_1 -slews {{500p 500p}}` | Setup and hold of both data edges under the session strike, on each of its diffusions, over its charges and t_skew grid, with band edges, onsets, refinement and zones (section 3.1). | SETU state, curves |
 | `ed::write_lut out/setu` | Writes the SETU table of each swept cell as CSV, named from the kit state with `_rcx` for the extracted netlist. | CSV per cell |
 | `ed::lut::value POINTS SELECTOR Q TSKEW` | Bilinear interpolation of a table read back by `ed::lut::read`, refused in a grid cell with a corner that has no value. | seconds |
+| `ed::sweep_device nfet_01v8 -from-cell dfxtp_1 -inst master_pd` | DC sweep of a restoring path of the struck node with its netlist lines, over the gate of its data device and the node voltage (section 3.2). | I-V table |
+| `ed::fit shichman -vds linear` | Shichman-Hodges fit of the last sweep in the linear region; `ed::fit::check FIT VDS` compares it with the path inside the full cell. | k, Vth, points, residual |
+| `ed::node_capacitance dfxtp_1` | C_node of the struck node by charge; `ed::node_capacitance::check` adds the ac susceptance at 1 GHz. | farads |
+| `ed::predict dfxtp_1 -tskew 50p -q 10f -diff n` | Forward Euler of the KCL model of the struck node up to the clock edge; `ed::predict::simulated` runs the same hit in ngspice. | node voltage, excursion |
 | `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. | `.lib` |
 | `ed::classes::reference CONFIG LIBDIR tt JOBS` | Runs signoff's reference check on an unfiltered library through the netlist's own configuration and returns its `models/reference.tt.csv`. | CSV path |
 | `ed::classes::judge CLASSES HELD BOUND` | Judges the class medians of the CSV (`ed::classes::measure [ed::classes::read CSV]`) against the bound, for every class that the library holds. | written or left out per cell |
@@ -66,7 +70,7 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 
 Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Values take SPICE suffixes (f, p, n, u, m, k, meg), with the unit implied by the option. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
 
-The commands `ed::sweep_device`, `ed::fit`, `ed::predict` and `ed::resize` are not built yet. Each stands in `signoff/pending` under `scope:cmd:NAME`, as do the worst_q library and the other five cells.
+The command `ed::resize` is not built yet and stands in `signoff/pending` under `scope:cmd:resize`, as do the worst_q library and the other five cells.
 
 ## 3. Method in brief
 
@@ -126,6 +130,23 @@ The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at t
 
 `signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at its unseen points with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
 
+### 3.2 Restoring devices and prediction
+
+The struck node is restored by the input stage of the master: the pull-up path `master_pu` (X5 in series with the pass pair X4/X17 of the kit netlist) after a hit on the n diffusion, and the pull-down path `master_pd` (X21 with X17/X4) after one on the p diffusion. `ed::sweep_device` places the devices of a path with their own netlist lines in a DC deck, holds the clocked gates at their levels with the clock low, and sweeps the gate of the data device from vdd/2 to vdd in 0.1 V steps and the node from the rail in 7.5 mV steps. The type named must be the family of the rail-side device. `ed::fit` fits I = k ((Vgs - Vth) Vds - Vds^2 / 2) by least squares over the points with 0 < Vds <= (Vgs - Vth) / 2, repeating the selection until Vth moves by less than 0.1 mV, in at most 10 rounds. A fit that does not settle or keeps fewer than 5 points is an error. On coarser grids the master_pd selection of dfxtp_1 alternates between two sets and never settles (design review, L11).
+
+C_node is measured by charge, with the cell held at its stored level and a source on the node ramping it by 0.2 V over 100 ps and over 200 ps: C = (2 Q_T - Q_2T) / dV removes the conduction current. `ed::predict` integrates C dV/dt = I_hit - I_restore(V) by forward Euler in 2000 steps from the hit to the clock edge, with the linear form of the fit below Vds = Vgs - Vth and the saturated form above it, at Vgs = vdd. The one-node model holds only while the restoring path behaves as one device. Its domain is fixed before any comparison: a point lies inside it while the predicted node voltage stays on its stored side of the trip voltage of the storage inverter, taken once per cell by a DC sweep.
+
+The figures of extracted dfxtp_1 at tt are listed below (run `make signoff-device`, whose bench is `flows/prediction.tcl`).
+
+| Figure | master_pd | master_pu |
+|---|---|---|
+| k | 1.309e-4 A/V^2 | 3.387e-5 A/V^2 |
+| Vth | 0.2207 V | 0.4286 V |
+| Fitted over cell current at Vds 0.1 V | 0.895 | 0.979 |
+| Fitted over cell current at Vds 0.9 V | 1.327 | 1.139 |
+
+C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
+
 ## 4. Outputs
 
 Generated files are placed under `out/` and `build/`, which git ignores. The locations are listed below.
@@ -183,7 +204,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2` and `make signoff-hit JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`, while other simulations shared the machine) the job took 1307 s at commit bda49bc: 970 s for `make lib` (of which about 600 s for the hit sample), 176 s for `make test` (665 passed, one listed miss), and 111 s, 7 s and 40 s for the three sign-off steps.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`, while other simulations shared the machine) the job took 1307 s at commit bda49bc: 970 s for `make lib` (of which about 600 s for the hit sample), 176 s for `make test` (665 passed, one listed miss), and 111 s, 7 s and 40 s for the three sign-off steps.
 
 ## 6. Speed
 
