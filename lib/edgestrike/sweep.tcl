@@ -132,7 +132,6 @@ proc ed::sweep::row {context id charge tskews} {
     variable curves
     variable found
     set curve [dict get $curves $id]
-    set guess ""
     foreach tskew $tskews {
         set guess [nearest $curve $charge $tskew]
         if {[info exists last] && [ok $last]} {

@@ -158,7 +158,7 @@ Generated files are placed under `out/` and `build/`, which git ignores. The loc
 | `out/setu/` | the SETU tables, one CSV a cell and netlist |
 | `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded |
 | `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
-| `build/measure/` | `edgestrike.rows` and `edgestrike_rcx.rows`, the pending rows of the cells left out |
+| `build/measure/` | `edgestrike.rows`, `edgestrike_rcx.rows` and `setu.rows`, the pending rows of the cells and the SETU rows left out |
 | `build/signoff/` | signoff's folders, among them `edgestrike-measure/models/reference.tt.csv` of the measurement run |
 | `build/extract/` | the project's Magic extraction of each cell |
 | `build/` | per-cell netlists, run folders, the measure cache and test scratch folders |
@@ -168,7 +168,7 @@ Every Liberty header names the run that made it, the netlist kind, the criterion
 
 ## 5. Verification
 
-`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations.
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
 
 ### 5.1 Arc classes
 
@@ -194,7 +194,7 @@ dfxtp_1 is therefore left out of both written libraries, which hold no cell. The
 
 ### 5.2 Sign-off
 
-`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a cell whose classes come within their bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,rebuilt,faults`, which fails CI when any of those checks fails. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
+`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells, and of SETU rows left out, that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a part that comes within its bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,rebuilt,faults`, which fails CI when any of those checks fails. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
 
 The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed below.
 
@@ -204,7 +204,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`, while other simulations shared the machine) the job took 1307 s at commit bda49bc: 970 s for `make lib` (of which about 600 s for the hit sample), 176 s for `make test` (665 passed, one listed miss), and 111 s, 7 s and 40 s for the three sign-off steps.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1434 s at commit 3af7865: 1009 s for `make lib` (of which about 640 s for the hit sample), 194 s for `make test` (701 passed, four listed misses), and 116 s, 7 s, 38 s and 68 s for the four sign-off steps.
 
 ## 6. Speed
 
