@@ -210,9 +210,7 @@ proc settled {tskew} {
 proc levels {times} {
     set stage [ed::sweep::stage $::cell]
     set nets [concat [dict get $stage data] [dict get $stage clock]]
-    set deck [ed::deck::fill ff_timing [dict replace [ed::contour::deck_values $::kit $::cell $::context 1] \
-        CLOCK0 0 DATA0 0 SIDE "" HIT "" POINT "" \
-        PROBES " [join [lmap net $nets {string cat v(x1.[string tolower $net])}]]"]]
+    set deck [ed::contour::deck $::kit $::cell $::context 1 "" "" $nets]
     set bench [ed::contour::prepare $::context setup 0 10e-12 10e-12]
     set clock [dict get $bench clock_time]
     set value [dict get $::curve zones nohit]

@@ -270,7 +270,8 @@ proc ed::contour::context {kit cell options} {
     return $context
 }
 
-proc ed::contour::deck {kit cell context q0 point {struck ""}} {
+# PROBES names internal nets of the cell that the deck saves for its measures
+proc ed::contour::deck {kit cell context q0 point {struck ""} {probes {}}} {
     set values [deck_values $kit $cell $context $q0]
     dict set values CLOCK0     0
     dict set values DATA0      0
@@ -278,7 +279,7 @@ proc ed::contour::deck {kit cell context q0 point {struck ""}} {
     # The struck deck carries a silent hit source that each point shapes
     dict set values HIT        [expr {$struck eq "" ? "" : "Ihit x1.$struck 0 PWL(0 0 1 0)"}]
     dict set values POINT      $point
-    dict set values PROBES     ""
+    dict set values PROBES     [join [lmap net $probes {string cat " v(x1.[string tolower $net])"}] ""]
     return [ed::deck::fill ff_timing $values]
 }
 

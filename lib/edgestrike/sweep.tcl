@@ -626,10 +626,8 @@ proc ed::sweep::zone {context id} {
     set stage [stage [dict get $context cell]]
     set vdd [dict get $context vdd]
     set q0 [expr {!$new}]
-    set deck [ed::deck::fill ff_timing [dict replace [ed::contour::deck_values [dict get $context kit] \
-        [dict get $context cell] $context $q0] \
-        CLOCK0 0 DATA0 0 SIDE "" HIT "" POINT "" \
-        PROBES " [join [lmap net [concat [dict get $stage data] [dict get $stage clock]] {string cat v(x1.[string tolower $net])}]]"]]
+    set deck [ed::contour::deck [dict get $context kit] [dict get $context cell] $context $q0 "" "" \
+        [concat [dict get $stage data] [dict get $stage clock]]]
     set bench [ed::contour::prepare $context $arc $new $clockSlew $dataSlew]
     set clockTime [dict get $bench clock_time]
     if {$arc eq "setup"} {
