@@ -241,19 +241,7 @@ proc ed::contour::context {kit cell options} {
     dict set context data $data
     dict set context output $output
 
-    # Ports in subcircuit order
-    set ports {}
-    foreach port [dict get $cell ports] {
-        if {[dict exists $table pins $port]} {
-            lappend ports [string tolower $port]
-        } elseif {[dict exists $table supplies $port]} {
-            set type [dict get $table supplies $port pg_type]
-            lappend ports [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
-        } else {
-            ed::util::fail "port $port of [dict get $cell name] is neither a pin nor a supply of its role table"
-        }
-    }
-    dict set context ports [join $ports]
+    dict set context ports [ports $cell]
 
     # One deck per stored output level. With the clock inactive the master
     # follows the data, so only the nets that hold Q are given a .nodeset and
@@ -268,6 +256,24 @@ proc ed::contour::context {kit cell options} {
     dict set context struck $struck
     dict set context node [dict get $cell node]
     return $context
+}
+
+# Nets of the testbench in the subcircuit's port order: pins by their own
+# names, supplies and wells on vpwr or vgnd
+proc ed::contour::ports {cell} {
+    set table [dict get $cell table]
+    set ports {}
+    foreach port [dict get $cell ports] {
+        if {[dict exists $table pins $port]} {
+            lappend ports [string tolower $port]
+        } elseif {[dict exists $table supplies $port]} {
+            set type [dict get $table supplies $port pg_type]
+            lappend ports [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
+        } else {
+            ed::util::fail "port $port of [dict get $cell name] is neither a pin nor a supply of its role table"
+        }
+    }
+    return [join $ports]
 }
 
 # PROBES names internal nets of the cell that the deck saves for its measures

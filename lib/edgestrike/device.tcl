@@ -722,15 +722,6 @@ proc ed::fit::check {fit vds {vgs {}}} {
 proc ed::fit::celldeck {kit cell} {
     set table [dict get $cell table]
     set clock [dict get $table clock pin]
-    set ports {}
-    foreach port [dict get $cell ports] {
-        if {[dict exists $table pins $port]} {
-            lappend ports [string tolower $port]
-        } else {
-            set type [dict get $table supplies $port pg_type]
-            lappend ports [expr {$type in {primary_power nwell} ? "vpwr" : "vgnd"}]
-        }
-    }
     set inputs {}
     dict for {pin attributes} [dict get $table pins] {
         if {[dict get $attributes direction] eq "input" && $pin ne $clock} {
@@ -745,6 +736,6 @@ proc ed::fit::celldeck {kit cell} {
     dict set values CLOCK     $before
     dict set values INPUTS    [join $inputs \n]
     dict set values NODE      [dict get $cell node]
-    dict set values PORTS     [join $ports]
+    dict set values PORTS     [ed::contour::ports $cell]
     return [ed::deck::fill device_cell $values]
 }

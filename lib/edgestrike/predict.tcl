@@ -89,14 +89,7 @@ proc ed::predict::data_level {cell stored} {
 # a p device gated by the node, each from its own rail to one output that
 # gates a device within two diffusion steps of the node
 proc ed::predict::inverter {cell} {
-    set power {}
-    set ground {}
-    dict for {pin attributes} [dict get $cell table supplies] {
-        switch -- [dict get $attributes pg_type] {
-            primary_power  {lappend power [ed::util::netkey $pin]}
-            primary_ground {lappend ground [ed::util::netkey $pin]}
-        }
-    }
+    lassign [ed::device::supplies $cell] power ground
     set rails [concat $power $ground]
     set node [ed::util::netkey [dict get $cell node]]
 
@@ -194,14 +187,6 @@ proc ed::predict::measured {measures names what} {
     }
 }
 
-proc ed::predict::pwl {breakpoints} {
-    set words {}
-    foreach {time value} $breakpoints {
-        lappend words [format %.6e $time] [format %.6g $value]
-    }
-    return "\[ [join $words { }] \]"
-}
-
 # ============================================================================
 # Node capacitance
 # ============================================================================
@@ -220,7 +205,7 @@ proc ed::predict::ramp_charge {setup stored span} {
     set end [expr {$start + $span}]
     set stop [expr {$end + 0.1 * $span}]
     set commands [join [list \
-        "alter @vnode\[pwl\] = [pwl [list 0 $level $start $level $end $target [expr {$end + $span}] $target]]" \
+        "alter @vnode\[pwl\] = [ed::contour::pwl [list 0 $level $start $level $end $target [expr {$end + $span}] $target]]" \
         "tran [format %.6e [expr {$span / 200.0}]] [format %.6e $stop] 0 [format %.6e [expr {$span / 100.0}]]" \
         "meas tran charge integ i(vnode) from=[format %.6e $start] to=[format %.6e $end]" \
         "meas tran reached find v(x1.$node) at=[format %.6e $end]"] \n]
