@@ -12,7 +12,7 @@
 .option noinit klu gmin=1e-15 reltol=1e-6
 
 * Every storage net starts at its level in the state
-{{NODESET}}
+{{STATE}}
 
 Vpwr  vpwr  0  {{VDD}}
 Vgnd  vgnd  0  0

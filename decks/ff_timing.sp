@@ -10,7 +10,7 @@
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 
 * Stored state before the edge
-{{NODESET}}
+{{STATE}}
 
 * Supplies and stimulus
 Vpwr  vpwr  0  {{VDD}}

@@ -10,7 +10,7 @@
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16
 
 * Stored state before the edge
-{{NODESET}}
+{{STATE}}
 
 * Supplies and held inputs
 Vpwr  vpwr  0  {{VDD}}

@@ -128,10 +128,12 @@ ed::report::picture $picture [dict get [ed::util::state setu] [dict get $cell na
 
 set statistics [ed::run::statistics]
 set busy [expr {[dict get $statistics tran_seconds] + [dict get $statistics load_seconds]}]
-puts [format "searches %d, transients %d, simulated %d, from the cache %d, model loads %d, transient share %.0f%%" \
+puts [format "searches %d, transients %d, simulated %d, from the cache %d, model loads %d, transient share %.0f%%, history runs %d, state loads %d, seconds per transient %.3f" \
     [llength $::ed::contour::searches] [::tcl::mathop::+ 0 {*}$::ed::contour::searches] \
     [dict get $statistics points] [dict get $statistics hits] [dict get $statistics loads] \
-    [expr {$busy > 0 ? 100.0 * [dict get $statistics tran_seconds] / $busy : 0}]]
+    [expr {$busy > 0 ? 100.0 * [dict get $statistics tran_seconds] / $busy : 0}] \
+    $::ed::contour::histories [dict get $statistics states] \
+    [expr {[dict get $statistics points] ? [dict get $statistics tran_seconds] / [dict get $statistics points] : 0}]]
 puts "wrote [join $tables {, }]"
 puts "wrote $report"
 puts "wrote $picture"

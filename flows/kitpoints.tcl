@@ -51,9 +51,8 @@ if {![llength $entries]} {
 
 proc at_kit {context key type new clockSlew dataSlew offset} {
     set bench [ed::contour::prepare $context $type $new $clockSlew $dataSlew]
-    dict with bench {}
-    set measures [ed::contour::point_delay $context $deck $type $new $clock_time $clock_slew \
-        $data_slew $load $stop $offset]
+    set reference [dict get $bench reference]
+    set measures [ed::contour::point_delay $context $bench $offset]
     set ratio none
     if {[dict get $measures delay] ne "failed"
             && [ed::search::level [dict get $measures qend] [dict get $context vdd]] eq $new} {

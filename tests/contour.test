@@ -100,7 +100,9 @@ test contour-context-1 {a cell with a side pin is refused until side states are 
 # Failed measures
 # ----------------------------------------------------------------------------
 
-set context [ed::contour::context $kit $cell {pushout 0.1 constraint_load 1.7e-15 settled 2e-9}]
+# The searches here start from the operating point, so that the replaced
+# simulator below answers every transient and no clocked history runs
+set context [ed::contour::context $kit $cell {pushout 0.1 constraint_load 1.7e-15 settled 2e-9 start op}]
 
 # The simulator is replaced for these tests by one that returns fixed measures
 proc with_measures {measures script} {
@@ -189,9 +191,9 @@ test contour-struck-3 {the hit starts t_skew before the clock threshold and peak
     list [expr {abs([lindex $hit 0] - $start) < 1e-15}] \
         [expr {abs($peak - ($start + 45e-12)) < 2e-12}] \
         [expr {abs($current / (0.484 * 10e-15 / 90e-12) - 1) < 0.02}] \
-        [expr {[dict get $bench deck] eq [dict get $context struck 1]}] \
+        [dict get $bench family] \
         [dict get $bench reference]
-} -result {1 1 1 1 3e-10}
+} -result {1 1 1 struck 3e-10}
 
 test contour-struck-4 {a settled reference that misses the new value is an upset} -body {
     set cases {}

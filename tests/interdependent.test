@@ -6,7 +6,9 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 set ed::cache::dir [file join [scratch interdependent] cache]
 set kit [ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto]
 set cell [ed::cell dfxtp_1 -node auto]
-set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs 2]
+# The modelled flip-flop answers every transient, so its contours start from
+# the operating point and run no clocked history
+set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs 2 -start op]
 set margins {0 10p 20p 50p 100p}
 set strike {charge 10f tau 90p tskew 250p diff n}
 
@@ -173,7 +175,9 @@ test interdependent-refuse-2 {the contour starts its own tasks and refuses to ru
 # Simulated contour
 # ----------------------------------------------------------------------------
 
-# Plain dfxtp_1 at tt, a rising data pulse captured as 1 at 10 ps slews
+# Plain dfxtp_1 at tt, a rising data pulse captured as 1 at 10 ps slews, from
+# the clocked start of the library
+set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs 2]
 set problem [errorof {set contour [ed::contour::interdependent $context 1 10p 10p $margins]}]
 
 # One point once more with a cache of its own, so that the reference and both

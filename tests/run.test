@@ -95,6 +95,56 @@ test run-pool-5 {simulate outside a task is an error} -body {
     errorof {ed::run::simulate "title\n.end\n" "tran 1p 1n"}
 } -result {ed::run::simulate runs inside a task (ed::run::task)}
 
+# ----------------------------------------------------------------------------
+# Parameter states
+# ----------------------------------------------------------------------------
+
+# The capacitor's initial voltage is a parameter placed by each point's state
+set held "rc hold testbench
+.param vstart=0
+Vin in 0 0
+R1 in out 1k
+C1 out 0 1p
+.ic v(out)={vstart}
+.save v(out)
+.control
+set num_threads=1
+.endc
+.end
+"
+
+proc held_point {key start {time 1n}} {
+    set ::found($key) [ed::run::simulate $::held \
+        "tran 10p 2n\nmeas tran vend find v(out) at=$time" [expr {$start eq "" ? "" : "alterparam vstart=$start"}]]
+}
+
+test run-state-1 {each point starts from its own state, and a worker resets only when the state changes} -body {
+    set ed::cache::dir [file join [scratch run-state] cache]
+    ed::run::configure -jobs 1
+    ed::run::reset
+    array unset ::found
+    foreach {key start time} {a 1.0 1n b 1.0 0.5n c 0.5 1n d 0.5 0.5n} {
+        ed::run::task [list held_point $key $start $time]
+        ed::run::wait
+    }
+    set ends [lmap key {a b c d} {format %.3f [dict get $::found($key) vend]}]
+    list $ends [dict get [ed::run::statistics] states]
+} -result {{0.368 0.607 0.184 0.303} 2}
+
+test run-state-2 {the state is part of the cache key} -body {
+    set ed::cache::dir [file join [scratch run-state-key] cache]
+    ed::run::reset
+    array unset ::found
+    ed::run::task [list held_point a 1.0]
+    ed::run::wait
+    ed::run::task [list held_point b 0.5]
+    ed::run::wait
+    ed::run::task [list held_point c 1.0]
+    ed::run::wait
+    ed::run::shutdown
+    list [format %.3f [dict get $::found(b) vend]] [dict get [ed::run::statistics] hits]
+} -result {0.184 1}
+
 test run-program-1 {ngspice missing from PATH is an error} -body {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

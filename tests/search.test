@@ -135,4 +135,11 @@ test search-criterion-1 {the criterion names push-out, settling and load} -body 
          [string match {*10% push-out*} $text] [string match {*0.5 fF on the output*} $text]
 } -result {1 1 1 1}
 
+test search-criterion-2 {the criterion names how each transient starts} -body {
+    list [string match {*state that a full clock cycle capturing the old value*loaded with .ic} [ed::search::criterion 0.1]] \
+        [string match {*first runs 2 full clock cycles*} [ed::search::criterion 0.1 2e-9 1.7e-15 inline 2]] \
+        [string match {*operating point*} [ed::search::pulse_criterion 0.1 2e-9 1.7e-15 op]] \
+        [errorof {ed::search::criterion 0.1 2e-9 1.7e-15 warm}]
+} -result {1 1 1 {unknown start 'warm'; accepted: clocked, inline, op}}
+
 cleanupTests

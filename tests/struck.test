@@ -23,36 +23,39 @@ proc collect {key script} {
     set ::found($key) [uplevel #0 $script]
 }
 
-# The bench of a setup point under STRIKE, with its deck carrying the pulse
-# as a source line in place of the placeholder that the alter shapes
+# The context and bench of a setup point under STRIKE, with the struck decks
+# carrying the pulse as a source line in place of the placeholder that the
+# alter shapes, and the bench with no hit to alter
 proc sourced {context strike} {
     set bench [ed::contour::prepare $context setup 0 10e-12 10e-12 [ed::contour::checked_strike $strike]]
     set start [lindex [dict get $bench hit] 0]
     set line [ed::strike::source [dict get $context node] [dict get $strike charge] \
         [dict get $strike tau] $start [dict get $strike diff]]
     set placeholder "Ihit x1.[dict get $context node] 0 PWL(0 0 1 0)"
-    set deck [string map [list $placeholder $line] [dict get $bench deck]]
-    if {$deck eq [dict get $bench deck]} {
-        error "the struck deck has no hit placeholder"
+    foreach family {struck clocked_struck} {
+        set deck [string map [list $placeholder $line] [dict get $context $family 1]]
+        if {$deck eq [dict get $context $family 1]} {
+            error "the $family deck has no hit placeholder"
+        }
+        dict set context $family 1 $deck
     }
-    dict set bench deck $deck
-    return $bench
+    dict set bench hit {}
+    return [list $context $bench]
 }
 
 # Measures of one point of a sourced bench, without an alter of the hit
-proc measures {context bench offset} {
-    ed::contour::point_delay $context [dict get $bench deck] setup 0 [dict get $bench clock_time] \
-        10e-12 10e-12 [dict get $bench load] [dict get $bench stop] $offset
+proc measures {sourced offset} {
+    ed::contour::point_delay {*}$sourced $offset
 }
 
 # The searched point once more: the struck reference, then the verdicts at
 # the found setup and 1 ps short of it
 proc second {context result} {
     set bench [sourced $context [dict get $result strike]]
-    set reference [ed::search::reference [measures $context $bench 2e-9] "second simulation"]
+    set reference [ed::search::reference [measures $bench 2e-9] "second simulation"]
     set verdicts {}
     foreach offset [list [dict get $result value] [expr {[dict get $result value] - 1e-12}]] {
-        lappend verdicts [ed::search::passes [measures $context $bench $offset] $reference 0.1 1 0 [dict get $context vdd]]
+        lappend verdicts [ed::search::passes [measures $bench $offset] $reference 0.1 1 0 [dict get $context vdd]]
     }
     return [list $reference $verdicts]
 }
@@ -63,7 +66,7 @@ proc sides {context result} {
     foreach side {upset clear} {
         set strike [dict merge [dict get $result strike] [list tskew [dict get $result $side]]]
         set bench [sourced $context $strike]
-        lappend verdicts [ed::contour::upset [measures $context $bench 2e-9] 0 [dict get $context vdd]]
+        lappend verdicts [ed::contour::upset [measures $bench 2e-9] 0 [dict get $context vdd]]
     }
     return $verdicts
 }

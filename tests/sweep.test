@@ -210,19 +210,22 @@ proc settled {tskew} {
 proc levels {times} {
     set stage [ed::sweep::stage $::cell]
     set nets [concat [dict get $stage data] [dict get $stage clock]]
-    set deck [ed::contour::deck $::kit $::cell $::context 1 "" "" $nets]
+    set probed $::context
+    dict set probed clocked 1 [ed::contour::deck $::kit $::cell $::context 1 "" "" $nets 1]
     set bench [ed::contour::prepare $::context setup 0 10e-12 10e-12]
     set clock [dict get $bench clock_time]
     set value [dict get $::curve zones nohit]
-    set commands [ed::contour::commands $::context $clock 10e-12 1 [list [list [expr {$clock - $value}] 1 0 10e-12]] \
-        [dict get $bench load] 0 [dict get $bench stop]]
+    set extra {}
     set index 0
     foreach time $times {
         foreach net $nets {
-            append commands "\nmeas tran level[incr index] find v(x1.[string tolower $net]) at=[format %.6e [expr {$clock + $time}]]"
+            lappend extra "meas tran level[incr index] find v(x1.[string tolower $net]) at=[format %.6e [expr {$clock + $time}]]"
         }
     }
-    set measures [ed::run::simulate $deck $commands]
+    set start {q0 1 d0 1 clock_slew 10e-12 data_slew 10e-12}
+    set measures [ed::contour::launch $probed decks $start [ed::contour::wave $::context 0 [list [list $clock 0 1 10e-12]]] \
+        [ed::contour::wave $::context 1 [list [list [expr {$clock - $value}] 1 0 10e-12]]] \
+        [dict get $bench load] 0 [dict get $bench stop] 1 {} $extra]
     lmap name [lsort -dictionary [lsearch -all -inline [dict keys $measures] level*]] {dict get $measures $name}
 }
 

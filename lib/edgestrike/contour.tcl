@@ -5,6 +5,13 @@ namespace eval ed::contour {
     variable collected
     array set collected {}
 
+    # Clocked start states by run key, and the tasks waiting for one
+    variable states
+    array set states {}
+    variable awaited
+    array set awaited {}
+    variable histories 0
+
     # Transients of each search run this session, its reference included
     variable searches {}
 
@@ -64,6 +71,8 @@ proc ed::contour::configure {name arguments} {
         constraint_budget {5 2e-12} \
         rounds          3 \
         constraint_rounds 1 \
+        start           clocked \
+        cycles          1 \
         jobs            0 \
         run             {ed::contour} \
         report          {}]
@@ -96,6 +105,11 @@ proc ed::contour::configure {name arguments} {
             ed::util::fail "ed::contour: -$key takes a percentage and an absolute bound in seconds, got '$budget'"
         }
     }
+    ed::util::oneof [dict get $options start] {clocked op inline} "ed::contour -start"
+    set cycles [dict get $options cycles]
+    if {![string is integer -strict $cycles] || $cycles < 1 || $cycles > 4} {
+        ed::util::fail "ed::contour: -cycles takes a whole number of clock cycles from 1 to 4, got '$cycles'"
+    }
     foreach key {rounds constraint_rounds} {
         if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
             ed::util::fail "ed::contour: -$key takes a whole number of rounds, got '[dict get $options $key]'"
@@ -110,7 +124,7 @@ proc ed::contour::characterise {context cell options} {
         cell      [dict get $cell name] \
         kind      [dict get $cell kind] \
         criterion [ed::search::criterion [dict get $options pushout] [dict get $options settled] \
-            [dict get $options constraint_load]] \
+            [dict get $options constraint_load] [dict get $options start] [dict get $options cycles]] \
         run       [dict get $options run] \
         misses    {} \
         unsettled {}]
@@ -174,7 +188,8 @@ proc ed::contour::characterise {context cell options} {
         rise_constraint [dict get $line tables rise_constraint] \
         fall_constraint [dict get $line tables fall_constraint]]
     dict set result pulse_criterion [ed::search::pulse_criterion [dict get $options pushout] \
-        [dict get $options settled] [dict get $options constraint_load]]
+        [dict get $options settled] [dict get $options constraint_load] [dict get $options start] \
+        [dict get $options cycles]]
     dict set result misses [concat [dict get $result misses] [dict get $line misses]]
     if {![dict get $line settled]} {
         dict lappend result unsettled "$clock pulse width"
@@ -243,17 +258,27 @@ proc ed::contour::context {kit cell options} {
 
     dict set context ports [ports $cell]
 
+    # Start of the transients: a state saved from a clocked history, a
+    # history in every transient, or the operating point
+    foreach {key default} {start clocked cycles 1} {
+        dict set context $key [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
+    }
+
     # One deck per stored output level. With the clock inactive the master
     # follows the data, so only the nets that hold Q are given a .nodeset and
-    # every data level shares the deck.
-    set decks [dict create]
-    set struck [dict create]
-    foreach q0 {0 1} {
-        dict set decks $q0 [deck $kit $cell $context $q0 ""]
-        dict set struck $q0 [deck $kit $cell $context $q0 "" [dict get $cell node]]
+    # every data level shares the deck. The clocked decks take every net of
+    # the cell from .ic parameters, and the history decks save every net.
+    dict set context state_nets [state_nets $cell $context]
+    foreach family {decks struck clocked clocked_struck history} {
+        dict set context $family [dict create]
     }
-    dict set context decks $decks
-    dict set context struck $struck
+    foreach q0 {0 1} {
+        dict set context decks $q0 [deck $kit $cell $context $q0 ""]
+        dict set context struck $q0 [deck $kit $cell $context $q0 "" [dict get $cell node]]
+        dict set context clocked $q0 [deck $kit $cell $context $q0 "" "" {} 1]
+        dict set context clocked_struck $q0 [deck $kit $cell $context $q0 "" [dict get $cell node] {} 1]
+        dict set context history $q0 [deck $kit $cell $context $q0 "" "" [dict keys [dict get $context state_nets]]]
+    }
     dict set context node [dict get $cell node]
     return $context
 }
@@ -276,9 +301,13 @@ proc ed::contour::ports {cell} {
     return [join $ports]
 }
 
-# PROBES names internal nets of the cell that the deck saves for its measures
-proc ed::contour::deck {kit cell context q0 point {struck ""} {probes {}}} {
+# PROBES names internal nets of the cell that the deck saves for its measures.
+# A CLOCKED deck starts from the .ic parameters of the state nets.
+proc ed::contour::deck {kit cell context q0 point {struck ""} {probes {}} {clocked 0}} {
     set values [deck_values $kit $cell $context $q0]
+    if {$clocked} {
+        dict set values STATE [state_lines $context]
+    }
     dict set values CLOCK0     0
     dict set values DATA0      0
     dict set values SIDE       ""
@@ -311,12 +340,183 @@ proc ed::contour::deck_values {kit cell context output {master {}}} {
     set outputNet [string tolower [dict get $context output]]
     lappend nodeset "v($outputNet)=[expr {$output * $vdd}]"
     set values [ed::deck::common $kit $cell]
-    dict set values NODESET    ".nodeset [join $nodeset { }]"
+    dict set values STATE      ".nodeset [join $nodeset { }]"
     dict set values CLOCK_NET  [string tolower [dict get $context clock]]
     dict set values DATA_NET   [string tolower [dict get $context data]]
     dict set values OUTPUT_NET $outputNet
     dict set values PORTS      [dict get $context ports]
     return $values
+}
+
+# ----------------------------------------------------------------------------
+# Clocked start
+# ----------------------------------------------------------------------------
+# A cell in a design has seen clock edges before the one under test, and
+# some of its nets float between them (the keeper net a_561_413# of dfxtp_1
+# is pumped to 2.19 V by the clock's fall, where the operating point gives
+# 1.80 V). The state after a clocked history is simulated once for each
+# stored level, data level, slews and load, and every point of a clocked
+# deck loads it through .ic parameters.
+
+# Internal nets of the cell by their .ic parameter
+proc ed::contour::state_nets {cell context} {
+    set nets [dict create]
+    set index 0
+    foreach net [lsort [dict get $cell nets]] {
+        dict set nets $net ic[incr index]
+    }
+    return $nets
+}
+
+# .param and .ic lines of a clocked deck; the output net takes icq
+proc ed::contour::state_lines {context} {
+    set params {}
+    set conditions {}
+    dict for {net param} [dict get $context state_nets] {
+        lappend params $param=0
+        lappend conditions "v(x1.[string tolower $net])=\{$param\}"
+    }
+    lappend params icq=0
+    lappend conditions "v([string tolower [dict get $context output]])=\{icq\}"
+    return ".param [join $params { }]\n.ic [join $conditions { }]"
+}
+
+# Clock and data of a history of CYCLES full clock cycles that capture Q0
+# with the data at Q0, followed by a data edge to D0 where it differs. The
+# result holds both waves and the time at which the state is taken.
+proc ed::contour::history_wave {context q0 d0 clockSlew dataSlew load cycles} {
+    variable margin
+    variable settle
+    set riseRamp [ramp $context $clockSlew rise]
+    set fallRamp [ramp $context $clockSlew fall]
+    set phase [expr {$riseRamp + $fallRamp + 1.0e-9 + $load * $settle}]
+    set time [expr {$riseRamp + $margin}]
+    set clock {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend clock [list $time 0 1 $clockSlew]
+        set time [expr {$time + $phase}]
+        lappend clock [list $time 1 0 $clockSlew]
+        set time [expr {$time + $phase}]
+    }
+    set low [expr {[lindex $clock end 0] + $fallRamp + $margin}]
+    set data {}
+    if {$d0 != $q0} {
+        set dataRamp [ramp $context $dataSlew [expr {$d0 ? "rise" : "fall"}]]
+        lappend data [list [expr {$low + $dataRamp}] $q0 $d0 $dataSlew]
+        set low [expr {$low + 2.0 * $dataRamp}]
+    }
+    return [dict create clock [wave $context 0 $clock] data [wave $context $q0 $data] \
+        span [expr {$low + 1.0e-9}] edges $cycles]
+}
+
+# State of every net after the clocked history, as alterparam lines; runs
+# inside a task. Tasks that ask for a state being simulated wait for it.
+proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
+    variable states
+    variable awaited
+    variable histories
+    if {$d0 == $q0} {
+        set dataSlew 0
+    }
+    set wave [history_wave $context $q0 $d0 $clockSlew $dataSlew $load [dict get $context cycles]]
+    set span [dict get $wave span]
+    set output [string tolower [dict get $context output]]
+    set lines [list \
+        "alter @vclk\[pwl\] = [pwl [dict get $wave clock]]" \
+        "alter @vd\[pwl\] = [pwl [dict get $wave data]]" \
+        "alter cload = [format %.6e $load]" \
+        "tran 2p [format %.6e [expr {$span + 10e-12}]] 0 20p"]
+    dict for {net param} [dict get $context state_nets] {
+        lappend lines "meas tran $param find v(x1.[string tolower $net]) at=[format %.6e $span]"
+    }
+    lappend lines "meas tran icq find v($output) at=[format %.6e $span]"
+    set commands [join $lines \n]
+    set deck [dict get $context history $q0]
+    set key [ed::cache::key $deck $commands]
+
+    if {[info exists states($key)]} {
+        return $states($key)
+    }
+    if {[info exists awaited($key)]} {
+        lappend awaited($key) [info coroutine]
+        lassign [yield] status result
+        if {$status ne "ok"} {
+            ed::util::fail $result
+        }
+        return $result
+    }
+    set awaited($key) {}
+    set status [catch {
+        set measures [ed::run::simulate $deck $commands]
+        set what [format "clocked history storing %d with the data at %d, clock slew %.4g s, data slew %.4g s, load %.4g F" \
+            $q0 $d0 $clockSlew $dataSlew $load]
+        set assignments {}
+        dict for {name value} $measures {
+            if {$value eq "failed"} {
+                ed::util::fail "$what: the level of $name could not be read"
+            }
+            lappend assignments "alterparam $name=[format %.6f $value]"
+        }
+        if {[ed::search::level [dict get $measures icq] [dict get $context vdd]] ne $q0} {
+            ed::util::fail "$what: the output holds [format %.3f [dict get $measures icq]] V, not level $q0"
+        }
+        join $assignments \n
+    } result]
+    set waiting $awaited($key)
+    unset awaited($key)
+    foreach task $waiting {
+        after 0 [list $task [list [expr {$status ? "error" : "ok"}] $result]]
+    }
+    if {$status} {
+        ed::util::fail $result
+    }
+    incr histories
+    set states($key) $result
+    return $result
+}
+
+# Simulate one transient of FAMILY (decks or struck) from the start the
+# context names. START is {q0 d0 clock_slew data_slew}: the stored output,
+# the data level at time zero and the slews of the history. EXTRA holds more
+# measures, timed from the start of the point.
+proc ed::contour::launch {context family start clock data load new stop edge {hit {}} {extra {}}} {
+    dict with start {}
+    set mode [dict get $context start]
+    if {[llength $extra] && $mode eq "inline"} {
+        ed::util::fail "measures of their own need a saved or operating-point start, not an inline history"
+    }
+    switch -- $mode {
+        op {
+            set deck [dict get $context $family $q0]
+            set commands [transient $context $clock $data $load $new $stop $edge $hit]
+            return [ed::run::simulate $deck [join [concat [list $commands] $extra] \n]]
+        }
+        clocked {
+            set deck [dict get $context [expr {$family eq "decks" ? "clocked" : "clocked_$family"}] $q0]
+            set state [history $context $q0 $d0 $clock_slew $data_slew $load]
+            set commands [transient $context $clock $data $load $new $stop $edge $hit]
+            return [ed::run::simulate $deck [join [concat [list $commands] $extra] \n] $state]
+        }
+        inline {
+            # The history runs first in the same transient, and every time of
+            # the point moves by its span
+            set wave [history_wave $context $q0 $d0 $clock_slew $data_slew $load [dict get $context cycles]]
+            set span [dict get $wave span]
+            set shifted {}
+            foreach {name points} [list clock $clock data $data hit $hit] {
+                set moved {}
+                foreach {time value} [lrange $points [expr {$name eq "hit" ? 0 : 2}] end] {
+                    lappend moved [expr {$time + $span}] $value
+                }
+                dict set shifted $name $moved
+            }
+            set clock [concat [dict get $wave clock] [dict get $shifted clock]]
+            set data [concat [dict get $wave data] [dict get $shifted data]]
+            set deck [dict get $context $family $q0]
+            return [ed::run::simulate $deck [transient $context $clock $data $load $new \
+                [expr {$stop + $span}] [expr {$edge + [dict get $wave edges]}] [dict get $shifted hit] $span]]
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -370,7 +570,7 @@ proc ed::contour::wave {context start changes} {
 
 # Control commands of one transient with clock and data breakpoints. The
 # delay runs from the clock's rising crossing number EDGE to the output.
-proc ed::contour::transient {context clock data load new stop edge {hit {}}} {
+proc ed::contour::transient {context clock data load new stop edge {hit {}} {origin 0}} {
     set vdd [dict get $context vdd]
     set output [string tolower [dict get $context output]]
     set clockNet [string tolower [dict get $context clock]]
@@ -393,7 +593,7 @@ proc ed::contour::transient {context clock data load new stop edge {hit {}}} {
     }
     lappend lines \
         "tran 2p [format %.6e $stop] 0 20p" \
-        "meas tran q0 find v($output) at=2p" \
+        "meas tran q0 find v($output) at=[expr {$origin > 0 ? [format %.6e [expr {$origin + 2e-12}]] : "2p"}]" \
         "meas tran delay trig v($clockNet) val=$inLevel rise=$edge targ v($output) val=$outLevel $outEdge=1" \
         "meas tran slew $slewMeasure" \
         "meas tran qend find v($output) at=[format %.6e [expr {$stop - 5e-12}]]"
@@ -499,19 +699,18 @@ proc ed::contour::prepare {context type new clockSlew dataSlew {strike {}}} {
         set stop [expr {$clockTime + $settled + $dataRamp + 1.5e-9 + $load * $settle}]
     }
     set what "$type $dataEdge at clock slew [format %.4g $clockSlew] s, data slew [format %.4g $dataSlew] s"
-    set deck [dict get $context decks [expr {!$new}]]
+    set family decks
     set hit {}
     if {[llength $strike]} {
-        set deck [dict get $context struck [expr {!$new}]]
+        set family struck
         set hit [ed::strike::vector [dict get $context node] [dict get $strike charge] \
             [dict get $strike tau] [expr {$clockTime - [dict get $strike tskew]}] [dict get $strike diff]]
         append what [format ", %g fC %s hit at t_skew %g ps" [expr {[dict get $strike charge] * 1e15}] \
             [dict get $strike diff] [expr {[dict get $strike tskew] * 1e12}]]
     }
     set bench [dict create type $type new $new clock_time $clockTime clock_slew $clockSlew \
-        data_slew $dataSlew load $load stop $stop deck $deck hit $hit what $what]
-    set measures [point_delay $context $deck $type $new $clockTime $clockSlew \
-        $dataSlew $load $stop $settled $hit]
+        data_slew $dataSlew load $load stop $stop family $family hit $hit what $what]
+    set measures [point_delay $context $bench $settled]
     if {[llength $hit] && [upset $measures $new [dict get $context vdd]]} {
         dict set bench upset 1
         return $bench
@@ -536,21 +735,26 @@ proc ed::contour::upset {measures new vdd} {
 
 # Criterion at one data offset from the clock edge
 proc ed::contour::judge {context bench offset} {
-    dict with bench {}
-    set measures [point_delay $context $deck $type $new $clock_time $clock_slew $data_slew $load $stop $offset $hit]
+    set measures [point_delay $context $bench $offset]
+    set new [dict get $bench new]
     set pushout [dict get $context options pushout]
-    return [ed::search::passes $measures $reference $pushout [expr {!$new}] $new [dict get $context vdd]]
+    return [ed::search::passes $measures [dict get $bench reference] $pushout [expr {!$new}] $new [dict get $context vdd]]
 }
 
-proc ed::contour::point_delay {context deck type new clockTime clockSlew dataSlew load stop offset {hit {}}} {
+# One transient of a search bench with the data OFFSET from the clock edge
+proc ed::contour::point_delay {context bench offset} {
+    dict with bench {}
     if {$type eq "setup"} {
-        set change [list [expr {$clockTime - $offset}] [expr {!$new}] $new $dataSlew]
+        set change [list [expr {$clock_time - $offset}] [expr {!$new}] $new $data_slew]
         set data0 [expr {!$new}]
     } else {
-        set change [list [expr {$clockTime + $offset}] $new [expr {!$new}] $dataSlew]
+        set change [list [expr {$clock_time + $offset}] $new [expr {!$new}] $data_slew]
         set data0 $new
     }
-    return [ed::run::simulate $deck [commands $context $clockTime $clockSlew $data0 [list $change] $load $new $stop $hit]]
+    set clock [wave $context 0 [list [list $clock_time 0 1 $clock_slew]]]
+    set data [wave $context $data0 [list $change]]
+    set start [dict create q0 [expr {!$new}] d0 $data0 clock_slew $clock_slew data_slew $data_slew]
+    return [launch $context $family $start $clock $data $load $new $stop 1 $hit]
 }
 
 # ----------------------------------------------------------------------------
@@ -603,8 +807,9 @@ proc ed::contour::pulse_point {context level new slew width} {
         set edge 2
     }
     set stop [expr {$last + $riseRamp + $fallRamp + 2.0e-9 + $load * $settle}]
-    set commands [transient $context [wave $context 0 $clock] $data $load $new $stop $edge]
-    return [ed::run::simulate [dict get $context decks [expr {!$new}]] $commands]
+    set start [dict create q0 [expr {!$new}] d0 [expr {$level eq "high" ? $new : !$new}] \
+        clock_slew $slew data_slew $slew]
+    return [launch $context decks $start [wave $context 0 $clock] $data $load $new $stop $edge]
 }
 
 # Least pulse width at which the output reaches NEW within the push-out

@@ -99,11 +99,13 @@ proc ed::run::wait {} {
 # ----------------------------------------------------------------------------
 
 # Simulate one point; inside a task this yields until the worker answers.
-# Returns a dict of measures, each a number or the word failed.
-proc ed::run::simulate {deck commands} {
+# Returns a dict of measures, each a number or the word failed. STATE holds
+# the alterparam lines that place the deck's parameters before the point; a
+# worker applies them, with a reset, only when they differ from its own.
+proc ed::run::simulate {deck commands {state ""}} {
     variable queue
     variable stats
-    set key [ed::cache::key $deck $commands]
+    set key [ed::cache::key $deck [expr {$state eq "" ? $commands : "$state\n$commands"}]]
     set cached [ed::cache::get $key]
     if {$cached ne ""} {
         dict incr stats hits
@@ -114,7 +116,7 @@ proc ed::run::simulate {deck commands} {
     }
     variable interest
     dict set interest [info coroutine] $deck
-    lappend queue [list [info coroutine] $deck $commands $key]
+    lappend queue [list [info coroutine] $deck $commands $key $state]
     after 0 ::ed::run::dispatch
     set answer [yield]
     lassign $answer status result
@@ -127,16 +129,28 @@ proc ed::run::simulate {deck commands} {
 proc ed::run::dispatch {} {
     variable queue
     variable workers
+
+    # A worker whose parameters already hold a request's state takes it
+    # first, since a reset costs about three points
     set waiting {}
     foreach request $queue {
-        set worker [idle [lindex $request 1]]
+        set worker [idle [lindex $request 1] [lindex $request 4]]
         if {$worker eq ""} {
             lappend waiting $request
             continue
         }
         send $worker $request
     }
-    set queue $waiting
+    set queue {}
+    foreach request $waiting {
+        set worker [idle [lindex $request 1]]
+        if {$worker eq ""} {
+            lappend queue $request
+            continue
+        }
+        send $worker $request
+    }
+    set waiting $queue
 
     # Start as many workers per deck as there are requests waiting for it
     set need [dict create]
@@ -164,11 +178,13 @@ proc ed::run::dispatch {} {
     }
 }
 
-# An idle worker that has this deck loaded
-proc ed::run::idle {deck} {
+# An idle worker that has this deck loaded, and with STATE given, whose
+# parameters hold it
+proc ed::run::idle {deck args} {
     variable workers
     dict for {worker state} $workers {
-        if {[dict get $state busy] == 0 && [dict get $state deck] eq $deck && [dict get $state ready]} {
+        if {[dict get $state busy] == 0 && [dict get $state deck] eq $deck && [dict get $state ready]
+                && (![llength $args] || [dict get $state state] eq [lindex $args 0])} {
             return $worker
         }
     }
@@ -218,7 +234,7 @@ proc ed::run::start {deck} {
     cd $here
     fconfigure $channel -blocking 0 -buffering line
     dict set workers $worker [dict create channel $channel deck $deck folder $folder \
-        busy 0 ready 0 request {} output {} started [clock milliseconds]]
+        busy 0 ready 0 request {} output {} state {} started [clock milliseconds]]
     fileevent $channel readable [list ::ed::run::readable $worker]
     puts $channel "set num_threads=1"
     puts $channel "echo @@ready"
@@ -263,6 +279,14 @@ proc ed::run::send {worker request} {
     dict set workers $worker request $request
     dict set workers $worker output {}
     dict set workers $worker started [clock milliseconds]
+    set state [lindex $request 4]
+    if {$state ne "" && $state ne [dict get $workers $worker state]} {
+        variable stats
+        puts $channel $state
+        puts $channel reset
+        dict set workers $worker state $state
+        dict incr stats states
+    }
     puts $channel [lindex $request 2]
     puts $channel "echo @@done"
     puts $channel "destroy all"
@@ -416,7 +440,7 @@ proc ed::run::statistics {} {
 
 proc ed::run::reset {} {
     variable stats
-    set stats [dict create loads 0 points 0 hits 0 tran_seconds 0.0 load_seconds 0.0]
+    set stats [dict create loads 0 points 0 hits 0 states 0 tran_seconds 0.0 load_seconds 0.0]
 }
 
 ed::run::reset

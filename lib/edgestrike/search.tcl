@@ -9,7 +9,7 @@ namespace eval ed::search {
 # Criterion
 # ----------------------------------------------------------------------------
 
-proc ed::search::criterion {pushout {settled 2e-9} {load 1.7e-15}} {
+proc ed::search::criterion {pushout {settled 2e-9} {load 1.7e-15} {start clocked} {cycles 1}} {
     set percent [format %g [expr {$pushout * 100}]]
     set ns [format %g [expr {$settled * 1e9}]]
     set fF [format %g [expr {$load * 1e15}]]
@@ -18,10 +18,30 @@ time at which the output reaches the captured value, keeps it, and its delay is\
 at most (1 + $pushout) times the reference delay measured with the data settled\
 $ns ns from the edge at the same slews, load and hit ($percent% push-out, as the\
 kit's violation_delay_degrade_pct), with $fF fF on the output, the header's\
-thresholds and its ramp driver waveform"
+thresholds and its ramp driver waveform. [start $start $cycles]"
 }
 
-proc ed::search::pulse_criterion {pushout {settled 2e-9} {load 1.7e-15}} {
+# How each constraint transient starts
+proc ed::search::start {start {cycles 1}} {
+    set count [expr {$cycles == 1 ? "a full clock cycle" : "$cycles full clock cycles"}]
+    switch -- $start {
+        clocked {
+            return "Each transient starts from the state that $count capturing the old\
+value at the same slews and load leaves, simulated once and loaded with .ic"
+        }
+        inline {
+            return "Each transient first runs $count capturing the old value at the\
+same slews and load"
+        }
+        op {
+            return "Each transient starts from the operating point with the old value\
+placed by .nodeset"
+        }
+    }
+    ed::util::fail "unknown start '$start'; accepted: clocked, inline, op"
+}
+
+proc ed::search::pulse_criterion {pushout {settled 2e-9} {load 1.7e-15} {start clocked} {cycles 1}} {
     set percent [format %g [expr {$pushout * 100}]]
     set ns [format %g [expr {$settled * 1e9}]]
     set fF [format %g [expr {$load * 1e15}]]
@@ -31,7 +51,7 @@ it, and its delay from the capturing edge is at most (1 + $pushout) times that\
 after a pulse $ns ns wider ($percent% push-out), taken over both captured\
 values with $fF fF on the output. A high pulse captures on its own rising\
 edge, a low pulse on its closing one. No pulse is narrower than its full\
-ramps, so that it reaches the rail"
+ramps, so that it reaches the rail. [start $start $cycles]"
 }
 
 # The reference delay must exist and be positive, or no search can start

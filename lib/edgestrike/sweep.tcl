@@ -626,8 +626,12 @@ proc ed::sweep::zone {context id} {
     set stage [stage [dict get $context cell]]
     set vdd [dict get $context vdd]
     set q0 [expr {!$new}]
-    set deck [ed::contour::deck [dict get $context kit] [dict get $context cell] $context $q0 "" "" \
-        [concat [dict get $stage data] [dict get $stage clock]]]
+    set probes [concat [dict get $stage data] [dict get $stage clock]]
+    set probed $context
+    foreach {family clocked} {decks 0 clocked 1} {
+        dict set probed $family $q0 [ed::contour::deck [dict get $context kit] [dict get $context cell] \
+            $context $q0 "" "" $probes $clocked]
+    }
     set bench [ed::contour::prepare $context $arc $new $clockSlew $dataSlew]
     set clockTime [dict get $bench clock_time]
     if {$arc eq "setup"} {
@@ -637,17 +641,18 @@ proc ed::sweep::zone {context id} {
         set changes [list [list [expr {$clockTime + $value}] $new $q0 $dataSlew]]
         set data0 $new
     }
-    set commands [ed::contour::commands $context $clockTime $clockSlew $data0 $changes \
-        [dict get $bench load] $new [dict get $bench stop]]
-    append commands \n [join [starts data [dict get $stage data] $vdd] \n]
+    set extra [starts data [dict get $stage data] $vdd]
     set index 0
     set names {}
     foreach net [dict get $stage clock] {
-        append commands \n [join [starts gate$index $net $vdd] \n]
+        lappend extra {*}[starts gate$index $net $vdd]
         lappend names gate$index
         incr index
     }
-    set measures [ed::run::simulate $deck $commands]
+    set clock [ed::contour::wave $context 0 [list [list $clockTime 0 1 $clockSlew]]]
+    set start [dict create q0 $q0 d0 $data0 clock_slew $clockSlew data_slew $dataSlew]
+    set measures [ed::contour::launch $probed decks $start $clock [ed::contour::wave $context $data0 $changes] \
+        [dict get $bench load] $new [dict get $bench stop] 1 {} $extra]
     set data [earliest $measures data]
     set gate [earliest $measures $names]
     set what "[dict get $curve arc] [dict get $curve edge] at clock slew [format %.4g $clockSlew] s"
@@ -791,7 +796,9 @@ proc ed::sweep {name args} {
     # Session state for the table and the report
     set cell [dict get $context cell]
     set entry [dict create kind [dict get $cell kind] run [dict get $options run] \
-        criterion [ed::search::criterion [dict get $options pushout]] tau [dict get $strike tau] \
+        criterion [ed::search::criterion [dict get $options pushout] [dict get $context options settled] \
+            [dict get $context options constraint_load] [dict get $context start] [dict get $context cycles]] \
+        tau [dict get $strike tau] \
         points {} bands {} onsets {} zones {} dips {} refined {tskew 0 charge 0 band 0} curves $curves]
     foreach curve $curves {
         dict set entry points [concat [dict get $entry points] [ed::sweep::points $curve]]
