@@ -316,11 +316,11 @@ hold for each table entry.
      - Fix or reason for none
      - Covered by
    * - L1 (C1)
-     - Plain dfxtp_1: signoff's constraint median against the kit is 30.0%
-       (setup, hold and pulse width) against the locked goal of 25%, so
-       nothing could land. By class, read from ``models/reference.tt.csv``
-       of the unfiltered measurement run, the medians are 37.3% (setup
-       rise), 14.1% (setup fall), 40.7% (hold rise), 21.7% (hold fall),
+     - Plain dfxtp_1: signoff's constraint median against the kit is 27.9%
+       (setup, hold and pulse width, 30.0% from the operating-point start)
+       against the locked goal of 25%, so nothing could land. By class, read from ``models/reference.tt.csv``
+       of the unfiltered measurement run, the medians are 35.8% (setup
+       rise), 14.8% (setup fall), 41.9% (hold rise), 19.3% (hold fall),
        7.6% and 9.2% (high and low pulse width), 28.5% and 37.8% (clock-to-q
        rise and fall delay) and 13.6% and 14.9% (rise and fall transition).
        The plan's planning search gave 20.4% overall, which was not
@@ -329,38 +329,40 @@ hold for each table entry.
      - A class that misses is a model that misses. dfxtp_1 is left out of
        the written plain library whole and stands in ``signoff/pending``
        with the median of every class. The bound is unchanged. No
-       convention closes the gap: 1.7 fF on Q gives 29.9%, 0.5 fF 29.1%,
-       23.6 fF 30.9%, 162 fF 33.3% and a reference settled 4 ns early 29.8%,
-       and with the data edge at the kit's own value the cell captures no
-       new value at 36 of the 100 entries. Own minus kit splits into a mean
-       (-32.8 to 16.0 ps over the four constraint classes), a part that
-       follows the clock slew (up to -69.0 and 74.7 ps) and one that
-       follows the data slew (up to -51.9 and 50.9 ps), with 0.6 to 2.9 ps
-       RMS left over.
+       convention closed the gap from the operating-point start of
+       9dec3c4: 1.7 fF on Q gave 29.9%, 0.5 fF 29.1%, 23.6 fF 30.9%,
+       162 fF 33.3% and a reference settled 4 ns early 29.8%, and with the
+       data edge at the kit's own value the cell captured no new value at
+       36 of the 100 entries. From the clocked start own minus kit splits
+       into a mean (-29.3 to 17.9 ps over the four constraint classes), a
+       part that follows the clock slew (up to -68.7 and 75.0 ps) and one
+       that follows the data slew (up to -51.7 and 51.3 ps), with 0.7 to
+       3.0 ps RMS left over.
      - ``make lib`` (measurement run, ``samples/classes_tt_025C_1v80_nohit.txt``),
        ``flows/signoff.tcl`` (rows against ``signoff/pending``),
        ``tests/classes.test``
    * - L2 (C2)
-     - Extracted dfxtp_1: the constraint median is 11.9% against the locked
-       goal of 10%. By class the medians are 21.4% (setup rise), 11.3%
-       (setup fall), 16.0% (hold rise), 7.6% (hold fall), 1.6% and 6.5%
-       (high and low pulse width), 3.2% and 3.8% (clock-to-q rise and fall
-       delay) and 14.6% and 4.3% (rise and fall transition), although the
-       median over all delays and transitions is 5.4%.
+     - Extracted dfxtp_1: the constraint median is 12.3% against the locked
+       goal of 10% (11.9% from the operating-point start). By class the
+       medians are 21.8% (setup rise), 12.4% (setup fall), 16.8% (hold
+       rise), 7.3% (hold fall), 1.4% and 6.5% (high and low pulse width),
+       3.2% and 3.8% (clock-to-q rise and fall delay) and 14.6% and 4.3%
+       (rise and fall transition), although the median over all delays and
+       transitions is 5.4%.
      - high
      - As L1: dfxtp_1 is left out of the written extracted library whole
-       and listed with every class median. Own minus kit splits into a mean
-       (-8.9 to 26.6 ps over the constraint classes), a clock-slew part (up
-       to -21.9 and 20.3 ps) and a data-slew part (up to -17.0 and 18.8 ps),
-       with 0.45 to 2.9 ps RMS left over. The shift grows with the clock
-       slew, which points at the clock path of the cell and its models
-       rather than at a measurement convention. The conventions the plan
-       names move the overall figure little (1.7 fF on Q 11.8%, 0.5 fF
-       11.4%, 23.6 fF 11.4%, 162 fF 17.9%, a reference settled 4 ns early
-       11.8%). With the data edge at the kit's own value the cell captures
-       no new value at 33 of the 100 entries and needs more than 10%
-       push-out at 28 more, which points at the device models rather than
-       the criterion. The rise transition class misses by a mean of
+       and listed with every class median. From the clocked start own minus
+       kit splits into a mean (-5.9 to 33.2 ps over the constraint classes),
+       a clock-slew part (up to -22.1 and 20.4 ps) and a data-slew part (up
+       to -17.2 and 19.3 ps), with 0.5 to 3.1 ps RMS left over. The shift
+       grows with the clock slew, which points at the clock path of the cell
+       and its models rather than at a measurement convention. From the
+       operating-point start of 9dec3c4 the conventions the plan names moved
+       the overall figure little (1.7 fF on Q 11.8%, 0.5 fF 11.4%, 23.6 fF
+       11.4%, 162 fF 17.9%, a reference settled 4 ns early 11.8%), and with
+       the data edge at the kit's own value the cell captured no new value
+       at 33 of the 100 entries and needed more than 10% push-out at 28
+       more, which points at the device models rather than the criterion. The rise transition class misses by a mean of
        52.6 ps that grows with the load (the load part spans -50.4 to
        166.2 ps), so it is not a constraint convention either.
      - ``make lib`` (measurement run, ``samples/classes_tt_025C_1v80_nohit_rcx.txt``),
@@ -420,28 +422,33 @@ hold for each table entry.
        past S0. Far past S0 the hold should return to H0, but it reaches
        only -38.6 ps at 200 ps and -39.3 ps at 1.9 ns.
      - medium
-     - None yet. H0 starts from an operating point, where the net
-       ``a_561_413#`` between the two series PMOS of the master keeper
-       (X10, X2) holds 1.80 V. A data edge before the clock leaves it at
-       2.19 V, above the supply, and that charge leaks away only over
-       hundreds of ns, so the two holds differ by about 1.7 ps. The test
-       stays in as a listed miss.
+     - H0 started from an operating point, where the net ``a_561_413#``
+       between the two series PMOS of the master keeper (X10, X2) holds
+       1.80 V, while a data edge before the clock leaves it above the
+       supply. Since H1 every constraint transient starts from a clocked
+       state, and the contour now reaches H0 (-39.3 ps) at 1.9 ns and
+       comes within 0.7 ps of it at 200 ps. At 100 ps past S0 it still
+       lies 4.5 ps from H0, because a data edge 135 ps before the clock
+       still moves the hold. That is the interdependence the contour
+       measures, and the test's 1 ps at 100 ps stays in as a listed miss.
      - ``tests/interdependent.test`` (interdependent-3, listed in
-       ``signoff/pending`` as ``tests:interdependent-3``)
+       ``signoff/pending`` as ``tests:interdependent-3``, and
+       interdependent-5)
    * - L10
      - Extracted dfxtp_1 at 0.5 ns clock and data slew under a hit: setup
        and hold rise without bound as the charge nears the onset of upset
        at a given t_skew (setup of a rising D on the p diffusion at
        -11.9 ps: 156.7, 179.4, 214.9 and 471.9 ps at 5, 6.25, 7.5 and
-       8.75 fC, then upset at 10 fC). The charge rule
-       stops at its 1 fC floor, and unseen points a third into the last
-       charge intervals miss the straight line by up to 6.5 times the bound
-       of 5% or 2 ps (setup of a falling D on the n diffusion at 9.17 fC and
-       -9.6 ps: 742 ps in the table, 559 ps searched).
+       8.75 fC, then upset at 10 fC, from the operating-point start of
+       9dec3c4). The charge rule stops at its 1 fC floor, and unseen points
+       a third into the last charge intervals miss the straight line by up
+       to 6.8 times the bound of 5% or 2 ps (setup of a falling D on the n
+       diffusion at 9.17 fC and -9.6 ps: 749 ps in the table, 559 ps
+       searched, from the clocked start).
      - high
      - No bound or floor is changed. A row of charge whose interval an
        unseen point proves wrong is left out of the table with every row
-       above it, and the smaller table is judged again. Six of the eight
+       above it, and the smaller table is judged again. Seven of the eight
        curves of the CI sample lose their upper rows, and each stands in
        ``signoff/pending`` as ``setu:...`` with the point that misses.
      - ``make lib`` (``flows/ci_sample.tcl``), ``samples/setu_dfxtp_1_tt_025C_1v80_rcx.txt``,
@@ -620,3 +627,57 @@ was done with each are listed below.
      - The worst is taken over a closed range ending a guard band before
        the onset, and the bench adds a coarse full-range scan.
      - Not built yet (``scope:hit:onset``, ``scope:liberty:worst_q``)
+
+6. Findings of the third turn
+=============================
+
+The first landing was measured against an independent search that clocks
+the cell before each transient, and its run cost was measured again. The
+findings taken up so far are listed below.
+
+.. list-table:: Findings of the third turn
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - Extracted dfxtp_1, falling D: setup and hold lay 5 to 8 ps below an
+       independent search whose transient first captures the old value on
+       a clock cycle (13 of 36 kit entries past 5 ps, rising D within
+       1.3 ps). Searched from the operating point and from a clocked state
+       on the project's extraction, the difference is 5.9 to 8.1 ps for
+       setup fall, 2.9 to 7.6 ps for hold fall, 0.2 to 0.7 ps for setup
+       rise and 0.5 to 1.5 ps for hold rise, all from the operating point
+       low (run ``bin/edgestrike flows/startstudy.tcl``). The means, -6.6,
+       -5.2, -0.5 and -0.8 ps, agree with the independent search (-6.7,
+       -5.5, -0.6 and -0.8 ps) within 0.3 ps. The keeper net
+       ``a_561_413#`` sits at 1.80 V in the operating point, at 1.13 V
+       after a cycle that stores a 1 and at 2.21 V after a rising data edge
+       that follows one storing a 0, and only the falling-D searches start
+       from those two states.
+     - high
+     - Every setup, hold, pulse-width and hit transient starts from the
+       state left by a clocked history at the same slews and load, read
+       once for each stored value, starting data level, slews and load and
+       loaded on every node of the cell with ``.ic``. The clock-to-q tables
+       keep their operating-point start.
+     - ``tests/history.test``: at the centre kit entry of each class the
+       saved state gives the search of a two-cycle history within 0.5 ps,
+       the operating point lies off by the amount measured above within
+       0.5 ps, and the written measurement sample lies within 2 ps of the
+       two-cycle search. ``make lib``, ``make signoff-rcx``
+   * - T1
+     - A history inside every transient adds at least 2.4 ns of simulated
+       time and about doubles its cost, which would put CI past 60 minutes
+       once the worst_q variant lands.
+     - high
+     - The state is simulated once for each stored value, starting data
+       level, slews and load, and a worker loads it with ``alterparam`` and
+       ``reset`` only when its last state differs. RESULT_T1
+     - ``flows/bench.tcl`` (``make bench``), ``tests/run.test``
+       (run-state-1 and 2), the CI time in the README
+

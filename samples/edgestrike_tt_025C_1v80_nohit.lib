@@ -3,7 +3,7 @@
 /* Netlist: plain */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
 /* Delay and constraint tables are measured with no hit. */
-/* Left out: sky130_fd_sc_hd__dfxtp_1, its class D hold_rising rise_constraint misses the 25% bound at 40.7%; see classes_tt_025C_1v80_nohit.txt */
+/* Left out: sky130_fd_sc_hd__dfxtp_1, its class D hold_rising rise_constraint misses the 25% bound at 41.9%; see classes_tt_025C_1v80_nohit.txt */
 library ("edgestrike_tt_025C_1v80_nohit") {
     define(driver_model, library, string);
     technology ("cmos");

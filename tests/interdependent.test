@@ -9,7 +9,7 @@ set cell [ed::cell dfxtp_1 -node auto]
 # The modelled flip-flop answers every transient, so its contours start from
 # the operating point and run no clocked history
 set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs 2 -start op]
-set margins {0 10p 20p 50p 100p}
+set margins {0 10p 20p 50p 100p 200p 1.9n}
 set strike {charge 10f tau 90p tskew 250p diff n}
 
 # ----------------------------------------------------------------------------
@@ -206,17 +206,17 @@ proc holds {} {
 test interdependent-1 {S0, H0 and every margin give a value} -body {
     list $problem [string is double -strict [dict get $contour s0]] [string is double -strict [dict get $contour h0]] \
         [lmap point [dict get $contour points] {dict get $point status}]
-} -result {{} 1 1 {ok ok ok ok ok}}
+} -result {{} 1 1 {ok ok ok ok ok ok ok}}
 
 test interdependent-2 {a longer setup never needs a longer hold, within 0.5 ps} -body {
     set holds [holds]
     lmap earlier [lrange $holds 0 end-1] later [lrange $holds 1 end] {
         expr {$later <= $earlier + 0.5e-12}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test interdependent-3 {100 ps past S0 the hold is the independent one within 1 ps} -body {
-    set apart [expr {abs([lindex [holds] end] - [dict get $contour h0])}]
+    set apart [expr {abs([lindex [holds] 4] - [dict get $contour h0])}]
     expr {$apart <= 1e-12 ? "within 1 ps" : [format "%.2f ps apart" [expr {$apart * 1e12}]]}
 } -result {within 1 ps}
 
@@ -224,5 +224,10 @@ test interdependent-4 {simulated again, the 20 ps point passes at its hold and f
     lassign $::second reference pass short
     list $::secondProblem [expr {abs($reference - [dict get $contour reference]) < 0.1e-12}] $pass $short
 } -result {{} 1 1 0}
+
+test interdependent-5 {1.9 ns past S0 the hold is the independent one within 0.5 ps} -body {
+    set apart [expr {abs([lindex [holds] end] - [dict get $contour h0])}]
+    expr {$apart <= 0.5e-12 ? "within 0.5 ps" : [format "%.2f ps apart" [expr {$apart * 1e12}]]}
+} -result {within 0.5 ps}
 
 cleanupTests

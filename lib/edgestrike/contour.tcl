@@ -352,9 +352,10 @@ proc ed::contour::deck_values {kit cell context output {master {}}} {
 # Clocked start
 # ----------------------------------------------------------------------------
 # A cell in a design has seen clock edges before the one under test, and
-# some of its nets float between them (the keeper net a_561_413# of dfxtp_1
-# is pumped to 2.19 V by the clock's fall, where the operating point gives
-# 1.80 V). The state after a clocked history is simulated once for each
+# some of its nets float between them. The keeper net a_561_413# of dfxtp_1
+# is left at 1.13 V by a cycle that stores a 1 and at 2.21 V by a rising
+# data edge after one that stores a 0, where the operating point gives
+# 1.80 V. The state after a clocked history is simulated once for each
 # stored level, data level, slews and load, and every point of a clocked
 # deck loads it through .ic parameters.
 

@@ -1,7 +1,7 @@
 /* Made by edgestrike from its own ngspice runs. */
 /* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind plain), unfiltered measurement library */
 /* Netlist: plain (sky130_fd_sc_hd.spice) */
-/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
 /* Delay and constraint tables are measured with no hit. */
 library ("edgestrike_tt_025C_1v80_nohit") {
@@ -165,12 +165,12 @@ library ("edgestrike_tt_025C_1v80_nohit") {
                 }
             }
             timing () {
-                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail */
+                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_4") {
                     index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.098210, 0.425000, 0.833333, 2.500000");
+                    values("0.098454, 0.425000, 0.833333, 2.500000");
                 }
                 fall_constraint ("width_4") {
                     index_1("0.010000, 0.255000, 0.500000, 1.500000");
@@ -197,49 +197,49 @@ library ("edgestrike_tt_025C_1v80_nohit") {
                 }
             }
             timing () {
-                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.034668, 0.092529, 0.118408, 0.140381, 0.143555", \
-                        "0.010254, 0.059814, 0.080078, 0.095947, 0.094971", \
-                        "0.009033, 0.056641, 0.075684, 0.089844, 0.088135", \
-                        "0.021484, 0.067383, 0.085205, 0.097900, 0.095459", \
-                        "0.042969, 0.087891, 0.104980, 0.116943, 0.114014");
+                    values("0.035400, 0.093262, 0.119141, 0.141357, 0.144775", \
+                        "0.010498, 0.060059, 0.080566, 0.096436, 0.095703", \
+                        "0.009277, 0.057129, 0.076172, 0.090332, 0.088623", \
+                        "0.021973, 0.067871, 0.085693, 0.098389, 0.095947", \
+                        "0.043457, 0.088135, 0.105469, 0.117187, 0.114502");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.081299, 0.192383, 0.284912, 0.428467, 0.544434", \
-                        "0.032227, 0.143066, 0.234131, 0.379150, 0.497314", \
-                        "0.014160, 0.124023, 0.214600, 0.359863, 0.479492", \
-                        "0.000732, 0.110596, 0.200195, 0.345215, 0.465332", \
-                        "0.003662, 0.112793, 0.201904, 0.346680, 0.467041");
+                    values("0.083008, 0.194092, 0.286621, 0.430908, 0.546875", \
+                        "0.033691, 0.144531, 0.235840, 0.380859, 0.499512", \
+                        "0.015625, 0.125732, 0.216309, 0.361816, 0.481445", \
+                        "0.002441, 0.112305, 0.202148, 0.347412, 0.467529", \
+                        "0.005615, 0.114746, 0.204102, 0.348877, 0.469482");
                 }
             }
             timing () {
-                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.021240, -0.071777, -0.090088, -0.099609, -0.092285", \
-                        "-0.002930, -0.048584, -0.065186, -0.074219, -0.067871", \
-                        "-0.004150, -0.048828, -0.064941, -0.073975, -0.067871", \
-                        "-0.020020, -0.063721, -0.079346, -0.088379, -0.082764", \
-                        "-0.043701, -0.086914, -0.102295, -0.111084, -0.105713");
+                    values("-0.020508, -0.070801, -0.088623, -0.097656, -0.089844", \
+                        "-0.002197, -0.047852, -0.063965, -0.072754, -0.066162", \
+                        "-0.003418, -0.047852, -0.063965, -0.072510, -0.066406", \
+                        "-0.019287, -0.062744, -0.078369, -0.087158, -0.081543", \
+                        "-0.042969, -0.086182, -0.101318, -0.110107, -0.104492");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.041016, -0.149658, -0.231689, -0.357666, -0.458740", \
-                        "0.003418, -0.104736, -0.189209, -0.323730, -0.434082", \
-                        "0.021729, -0.087158, -0.171387, -0.307373, -0.419922", \
-                        "0.033936, -0.074951, -0.159180, -0.296143, -0.410156", \
-                        "0.030762, -0.076904, -0.161133, -0.298584, -0.413818");
+                    values("-0.039307, -0.147705, -0.229004, -0.354004, -0.454102", \
+                        "0.006104, -0.102051, -0.185791, -0.319580, -0.429443", \
+                        "0.024658, -0.084473, -0.167969, -0.303223, -0.414795", \
+                        "0.036621, -0.072021, -0.155518, -0.291504, -0.404785", \
+                        "0.033203, -0.073975, -0.157715, -0.293945, -0.408203");
                 }
             }
         }

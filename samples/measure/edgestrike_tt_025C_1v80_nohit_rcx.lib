@@ -1,7 +1,7 @@
 /* Made by edgestrike from its own ngspice runs. */
 /* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind extracted), unfiltered measurement library */
 /* Netlist: extracted (sky130_fd_sc_hd__dfxtp_1.spice) */
-/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
 /* Delay and constraint tables are measured with no hit. */
 library ("edgestrike_tt_025C_1v80_nohit_rcx") {
@@ -165,12 +165,12 @@ library ("edgestrike_tt_025C_1v80_nohit_rcx") {
                 }
             }
             timing () {
-                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail */
+                /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_4") {
                     index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.163395, 0.425000, 0.833333, 2.500000");
+                    values("0.163883, 0.425000, 0.833333, 2.500000");
                 }
                 fall_constraint ("width_4") {
                     index_1("0.010000, 0.255000, 0.500000, 1.500000");
@@ -197,49 +197,49 @@ library ("edgestrike_tt_025C_1v80_nohit_rcx") {
                 }
             }
             timing () {
-                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.071533, 0.141357, 0.181641, 0.228516, 0.252686", \
-                        "0.015869, 0.082031, 0.117187, 0.157715, 0.177979", \
-                        "0.000000, 0.064209, 0.097656, 0.135254, 0.153320", \
-                        "-0.009766, 0.052246, 0.084473, 0.119385, 0.135742", \
-                        "-0.006836, 0.053955, 0.085205, 0.119141, 0.134277");
+                    values("0.072266, 0.142090, 0.182373, 0.229248, 0.253418", \
+                        "0.016113, 0.082275, 0.117676, 0.158203, 0.178467", \
+                        "0.000244, 0.064453, 0.098145, 0.135742, 0.153809", \
+                        "-0.009521, 0.052490, 0.084717, 0.119873, 0.136230", \
+                        "-0.006348, 0.054199, 0.085693, 0.119629, 0.134766");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.107666, 0.219971, 0.328857, 0.510986, 0.659668", \
-                        "0.040527, 0.152344, 0.258301, 0.437500, 0.585449", \
-                        "0.002197, 0.114258, 0.218506, 0.396240, 0.544189", \
-                        "-0.043945, 0.069336, 0.171875, 0.347656, 0.494629", \
-                        "-0.068115, 0.045166, 0.146973, 0.321533, 0.467773");
+                    values("0.113770, 0.226074, 0.335205, 0.518066, 0.666504", \
+                        "0.046143, 0.157959, 0.264648, 0.444336, 0.592773", \
+                        "0.008057, 0.119873, 0.224609, 0.403564, 0.552002", \
+                        "-0.037842, 0.075195, 0.178223, 0.354736, 0.502686", \
+                        "-0.062012, 0.051025, 0.153076, 0.328613, 0.475830");
                 }
             }
             timing () {
-                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform */
+                /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.031982, -0.096191, -0.126953, -0.156738, -0.166016", \
-                        "0.010010, -0.051514, -0.080566, -0.109131, -0.118652", \
-                        "0.023682, -0.036621, -0.065186, -0.093506, -0.103271", \
-                        "0.030518, -0.028320, -0.056885, -0.084961, -0.094727", \
-                        "0.024658, -0.033447, -0.062012, -0.090332, -0.100098");
+                    values("-0.031494, -0.095459, -0.126221, -0.155762, -0.164551", \
+                        "0.010498, -0.051025, -0.079834, -0.108398, -0.117676", \
+                        "0.024414, -0.035889, -0.064453, -0.092773, -0.102295", \
+                        "0.031006, -0.027832, -0.056152, -0.084229, -0.093994", \
+                        "0.025146, -0.032959, -0.061523, -0.089600, -0.099365");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
                     index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.037598, -0.147949, -0.242676, -0.391113, -0.509521", \
-                        "0.024902, -0.084717, -0.181152, -0.336914, -0.464600", \
-                        "0.061768, -0.050049, -0.146484, -0.304199, -0.434326", \
-                        "0.103516, -0.008789, -0.105713, -0.264160, -0.395996", \
-                        "0.124268, 0.013184, -0.083496, -0.242187, -0.374512");
+                    values("-0.034668, -0.144531, -0.238525, -0.385254, -0.501953", \
+                        "0.028809, -0.081055, -0.176758, -0.331299, -0.457764", \
+                        "0.066162, -0.045898, -0.141846, -0.298096, -0.427246", \
+                        "0.107910, -0.004150, -0.100586, -0.257812, -0.388672", \
+                        "0.128174, 0.017822, -0.078369, -0.235840, -0.367188");
                 }
             }
         }

@@ -51,7 +51,7 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 | `ed::cell dfxtp_1 -node auto` | Loads a cell subcircuit and picks the struck node. `-kind extracted -netlist PATH` loads an extraction and checks its roles and device counts against the plain netlist. | cell state |
 | `ed::nodes dfxtp_1` | Lists the internal nets of a loaded cell with their roles. | list |
 | `ed::strike -shape freeman -tau 90p -q {0 5f 10f 20f} -tskew {-200p 400p 10p} -diff n` | Defines the hit (shape, tau, charges, t_skew sweep and struck diffusion). | strike state |
-| `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with each grid refined where its midpoints need it. | result set, report |
+| `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with each grid refined where its midpoints need it. `-start clocked` (the default), `inline` or `op` chooses how each constraint transient starts (section 3). | result set, report |
 | `ed::contour::start dfxtp_1` | Checks the options of `ed::contour` and returns a context for single searches. | context |
 | `ed::contour::struck_search CONTEXT setup 0 10p 10p {charge 10f tau 90p tskew 250p diff n}` | One setup or hold search under a hit on the struck node, with its status (`ok`, `upset`, `unbounded`, `unconstrained`, `inverted`), the value where ok, the struck and no-hit references and their ratio. | dict |
 | `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to 0.5 ps in a fixed count of transients. | dict |
@@ -84,7 +84,9 @@ The internal energy of Q is written as an `internal_power` group on Q related to
 
 Each search simulates the reference and both ends of its bracket (setup -0.5 ns to 1.5 ns, hold -1 ns to 1 ns). One end must pass and the other fail, otherwise the point is `unbounded` (both fail) or `unconstrained` (both pass) and no value exists for it, which stops a no-hit run with an error naming the point. The bracket is then halved 13 times, a count fixed from its 2 ns width before the search starts, which leaves it 0.244 ps wide. A search therefore costs 16 transients: the reference, the two ends and 13 halvings.
 
-Each transient starts from the operating point with the old output stored by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure. A measure cache keyed by the SHA-256 of the deck, of every file it includes and of the point lets a re-run simulate only what changed.
+Each setup, hold, pulse-width and hit transient starts from the state of a cell that has been clocked. A history transient captures the old value on a full clock cycle at the same slews and load, each clock level held 1 ns past its ramps, with the data at the old value, and then moves the data to its starting level while the clock is low where the two differ. The level of every net of the cell and of Q is read 1 ns after that, once for each stored value, starting data level, slews and load. Every point of a clocked deck loads that state as `.ic` parameters (`alterparam`, then `reset`). A worker keeps the state it last loaded, and the pool gives a point to an idle worker that holds its state where there is one, because a reset re-reads the netlist and costs more than a transient. The operating point alone leaves the floating nets at their DC level. The keeper net `a_561_413#` of dfxtp_1 (between X10 and X2) holds 1.80 V there, but a cycle that stores a 1 leaves it at 1.13 V, and a rising data edge after one that stores a 0 leaves it at 2.21 V, so from the operating point the falling-D setup and hold of extracted dfxtp_1 came out 5.9 to 8.1 ps and 2.9 to 7.6 ps low at the kit's nine entries (run `bin/edgestrike flows/startstudy.tcl`, design review H1). The clock-to-q tables, the pin capacitance, the input energies and the leakage keep the operating-point start. `-start inline` runs the history inside every transient instead (with `-cycles N` cycles), which `tests/history.test` uses as its reference, and `-start op` restores the operating-point start.
+
+The operating-point decks store the old output by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure, and the history decks save every net of the cell. A measure cache keyed by the SHA-256 of the deck, of every file it includes, of the state and of the point lets a re-run simulate only what changed.
 
 Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then simulated directly and compared with the bilinear value. An interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup and hold, for at most three and one rounds. On dfxtp_1 at tt the 7x7 delay grid needed no split and the 3x3 constraint grid became 5x5 (run `make lib`).
 
@@ -126,7 +128,7 @@ t1 is t_clock - t_data + tau/2 and t2 is t_clock - t_gate + tau/2, where t_data 
 
 The table is proven at unseen points, a third of the way into intervals in both t_skew and charge, where no search of the sweep has run. In each curve and interval of charge they lie in the first and in the middle t_skew interval whose four corners hold values, a choice that reads only the grid and its statuses. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. Near the onset of upset, setup and hold grow without bound as the charge rises, so a straight line between rows 1.25 fC apart can miss by several times the bound. A row of charge whose interval misses is therefore left out of the table with every row above it, the smaller table is judged again at its own unseen points, and each curve that lost rows stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx` with the point that missed. The floors and the bound are never changed to keep a row.
 
-The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (3.1 ps for a falling D) and the onsets of upset at 10 fC. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
+The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
 
 `signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at its unseen points with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
 
@@ -145,7 +147,7 @@ The figures of extracted dfxtp_1 at tt are listed below (run `make signoff-devic
 | Fitted over cell current at Vds 0.1 V | 0.895 | 0.979 |
 | Fitted over cell current at Vds 0.9 V | 1.327 | 1.139 |
 
-C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
+C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. These transients hold the data and keep the clock low from the operating point, where the master follows the data and its keeper is off, so the clocked start of section 3 leaves them unchanged. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
 
 ## 4. Outputs
 
@@ -168,7 +170,7 @@ Every Liberty header names the run that made it, the netlist kind, the criterion
 
 ## 5. Verification
 
-`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
 
 ### 5.1 Arc classes
 
@@ -178,11 +180,11 @@ The class medians of dfxtp_1 at tt are listed below (run `make lib`, reports `sa
 
 | Class (related pin CLK) | Plain netlist | Extracted netlist |
 |---|---|---|
-| D `setup_rising` `rise_constraint` | 37.3% | 21.4% |
-| D `setup_rising` `fall_constraint` | 14.1% | 11.3% |
-| D `hold_rising` `rise_constraint` | 40.7% | 16.0% |
-| D `hold_rising` `fall_constraint` | 21.7% | 7.6% |
-| CLK `min_pulse_width` `rise_constraint` | 7.6% | 1.6% |
+| D `setup_rising` `rise_constraint` | 35.8% | 21.8% |
+| D `setup_rising` `fall_constraint` | 14.8% | 12.4% |
+| D `hold_rising` `rise_constraint` | 41.9% | 16.8% |
+| D `hold_rising` `fall_constraint` | 19.3% | 7.3% |
+| CLK `min_pulse_width` `rise_constraint` | 7.6% | 1.4% |
 | CLK `min_pulse_width` `fall_constraint` | 9.2% | 6.5% |
 | Q `rising_edge` `cell_rise` | 28.5% | 3.2% |
 | Q `rising_edge` `cell_fall` | 37.8% | 3.8% |
@@ -190,7 +192,7 @@ The class medians of dfxtp_1 at tt are listed below (run `make lib`, reports `sa
 | Q `rising_edge` `fall_transition` | 14.9% | 4.3% |
 | Bound | 25% | 10% |
 
-dfxtp_1 is therefore left out of both written libraries, which hold no cell. The reasons are given in `doc/design_review.rst`, section 3 (L1 and L2).
+dfxtp_1 is therefore left out of both written libraries, which hold no cell. The reasons are given in `doc/design_review.rst`, section 3 (L1 and L2). The clocked start of section 3 moved the extracted setup fall class from 11.3% to 12.4% and hold fall from 7.6% to 7.3%, and the plain setup rise class from 37.3% to 35.8%, with no class crossing its bound.
 
 ### 5.2 Sign-off
 
@@ -202,7 +204,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 |---|---|---|---|
 | Median error of delays and transitions against the kit | 24.5% | 5.4% | 25% plain, 10% extracted |
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
-| Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 30% | 12% | goal of the written library: 25% plain, 10% extracted |
+| Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
 
 CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1434 s at commit 3af7865: 1009 s for `make lib` (of which about 640 s for the hit sample), 194 s for `make test` (701 passed, four listed misses), and 116 s, 7 s, 38 s and 68 s for the four sign-off steps.
 
