@@ -2,6 +2,7 @@
 # ci_sample.tcl  CI hit sample of extracted dfxtp_1
 # ----------------------------------------------------------------------------
 # Run as: bin/edgestrike flows/ci_sample.tcl ?-jobs N? ?-out out? ?-cache DIR?
+#         ?-start clocked?
 #
 # The D pin of extracted dfxtp_1 at the centre constraint entry (clock and
 # data slew 0.5 ns, 1.7 fF on Q), setup and hold of both data edges on both
@@ -11,7 +12,7 @@
 # is taken without a hit and at the worst setup under 10 fC on the n
 # diffusion.
 
-set options [ed::util::options $argv [dict create jobs 0 out out cache ""] flows/ci_sample.tcl]
+set options [ed::util::options $argv [dict create jobs 0 out out cache "" start clocked] flows/ci_sample.tcl]
 set out [dict get $options out]
 if {[dict get $options cache] ne ""} {
     set ed::cache::dir [dict get $options cache]
@@ -26,14 +27,15 @@ set slews {500p 500p}
 set window {-30p 40p 10p}
 set margins {0 10p 20p 50p 100p}
 ed::strike -shape freeman -tau 90p -q {5f 10f} -tskew $window -diff {n p}
-set entry [ed::sweep dfxtp_1 -slews [list $slews] -jobs [dict get $options jobs] -run $run]
+set entry [ed::sweep dfxtp_1 -slews [list $slews] -start [dict get $options start] -jobs [dict get $options jobs] -run $run]
 
 # Unseen points
 # The direct searches at the unseen points judge the rows of each curve. A
 # point that misses leaves out the upper row of its charge interval and the
 # rows above it, and the smaller table is judged again at its own unseen
 # points, at most once a row.
-set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs [dict get $options jobs] -run $run]
+set context [ed::contour::start dfxtp_1 -pushout 0.1 -start [dict get $options start] -jobs [dict get $options jobs] \
+    -run $run]
 set points [dict get $entry points]
 set left [dict create]
 set rounds [llength [dict get [lindex [dict get $entry curves] 0] charges]]

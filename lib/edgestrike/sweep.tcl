@@ -774,8 +774,9 @@ proc ed::sweep::points {curve} {
 proc ed::sweep {name args} {
     set strike [ed::util::state strike]
     set options [ed::util::options $args [dict create \
-        slews {{500p 500p}} arcs {setup hold} edges {rise fall} pushout 0.1 jobs 0 run ed::sweep] ed::sweep]
-    set context [ed::contour::start $name -pushout [dict get $options pushout] \
+        slews {{500p 500p}} arcs {setup hold} edges {rise fall} pushout 0.1 start clocked jobs 0 \
+        run ed::sweep] ed::sweep]
+    set context [ed::contour::start $name -pushout [dict get $options pushout] -start [dict get $options start] \
         -jobs [dict get $options jobs] -run [dict get $options run]]
     set specs {}
     foreach slews [dict get $options slews] {
