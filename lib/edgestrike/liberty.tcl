@@ -330,14 +330,21 @@ proc ed::liberty::values {quotedrows indent} {
 
 # Validated delay and constraint results of one cell, with the pins they name
 proc ed::liberty::measured {cell result} {
-    variable tables
-    variable checks
-    variable senses
-    variable edges
     set name [dict get $cell name]
     set pins [key [dict get $cell table] pins "role table of $name"]
+    set delay      [delay_result $name $pins $result]
+    set constraint [constraint_result $cell $pins $result]
+    set pulse      [pulse_result $name $pins $result]
+    set leakage    [leakage_result $name $result]
+    set inputs     [energy_result $name $pins $result]
+    return [list $delay $constraint $pulse $leakage $inputs]
+}
 
-    # Delay arcs
+# Delay arcs
+proc ed::liberty::delay_result {name pins result} {
+    variable tables
+    variable senses
+    variable edges
     set delay [key $result delay "cell $name"]
     if {![dict size $delay]} {
         ed::util::fail "cell $name: no delay result"
@@ -361,8 +368,13 @@ proc ed::liberty::measured {cell result} {
             }
         }
     }
+    return $delay
+}
 
-    # Constraint arcs
+# Setup and hold arcs, on every pin the role table constrains
+proc ed::liberty::constraint_result {cell pins result} {
+    variable checks
+    set name [dict get $cell name]
     set constraint [key $result constraint "cell $name"]
     set constrained [dict keys $constraint]
     if {[dict exists $cell table constrained]} {
@@ -376,6 +388,7 @@ proc ed::liberty::measured {cell result} {
             ed::util::fail "cell $name: no constraint result for pin $pin"
         }
     }
+
     dict for {pin arcs} $constraint {
         pin $pins $pin input "cell $name, constraint on $pin"
         foreach check $checks {
@@ -394,8 +407,11 @@ proc ed::liberty::measured {cell result} {
             }
         }
     }
+    return $constraint
+}
 
-    # Minimum pulse width, on clock pins only
+# Minimum pulse width, on clock pins only
+proc ed::liberty::pulse_result {name pins result} {
     set pulse {}
     if {[dict exists $result pulse]} {
         set pulse [dict get $result pulse]
@@ -415,8 +431,11 @@ proc ed::liberty::measured {cell result} {
             line [key $arc $table $where] $index1 "$where, $table"
         }
     }
+    return $pulse
+}
 
-    # Leakage of held states, each a positive power
+# Leakage of held states, each a positive power
+proc ed::liberty::leakage_result {name result} {
     set leakage {}
     if {[dict exists $result leakage]} {
         set leakage [dict get $result leakage]
@@ -432,25 +451,29 @@ proc ed::liberty::measured {cell result} {
             ed::util::fail "cell $name, leakage at $when: '$power' is not a positive number"
         }
     }
+    return $leakage
+}
 
-    # Internal energy of input edges, by slew
+# Internal energy of input edges, by slew
+proc ed::liberty::energy_result {name pins result} {
     set inputs {}
-    if {[dict exists $result pins]} {
-        dict for {pin entry} [dict get $result pins] {
-            if {![dict exists $entry energy]} {
-                continue
-            }
-            set where "cell $name, energy of $pin"
-            pin $pins $pin input $where
-            set arc [dict get $entry energy]
-            set index1 [axis [key $arc index_1 $where] "$where, index_1"]
-            foreach table {rise_power fall_power} {
-                line [key $arc $table $where] $index1 "$where, $table"
-            }
-            dict set inputs $pin $arc
-        }
+    if {![dict exists $result pins]} {
+        return $inputs
     }
-    return [list $delay $constraint $pulse $leakage $inputs]
+    dict for {pin entry} [dict get $result pins] {
+        if {![dict exists $entry energy]} {
+            continue
+        }
+        set where "cell $name, energy of $pin"
+        pin $pins $pin input $where
+        set arc [dict get $entry energy]
+        set index1 [axis [key $arc index_1 $where] "$where, index_1"]
+        foreach table {rise_power fall_power} {
+            line [key $arc $table $where] $index1 "$where, $table"
+        }
+        dict set inputs $pin $arc
+    }
+    return $inputs
 }
 
 proc ed::liberty::pin {pins pin direction where} {
@@ -497,9 +520,6 @@ proc ed::liberty::area {kit cell} {
 # ----------------------------------------------------------------------------
 
 proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
-    variable units
-    variable thresholds
-    variable nominal
     set variant [variant $variant]
     set library [file rootname [filename $kit $cells $variant]]
     set kind [kind $cells]
@@ -526,6 +546,35 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
             lappend order $short
         }
     }
+    lassign [measures $cells $results $order $kind] measures criteria netlists
+
+    # Supplies and driver waveform
+    set voltages {}
+    if {[dict exists $header voltage_map]} {
+        set voltages [dict get $header voltage_map]
+    }
+    set waveform {}
+    if {[dict exists $header driver_waveform]} {
+        set waveform [dict get $header driver_waveform]
+    }
+
+    # Comments, library attributes, templates and cells
+    set lines [header_comments $cells $variant $run $kind $netlists $criteria $tau $leave]
+    lappend lines {*}[header $library $header $attributes $voltages]
+    lappend lines {*}[templates $measures]
+
+    foreach short $order {
+        set cell [dict get $cells $short]
+        lappend lines ""
+        lappend lines {*}[cell $kit $cell [dict get $results [dict get $cell name]] \
+            [dict get $measures $short] $waveform $voltages $timescale $capscale]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Checked measures of the cells in ORDER, their criteria and their netlist files
+proc ed::liberty::measures {cells results order kind} {
     set measures {}
     set criteria {}
     set netlists {}
@@ -550,8 +599,11 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
         }
         dict set measures $short [measured $cell $result]
     }
+    return [list $measures $criteria $netlists]
+}
 
-    # Header comments
+# Comments ahead of the library group
+proc ed::liberty::header_comments {cells variant run kind netlists criteria tau leave} {
     set lines {}
     lappend lines {*}[comment "Made by edgestrike from its own ngspice runs." ""]
     lappend lines {*}[comment "Run: $run" ""]
@@ -574,9 +626,17 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
     foreach short [lsort [dict keys $leave]] {
         lappend lines {*}[comment "Left out: [key [dict get $cells $short] name "cell $short"], [dict get $leave $short]" ""]
     }
+    return $lines
+}
+
+# Opening of the library group, up to and including the driver waveform
+proc ed::liberty::header {library header attributes voltages} {
+    variable units
+    variable thresholds
+    variable nominal
 
     # Library attributes
-    lappend lines "library (\"$library\") \{"
+    set lines [list "library (\"$library\") \{"]
     if {[dict exists $attributes driver_model]} {
         lappend lines "    define(driver_model, library, string);"
     }
@@ -603,10 +663,6 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
     }
     lappend lines "    \}"
     lappend lines "    default_operating_conditions : \"$condition\";"
-    set voltages {}
-    if {[dict exists $header voltage_map]} {
-        set voltages [dict get $header voltage_map]
-    }
     dict for {supply voltage} $voltages {
         lappend lines "    voltage_map (\"$supply\", $voltage);"
     }
@@ -615,13 +671,14 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
     if {[dict exists $attributes driver_model]} {
         lappend lines "    driver_model : \"[dict get $attributes driver_model]\";"
     }
-    set waveform {}
     if {[dict exists $header driver_waveform]} {
-        set waveform [dict get $header driver_waveform]
-        lappend lines {*}[waveform $waveform]
+        lappend lines {*}[waveform [dict get $header driver_waveform]]
     }
+    return $lines
+}
 
-    # Templates for every table shape written
+# Templates for every table shape written
+proc ed::liberty::templates {measures} {
     set templates {}
     dict for {short measure} $measures {
         lassign $measure delay constraint pulse leakage inputs
@@ -654,6 +711,8 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
             dict set templates [template energy $count 0] [list input_transition_time {} $count 0]
         }
     }
+
+    set lines {}
     foreach name [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $name] variable1 variable2 count1 count2
         set group [expr {$variable1 eq "input_transition_time" ? "power_lut_template" : "lu_table_template"}]
@@ -668,16 +727,7 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
         }
         lappend lines "    \}"
     }
-
-    # Cells
-    foreach short $order {
-        set cell [dict get $cells $short]
-        lappend lines ""
-        lappend lines {*}[cell $kit $cell [dict get $results [dict get $cell name]] \
-            [dict get $measures $short] $waveform $voltages $timescale $capscale]
-    }
-    lappend lines "\}"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 proc ed::liberty::placeholder {count} {
@@ -722,87 +772,98 @@ proc ed::liberty::waveform {waveform} {
 # ----------------------------------------------------------------------------
 
 proc ed::liberty::cell {kit cell result measure waveform voltages timescale capscale} {
-    variable groups
-    variable tables
-    variable checks
     lassign $measure delay constraint pulse leakage inputs
     set name [dict get $cell name]
     set table [dict get $cell table]
-    set pins [dict get $table pins]
     set supplies [key $table supplies "role table of $name"]
     set group [key $table group "role table of $name"]
-    set criterion [string trim [dict get $result criterion]]
-    set capacitances {}
-    if {[dict exists $result pins]} {
-        set capacitances [dict get $result pins]
-    }
 
     set lines [list "    cell (\"$name\") \{"]
     lappend lines "        area : [format %.6f [area $kit $cell]];"
-
-    # Leakage by state, and its mean over the states as the cell's figure
     if {[dict size $leakage]} {
-        set powerscale [key [dict get $kit header] power_scale "kit header (leakage_power_unit)"]
-        dict for {when power} $leakage {
-            lappend lines "        leakage_power () \{"
-            lappend lines "            value : [figure $power $powerscale power];"
-            lappend lines "            when : \"$when\";"
-            lappend lines "        \}"
-        }
-        set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
-        lappend lines "        cell_leakage_power : [figure $mean $powerscale power];"
+        lappend lines {*}[leakage_group $kit $leakage]
     }
     if {[dict exists $waveform name]} {
         lappend lines "        driver_waveform_rise : \"[dict get $waveform name]\";"
         lappend lines "        driver_waveform_fall : \"[dict get $waveform name]\";"
     }
 
-    # Supply pins
+    # Supplies and state group
+    dict for {supply entry} $supplies {
+        lappend lines {*}[pg_pin_group $name $supply $entry $voltages]
+    }
+    lassign [primaries $name $supplies] power ground
+    lappend lines {*}[state_group $name $group]
+
+    # Signal pins in role table order
+    set limits [limits $measure]
+    foreach pin [dict keys [dict get $table pins]] {
+        lappend lines {*}[pin_group $kit $cell $result $measure $limits $pin $power $ground $timescale $capscale]
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+proc ed::liberty::pg_pin_group {name supply entry voltages} {
+    set where "role table of $name, pg_pin $supply"
+    set type [key $entry pg_type $where]
+    set voltage $supply
+    if {[dict exists $entry voltage_name]} {
+        set voltage [dict get $entry voltage_name]
+    }
+    if {[dict size $voltages] && ![dict exists $voltages $voltage]} {
+        ed::util::fail "$where: voltage '$voltage' is not in the kit's voltage_map; accepted: [join [dict keys $voltages] {, }]"
+    }
+    set lines [list "        pg_pin (\"$supply\") \{"]
+    lappend lines "            pg_type : \"$type\";"
+    lappend lines "            voltage_name : \"$voltage\";"
+    if {[dict exists $entry related_bias_pin]} {
+        lappend lines "            related_bias_pin : \"[dict get $entry related_bias_pin]\";"
+    }
+    lappend lines "        \}"
+    return $lines
+}
+
+# First primary power and ground supplies, named by every signal pin
+proc ed::liberty::primaries {name supplies} {
     set power {}
     set ground {}
     dict for {supply entry} $supplies {
-        set where "role table of $name, pg_pin $supply"
-        set type [key $entry pg_type $where]
-        set voltage $supply
-        if {[dict exists $entry voltage_name]} {
-            set voltage [dict get $entry voltage_name]
-        }
-        if {[dict size $voltages] && ![dict exists $voltages $voltage]} {
-            ed::util::fail "$where: voltage '$voltage' is not in the kit's voltage_map; accepted: [join [dict keys $voltages] {, }]"
-        }
+        set type [dict get $entry pg_type]
         if {$type eq "primary_power" && $power eq ""} {
             set power $supply
         }
         if {$type eq "primary_ground" && $ground eq ""} {
             set ground $supply
         }
-        lappend lines "        pg_pin (\"$supply\") \{"
-        lappend lines "            pg_type : \"$type\";"
-        lappend lines "            voltage_name : \"$voltage\";"
-        if {[dict exists $entry related_bias_pin]} {
-            lappend lines "            related_bias_pin : \"[dict get $entry related_bias_pin]\";"
-        }
-        lappend lines "        \}"
     }
     if {$power eq "" || $ground eq ""} {
         ed::util::fail "role table of $name needs a primary_power and a primary_ground supply"
     }
+    return [list $power $ground]
+}
 
-    # State group
+# ff or latch group
+proc ed::liberty::state_group {name group} {
+    variable groups
     set kind [ed::util::oneof [key $group kind "group of $name"] $groups "state group of $name"]
     set names [key $group names "group of $name"]
     if {[llength $names] != 2} {
         ed::util::fail "group of $name: names must hold two variables, got '$names'"
     }
-    lappend lines "        $kind (\"[lindex $names 0]\",\"[lindex $names 1]\") \{"
+    set lines [list "        $kind (\"[lindex $names 0]\",\"[lindex $names 1]\") \{"]
     dict for {attribute value} $group {
         if {$attribute ni {kind names}} {
             lappend lines "            $attribute : \"$value\";"
         }
     }
     lappend lines "        \}"
+    return $lines
+}
 
-    # Slew and load limits taken from the table indexes
+# Slew and load limits taken from the table indexes
+proc ed::liberty::limits {measure} {
+    lassign $measure delay constraint pulse
     set slews {}
     set loads {}
     set everyslew {}
@@ -824,125 +885,185 @@ proc ed::liberty::cell {kit cell result measure waveform voltages timescale caps
         dict lappend slews $pin [dict get $arc index_1]
         lappend everyslew [dict get $arc index_1]
     }
+    return [list $slews $loads $everyslew]
+}
 
-    # Signal pins in role table order
-    dict for {pin entry} $pins {
-        set direction [key $entry direction "role table of $name, pin $pin"]
-        set where "cell $name, pin $pin"
-        lappend lines "        pin (\"$pin\") \{"
-        lappend lines "            direction : \"$direction\";"
-        if {[dict exists $entry clock] && [dict get $entry clock]} {
-            lappend lines "            clock : \"true\";"
+# ----------------------------------------------------------------------------
+# Pin text
+# ----------------------------------------------------------------------------
+
+proc ed::liberty::pin_group {kit cell result measure limits pin power ground timescale capscale} {
+    variable checks
+    lassign $measure delay constraint pulse leakage inputs
+    lassign $limits slews loads everyslew
+    set name [dict get $cell name]
+    set entry [dict get $cell table pins $pin]
+    set direction [key $entry direction "role table of $name, pin $pin"]
+    set where "cell $name, pin $pin"
+
+    set lines [list "        pin (\"$pin\") \{"]
+    lappend lines "            direction : \"$direction\";"
+    if {[dict exists $entry clock] && [dict get $entry clock]} {
+        lappend lines "            clock : \"true\";"
+    }
+    lappend lines "            related_power_pin : \"$power\";"
+    lappend lines "            related_ground_pin : \"$ground\";"
+
+    # Capacitance, slew limit and input energy
+    if {$direction eq "input"} {
+        set capacitances {}
+        if {[dict exists $result pins]} {
+            set capacitances [dict get $result pins]
         }
-        lappend lines "            related_power_pin : \"$power\";"
-        lappend lines "            related_ground_pin : \"$ground\";"
-
-        if {$direction eq "input"} {
-            if {![dict exists $capacitances $pin]} {
-                ed::util::fail "$where: no capacitance result"
-            }
-            foreach attribute {capacitance rise_capacitance fall_capacitance} {
-                set value [key [dict get $capacitances $pin] $attribute $where]
-                if {![ed::interp::isnumber $value]} {
-                    ed::util::fail "$where, $attribute: '$value' is not a number"
-                }
-                lappend lines "            $attribute : [figure $value $capscale cap];"
-            }
-            set limit [greatest [expr {[dict exists $slews $pin] ? [dict get $slews $pin] : $everyslew}]]
-            lappend lines "            max_transition : [figure $limit $timescale time];"
-            if {[dict exists $inputs $pin]} {
-                set arc [dict get $inputs $pin]
-                set index1 [dict get $arc index_1]
-                set template [template energy [llength $index1] 0]
-                lappend lines "            internal_power () \{"
-                foreach tablekind {rise_power fall_power} {
-                    lappend lines {*}[line_table $tablekind $template $index1 [dict get $arc $tablekind] \
-                        {time energy} [list $timescale [energyscale $kit $capscale]] "                "]
-                }
-                lappend lines "            \}"
-            }
+        if {![dict exists $capacitances $pin]} {
+            ed::util::fail "$where: no capacitance result"
         }
-
-        if {$direction eq "output"} {
-            if {[dict exists $entry function]} {
-                lappend lines "            function : \"[dict get $entry function]\";"
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            set value [key [dict get $capacitances $pin] $attribute $where]
+            if {![ed::interp::isnumber $value]} {
+                ed::util::fail "$where, $attribute: '$value' is not a number"
             }
-            if {![dict exists $loads $pin]} {
-                ed::util::fail "$where: no delay result"
-            }
-            lappend lines "            max_capacitance : [figure [greatest [dict get $loads $pin]] $capscale cap];"
-            dict for {related outputs} $delay {
-                if {![dict exists $outputs $pin]} {
-                    continue
-                }
-                set arc [dict get $outputs $pin]
-                set index1 [dict get $arc index_1]
-                set index2 [dict get $arc index_2]
-                set template [template delay [llength $index1] [llength $index2]]
-                lappend lines "            timing () \{"
-                lappend lines "                related_pin : \"$related\";"
-                lappend lines "                timing_sense : \"[dict get $arc sense]\";"
-                lappend lines "                timing_type : \"[dict get $arc type]\";"
-                foreach tablekind $tables {
-                    lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
-                        {time cap time} [list $timescale $capscale $timescale] "                "]
-                }
-                lappend lines "            \}"
+            lappend lines "            $attribute : [figure $value $capscale cap];"
+        }
+        set limit [greatest [expr {[dict exists $slews $pin] ? [dict get $slews $pin] : $everyslew}]]
+        lappend lines "            max_transition : [figure $limit $timescale time];"
+        if {[dict exists $inputs $pin]} {
+            lappend lines {*}[power_group $kit [dict get $inputs $pin] {} $timescale $capscale]
+        }
+    }
 
-                # Internal energy in the library's energy unit, voltage
-                # squared times capacitance
-                if {![dict exists $arc rise_power]} {
-                    continue
-                }
-                set template [template energy [llength $index1] [llength $index2]]
-                lappend lines "            internal_power () \{"
-                lappend lines "                related_pin : \"$related\";"
-                foreach tablekind {rise_power fall_power} {
-                    lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
-                        {time cap energy} [list $timescale $capscale [energyscale $kit $capscale]] "                "]
-                }
-                lappend lines "            \}"
+    # Function, load limit, delay and output energy
+    if {$direction eq "output"} {
+        if {[dict exists $entry function]} {
+            lappend lines "            function : \"[dict get $entry function]\";"
+        }
+        if {![dict exists $loads $pin]} {
+            ed::util::fail "$where: no delay result"
+        }
+        lappend lines "            max_capacitance : [figure [greatest [dict get $loads $pin]] $capscale cap];"
+        dict for {related outputs} $delay {
+            if {![dict exists $outputs $pin]} {
+                continue
+            }
+            set arc [dict get $outputs $pin]
+            lappend lines {*}[timing_group $arc $related $timescale $capscale]
+            if {[dict exists $arc rise_power]} {
+                lappend lines {*}[power_group $kit $arc $related $timescale $capscale]
             }
         }
+    }
 
-        # Minimum pulse width of a clock pin
-        if {[dict exists $pulse $pin]} {
-            set arc [dict get $pulse $pin]
-            set index1 [dict get $arc index_1]
-            set template [template pulse [llength $index1] 0]
-            lappend lines "            timing () \{"
-            lappend lines {*}[comment "Criterion: [string trim [dict get $result pulse_criterion]]" "                "]
-            lappend lines "                related_pin : \"$pin\";"
-            lappend lines "                timing_type : \"min_pulse_width\";"
-            foreach tablekind {rise_constraint fall_constraint} {
-                lappend lines {*}[line_table $tablekind $template $index1 [dict get $arc $tablekind] \
-                    {time time} [list $timescale $timescale] "                "]
-            }
-            lappend lines "            \}"
+    # Pulse width and constraints checked on this pin
+    if {[dict exists $pulse $pin]} {
+        set criterion [string trim [dict get $result pulse_criterion]]
+        lappend lines {*}[pulse_group [dict get $pulse $pin] $pin $criterion $timescale]
+    }
+    if {[dict exists $constraint $pin]} {
+        set criterion [string trim [dict get $result criterion]]
+        foreach check $checks {
+            lappend lines {*}[constraint_group [dict get $constraint $pin $check] $check $criterion $timescale]
         }
+    }
+    lappend lines "        \}"
+    return $lines
+}
 
-        # Constraints on this pin
-        if {[dict exists $constraint $pin]} {
-            set arcs [dict get $constraint $pin]
-            foreach check $checks {
-                set arc [dict get $arcs $check]
-                set index1 [dict get $arc index_1]
-                set index2 [dict get $arc index_2]
-                set template [template constraint [llength $index1] [llength $index2]]
-                lappend lines "            timing () \{"
-                lappend lines {*}[comment "Criterion: $criterion" "                "]
-                lappend lines "                related_pin : \"[dict get $arc related]\";"
-                lappend lines "                timing_type : \"$check\";"
-                foreach tablekind {rise_constraint fall_constraint} {
-                    lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
-                        {time time time} [list $timescale $timescale $timescale] "                "]
-                }
-                lappend lines "            \}"
-            }
+# ----------------------------------------------------------------------------
+# Timing text
+# ----------------------------------------------------------------------------
+
+# Clock-to-output delay and transition
+proc ed::liberty::timing_group {arc related timescale capscale} {
+    variable tables
+    set index1 [dict get $arc index_1]
+    set index2 [dict get $arc index_2]
+    set template [template delay [llength $index1] [llength $index2]]
+    set lines [list "            timing () \{"]
+    lappend lines "                related_pin : \"$related\";"
+    lappend lines "                timing_sense : \"[dict get $arc sense]\";"
+    lappend lines "                timing_type : \"[dict get $arc type]\";"
+    foreach tablekind $tables {
+        lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
+            {time cap time} [list $timescale $capscale $timescale] "                "]
+    }
+    lappend lines "            \}"
+    return $lines
+}
+
+# Setup or hold check against the related clock
+proc ed::liberty::constraint_group {arc check criterion timescale} {
+    set index1 [dict get $arc index_1]
+    set index2 [dict get $arc index_2]
+    set template [template constraint [llength $index1] [llength $index2]]
+    set lines [list "            timing () \{"]
+    lappend lines {*}[comment "Criterion: $criterion" "                "]
+    lappend lines "                related_pin : \"[dict get $arc related]\";"
+    lappend lines "                timing_type : \"$check\";"
+    foreach tablekind {rise_constraint fall_constraint} {
+        lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
+            {time time time} [list $timescale $timescale $timescale] "                "]
+    }
+    lappend lines "            \}"
+    return $lines
+}
+
+# Minimum pulse width of a clock pin
+proc ed::liberty::pulse_group {arc pin criterion timescale} {
+    set index1 [dict get $arc index_1]
+    set template [template pulse [llength $index1] 0]
+    set lines [list "            timing () \{"]
+    lappend lines {*}[comment "Criterion: $criterion" "                "]
+    lappend lines "                related_pin : \"$pin\";"
+    lappend lines "                timing_type : \"min_pulse_width\";"
+    foreach tablekind {rise_constraint fall_constraint} {
+        lappend lines {*}[line_table $tablekind $template $index1 [dict get $arc $tablekind] \
+            {time time} [list $timescale $timescale] "                "]
+    }
+    lappend lines "            \}"
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Power text
+# ----------------------------------------------------------------------------
+
+# Internal energy in the energy unit, voltage squared times capacitance. An
+# input pin has no related pin and its tables are indexed by slew alone.
+proc ed::liberty::power_group {kit arc related timescale capscale} {
+    set energyscale [energyscale $kit $capscale]
+    set index1 [dict get $arc index_1]
+    set lines [list "            internal_power () \{"]
+    if {$related eq ""} {
+        set template [template energy [llength $index1] 0]
+        foreach tablekind {rise_power fall_power} {
+            lappend lines {*}[line_table $tablekind $template $index1 [dict get $arc $tablekind] \
+                {time energy} [list $timescale $energyscale] "                "]
         }
+    } else {
+        set index2 [dict get $arc index_2]
+        set template [template energy [llength $index1] [llength $index2]]
+        lappend lines "                related_pin : \"$related\";"
+        foreach tablekind {rise_power fall_power} {
+            lappend lines {*}[table $tablekind $template $index1 $index2 [dict get $arc $tablekind] \
+                {time cap energy} [list $timescale $capscale $energyscale] "                "]
+        }
+    }
+    lappend lines "            \}"
+    return $lines
+}
+
+# Leakage by state, and its mean over the states as the cell's figure
+proc ed::liberty::leakage_group {kit leakage} {
+    set powerscale [key [dict get $kit header] power_scale "kit header (leakage_power_unit)"]
+    set lines {}
+    dict for {when power} $leakage {
+        lappend lines "        leakage_power () \{"
+        lappend lines "            value : [figure $power $powerscale power];"
+        lappend lines "            when : \"$when\";"
         lappend lines "        \}"
     }
-    lappend lines "    \}"
+    set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
+    lappend lines "        cell_leakage_power : [figure $mean $powerscale power];"
     return $lines
 }
 
