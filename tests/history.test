@@ -99,16 +99,6 @@ test history-deck-1 {a clocked deck takes every net of the cell and the output f
         [regexp -line {^\.ic } [dict get $context decks 0]]
 } -result {1 0 1 0}
 
-test history-deck-2 {the history deck saves every net of the cell} -body {
-    set line [lsearch -inline -regexp [split [dict get $context history 1] \n] {^\.save }]
-    set missing {}
-    foreach net [dict get $cell nets] {
-        if {[string first "v(x1.[string tolower $net])" $line] < 0} {
-            lappend missing $net
-        }
-    }
-    set missing
-} -result {}
 
 test history-point-1 {a clocked point loads the state of its history before the transient} -body {
     set clocked [dict replace $context start clocked]
@@ -119,10 +109,15 @@ test history-point-1 {a clocked point loads the state of its history before the 
     lassign [lindex $::kept 0] historyDeck historyCommands
     lassign [lindex $::kept 1] deck commands state
     set assigned [regexp -all -line {^alterparam ic[0-9q]+=[0-9.]+$} $state]
-    list [expr {$historyDeck eq [dict get $context history 0]}] [expr {$deck eq [dict get $context clocked 0]}] \
+    set line [lsearch -inline -regexp [split $historyCommands \n] {^save }]
+    set unsaved [lmap net [dict get $cell nets] {
+        if {[string first "v(x1.[string tolower $net])" $line] >= 0} continue
+        set net
+    }]
+    list [expr {$historyDeck eq [dict get $context decks 0]}] [expr {$deck eq [dict get $context clocked 0]}] \
         [expr {$assigned == [dict size [dict get $context state_nets]] + 1}] \
-        [regexp {alterparam icq=0.000000} $state] [llength $::kept]
-} -result {1 1 1 1 2}
+        [regexp {alterparam icq=0.000000} $state] [llength $::kept] $unsaved
+} -result {1 1 1 1 2 {}}
 
 test history-point-2 {points of one state share a single history run} -body {
     set clocked [dict replace $context start clocked]

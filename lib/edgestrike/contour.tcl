@@ -267,9 +267,9 @@ proc ed::contour::context {kit cell options} {
     # One deck per stored output level. With the clock inactive the master
     # follows the data, so only the nets that hold Q are given a .nodeset and
     # every data level shares the deck. The clocked decks take every net of
-    # the cell from .ic parameters, and the history decks save every net.
+    # the cell from .ic parameters.
     dict set context state_nets [state_nets $cell $context]
-    foreach family {decks struck clocked clocked_struck history} {
+    foreach family {decks struck clocked clocked_struck} {
         dict set context $family [dict create]
     }
     foreach q0 {0 1} {
@@ -277,7 +277,6 @@ proc ed::contour::context {kit cell options} {
         dict set context struck $q0 [deck $kit $cell $context $q0 "" [dict get $cell node]]
         dict set context clocked $q0 [deck $kit $cell $context $q0 "" "" {} 1]
         dict set context clocked_struck $q0 [deck $kit $cell $context $q0 "" [dict get $cell node] {} 1]
-        dict set context history $q0 [deck $kit $cell $context $q0 "" "" [dict keys [dict get $context state_nets]]]
     }
     dict set context node [dict get $cell node]
     return $context
@@ -412,6 +411,9 @@ proc ed::contour::history_wave {context q0 d0 clockSlew dataSlew load cycles} {
 
 # State of every net after the clocked history, as alterparam lines; runs
 # inside a task. Tasks that ask for a state being simulated wait for it.
+# The history runs on the operating-point deck of Q0, which the clock-to-q
+# points load anyway. Its save command adds every net of the cell to what
+# that worker saves from then on, which leaves every measure unchanged.
 proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
     variable states
     variable awaited
@@ -422,7 +424,9 @@ proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
     set wave [history_wave $context $q0 $d0 $clockSlew $dataSlew $load [dict get $context cycles]]
     set span [dict get $wave span]
     set output [string tolower [dict get $context output]]
+    set saved [lmap net [dict keys [dict get $context state_nets]] {string cat "v(x1." [string tolower $net] ")"}]
     set lines [list \
+        "save [join $saved { }]" \
         "alter @vclk\[pwl\] = [pwl [dict get $wave clock]]" \
         "alter @vd\[pwl\] = [pwl [dict get $wave data]]" \
         "alter cload = [format %.6e $load]" \
@@ -432,7 +436,7 @@ proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
     }
     lappend lines "meas tran icq find v($output) at=[format %.6e $span]"
     set commands [join $lines \n]
-    set deck [dict get $context history $q0]
+    set deck [dict get $context decks $q0]
     set key [ed::cache::key $deck $commands]
 
     if {[info exists states($key)]} {

@@ -86,7 +86,7 @@ Each search simulates the reference and both ends of its bracket (setup -0.5 ns 
 
 Each setup, hold, pulse-width and hit transient starts from the state of a cell that has been clocked. A history transient captures the old value on a full clock cycle at the same slews and load, each clock level held 1 ns past its ramps, with the data at the old value, and then moves the data to its starting level while the clock is low where the two differ. The level of every net of the cell and of Q is read 1 ns after that, once for each stored value, starting data level, slews and load. Every point of a clocked deck loads that state as `.ic` parameters (`alterparam`, then `reset`). A worker keeps the state it last loaded, and the pool gives a point to an idle worker that holds its state where there is one, because a reset re-reads the netlist and costs more than a transient. The operating point alone leaves the floating nets at their DC level. The keeper net `a_561_413#` of dfxtp_1 (between X10 and X2) holds 1.80 V there, but a cycle that stores a 1 leaves it at 1.13 V, and a rising data edge after one that stores a 0 leaves it at 2.21 V, so from the operating point the falling-D setup and hold of extracted dfxtp_1 came out 5.9 to 8.1 ps and 2.9 to 7.6 ps low at the kit's nine entries (run `bin/edgestrike flows/startstudy.tcl`, design review H1). The clock-to-q tables, the pin capacitance, the input energies and the leakage keep the operating-point start. `-start inline` runs the history inside every transient instead (with `-cycles N` cycles), which `tests/history.test` uses as its reference, and `-start op` restores the operating-point start.
 
-The operating-point decks store the old output by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure, and the history decks save every net of the cell. A measure cache keyed by the SHA-256 of the deck, of every file it includes, of the state and of the point lets a re-run simulate only what changed.
+The operating-point decks store the old output by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure. A history runs on the operating-point deck of its stored value, and its `save` command adds every net of the cell to what that worker saves from then on. A measure cache keyed by the SHA-256 of the deck, of every file it includes, of the state and of the point lets a re-run simulate only what changed.
 
 Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then simulated directly and compared with the bilinear value. An interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup and hold, for at most three and one rounds. On dfxtp_1 at tt the 7x7 delay grid needed no split and the 3x3 constraint grid became 5x5 (run `make lib`).
 
