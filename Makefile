@@ -4,17 +4,17 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-JOBS    ?= $(shell nproc)
-TCLSH   ?= tclsh
-NGSPICE ?= ngspice
-NOHIT   := out/lib/edgestrike_tt_025C_1v80_nohit.lib
-RCX     := out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
-MEASURE := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
-           build/measure/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
-CLASSES := out/reports/classes_tt_025C_1v80_nohit.txt \
-           out/reports/classes_tt_025C_1v80_nohit_rcx.txt
-STUDY   := out/reports/hitstudy_tt_025C_1v80.txt
-SETU    := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
+JOBS       ?= $(shell nproc)
+TCLSH      ?= tclsh
+NGSPICE    ?= ngspice
+NOHIT      := out/lib/edgestrike_tt_025C_1v80_nohit.lib
+RCX        := out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
+MEASURE    := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
+              build/measure/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
+CLASSES    := out/reports/classes_tt_025C_1v80_nohit.txt \
+              out/reports/classes_tt_025C_1v80_nohit_rcx.txt
+STUDY      := out/reports/hitstudy_tt_025C_1v80.txt
+SETU       := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
 
 .PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-device bench samples clean tools
 
@@ -34,19 +34,19 @@ test: tools
 # its measurement run instead and says so
 signoff: signoff-plain signoff-rcx signoff-hit signoff-device
 
-signoff-plain:
+signoff-plain: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) \
 	    -rows build/measure/edgestrike.rows -prefix edgestrike-written:liberty: -jobs $(JOBS)
 
-signoff-rcx:
+signoff-rcx: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_rcx.toml -library $(RCX) \
 	    -rows build/measure/edgestrike_rcx.rows -prefix edgestrike_rcx-written:liberty: -jobs $(JOBS)
 
-signoff-hit:
+signoff-hit: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_hit.toml \
 	    -rows build/measure/setu.rows -prefix setu: -jobs $(JOBS)
 
-signoff-device:
+signoff-device: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_device.toml -jobs $(JOBS)
 
 bench: tools
@@ -66,15 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Tool check
 # ----------------------------------------------------------------------------
-# apt serves ngspice 44.2, so version 45 has to be built from source into
-# /usr/local/bin. The check stops here instead of deep inside a flow.
+# Every tool of the README's table and the kit are checked before the first
+# simulation, and each one missing is named with what supplies it.
 tools:
-	@version=$$($(NGSPICE) --version 2>/dev/null | grep -Eo 'ngspice-[0-9]+(\.[0-9]+)*' | head -n 1); \
-	if [ "$${version%%.*}" != ngspice-45 ]; then \
-	    echo "make: ngspice 45 is required, '$(NGSPICE) --version' reports '$${version:-nothing}'" >&2; \
-	    echo "make: apt serves 44.2, so build ngspice 45 into /usr/local/bin" >&2; \
-	    exit 1; \
-	fi
-	@echo 'package require Tcl 8.6; foreach name {sha256 csv json cmdline struct} {package require $$name}' \
-	    | $(TCLSH) >/dev/null 2>&1 || \
-	    { echo "make: '$(TCLSH)' must be Tcl 8.6 with tcllib (apt packages tcl and tcllib)" >&2; exit 1; }
+	@NGSPICE='$(NGSPICE)' TCLSH='$(TCLSH)' PDK_ROOT='$(PDK_ROOT)' bin/tools

@@ -16,6 +16,7 @@ set out [dict get $options out]
 if {[dict get $options cache] ne ""} {
     set ed::cache::dir [dict get $options cache]
 }
+ed::util::require {magic gnuplot} flows/ci_sample.tcl
 set kit [ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto]
 set cell [ed::cell dfxtp_1 -node auto -kind extracted -netlist [ed::extract::run dfxtp_1]]
 set run "make lib (flows/ci_sample.tcl)"

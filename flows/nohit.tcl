@@ -15,6 +15,11 @@ set options [ed::util::options $argv [dict create \
     out     out \
     measure build/measure] flows/nohit.tcl]
 
+# signoff judges the classes only after the whole contour, so its absence
+# is found here instead
+set programs [expr {[dict get $options kind] eq "extracted" && [dict get $options netlist] eq "" ? {signoff magic} : {signoff}}]
+ed::util::require $programs flows/nohit.tcl
+
 set kit [ed::kit sky130A -lib combined -corner [dict get $options corner] \
     -temp [dict get $options temp] -vdd [dict get $options vdd]]
 

@@ -93,4 +93,13 @@ test cache-entry-6 {an empty entry is an error} -body {
     errorof {ed::cache::get abc125}
 } -match glob -result {garbled cache entry *: no measures}
 
+test cache-speed-1 {a missing C SHA-256 is said once, naming its package} -body {
+    set ed::cache::checked 0
+    ed::cache::accelerated tcl
+    ed::cache::accelerated tcl
+    set ed::cache::checked 0
+    ed::cache::accelerated {critcl tcl}
+} -errorOutput "edgestrike: tcllib's C SHA-256 is missing (apt package tcllib-critcl), so the cache keys are hashed in Tcl, many times slower
+" -result {}
+
 cleanupTests

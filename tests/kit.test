@@ -130,13 +130,19 @@ test kit-2.12 {unknown option} -body {
     errorof {ed::kit sky130A -corners tt}
 } -result {ed::kit: unknown option '-corners'; accepted: -lib, -corner, -temp, -vdd}
 
-test kit-2.13 {PDK_ROOT unset} -body {
+test kit-2.13 {PDK_ROOT unset takes the default of the Makefile} -body {
+    regexp -line {^PDK_ROOT\s*\?=\s*(\S+)$} [ed::util::readfile [file join $::testroot Makefile]] -> makefile
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
-    set message [errorof {ed::kit sky130A}]
+    set status [catch {ed::kit sky130A} kit]
     set ::env(PDK_ROOT) $saved
-    set message
-} -result {PDK_ROOT is not set; it must name the folder that holds the kits}
+    list $status [expr {$makefile eq $ed::pdkroot}] [dict get $kit root]
+} -result {0 1 /opt/pdk/sky130A}
+
+test kit-2.15 {PDK_ROOT naming a folder without kits fails naming it} -body {
+    set root [scratch kit_empty_root]
+    withroot $root {errorof {ed::kit sky130A}}
+} -match glob -result "kit 'sky130A' is not installed in */kit_empty_root; installed kits: "
 
 test kit-2.14 {an installed kit without the cell library} -body {
     set root [scratch kit_nolibrary]

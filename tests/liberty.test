@@ -471,7 +471,7 @@ kit header voltage_unit '1kV' is not a number of V or mV}
 test liberty-5.1 {only the nohit variant} -body {
     session
     errorof {ed::write_liberty [scratch liberty-5.1] -variant worst_q=10f}
-} -result {unknown Liberty variant 'worst_q=10f'; accepted: nohit}
+} -result {ed::write_liberty -variant worst_q=10f is not built yet (signoff/pending, scope:liberty:worst_q)}
 
 test liberty-5.2 {variant checked in the text as well} -body {
     errorof {ed::liberty::text $kit [cells] [results] hit tests/liberty.test}
@@ -626,7 +626,7 @@ test liberty-5.30 {no results in the session} -body {
     session
     dict unset ::ed::session results
     errorof {ed::write_liberty [scratch liberty-5.30]}
-} -result {no results loaded; run ed::results first}
+} -result {no results loaded; run ed::contour first}
 
 test liberty-5.31 {no run named anywhere} -body {
     session

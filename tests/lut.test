@@ -391,7 +391,7 @@ test lut-5.6 {no results in the session} -setup {
     dict unset ::ed::session setu
 } -body {
     errorof {ed::write_lut [scratch lut-5.6]}
-} -result {ed::write_lut: no SETU results in the session; a hit sweep must run first}
+} -result {ed::write_lut: no SETU results in the session; run ed::sweep first}
 
 test lut-5.7 {a refused point writes no table} -setup session -body {
     set setu [ed::util::state setu]

@@ -7,6 +7,24 @@ namespace eval ed::cache {
     variable dir ""
     variable hashes [dict create]
     variable included [dict create]
+    variable checked 0
+}
+
+# Without tcllib-critcl every key is hashed in Tcl, which made a make lib
+# answered wholly from the cache take 13.6 minutes, so the first key says so
+proc ed::cache::accelerated {{implementations ""}} {
+    variable checked
+    if {$checked} {
+        return
+    }
+    set checked 1
+    if {$implementations eq ""} {
+        set implementations [sha2::Implementations]
+    }
+    if {"critcl" in $implementations} {
+        return
+    }
+    puts stderr "edgestrike: tcllib's C SHA-256 is missing (apt package tcllib-critcl), so the cache keys are hashed in Tcl, many times slower"
 }
 
 proc ed::cache::folder {} {
@@ -55,7 +73,7 @@ proc ed::cache::includes {text {base .}} {
 # call, because a resize or an extraction may rewrite them under one name.
 proc ed::cache::filehash {path} {
     variable hashes
-    set kit [expr {[info exists ::env(PDK_ROOT)] && [string first [file normalize $::env(PDK_ROOT)]/ $path] == 0}]
+    set kit [expr {[string first [file normalize [ed::kit::pdkroot]]/ $path] == 0}]
     if {$kit && [dict exists $hashes $path]} {
         return [dict get $hashes $path]
     }
@@ -74,6 +92,7 @@ proc ed::cache::filehash {path} {
 # The include list of a deck text is found once a session
 proc ed::cache::key {deck point} {
     variable included
+    accelerated
     set deckHash [sha2::sha256 -hex $deck]
     if {![dict exists $included $deckHash]} {
         dict set included $deckHash [lsort [includes $deck]]

@@ -26,10 +26,7 @@ proc ed::kit::select {name options} {
     variable library
 
     # Installed kits
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        ed::util::fail "PDK_ROOT is not set; it must name the folder that holds the kits"
-    }
-    set pdkroot $::env(PDK_ROOT)
+    set pdkroot [pdkroot]
     set installed [installed $pdkroot]
     if {$name ni $installed} {
         ed::util::fail "kit '$name' is not installed in $pdkroot; installed kits: [join $installed {, }]"
@@ -86,6 +83,14 @@ proc ed::kit::select {name options} {
         lef     [file join $reference lef $library.lef] \
         stem    [dict get $header stem] \
         header  $conventions
+}
+
+# PDK_ROOT, or the default that the Makefile also gives it
+proc ed::kit::pdkroot {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return $::ed::pdkroot
 }
 
 # Kits laid out as libs.ref and libs.tech under PDK_ROOT

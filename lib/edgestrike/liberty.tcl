@@ -79,6 +79,9 @@ proc ed::write_liberty {dir args} {
 
 proc ed::liberty::variant {word} {
     variable variants
+    if {[string match worst_q=* $word]} {
+        ed::util::unbuilt "ed::write_liberty -variant $word" scope:liberty:worst_q
+    }
     ed::util::oneof $word $variants "Liberty variant"
 }
 

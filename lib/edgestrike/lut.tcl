@@ -265,7 +265,11 @@ proc ed::lut::write {path points header} {
 proc ed::write_lut {dir args} {
     set options [ed::util::options $args {cells {}} ed::write_lut]
     if {[catch {ed::util::state setu} setu]} {
-        ed::util::fail "ed::write_lut: no SETU results in the session; a hit sweep must run first"
+        if {![catch {ed::util::state results}]} {
+            ed::util::unbuilt "ed::write_lut: the session holds no SETU table, because the hit part of ed::contour" \
+                scope:cmd:contour_hit "run ed::sweep CELL first"
+        }
+        ed::util::fail "ed::write_lut: no SETU results in the session; run ed::sweep first"
     }
     set kit [ed::util::state kit]
 

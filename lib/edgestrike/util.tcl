@@ -119,11 +119,77 @@ proc ed::util::program {name} {
     return ""
 }
 
+# Programs the flows call, with what supplies each
+namespace eval ed::util {
+    variable suppliers {
+        ngspice {ngspice 45, built from source into /usr/local/bin (apt serves 44.2)}
+        gnuplot {apt package gnuplot-nox}
+        magic   {Magic, as installed with the kit}
+        yosys   {Yosys, as installed}
+        sta     {OpenSTA, as installed}
+        signoff {the project's sign-off, as installed on the machine}
+    }
+}
+
+# Stops before any simulation when a program is missing from PATH
+proc ed::util::require {names what} {
+    variable suppliers
+    set missing {}
+    foreach name $names {
+        if {[program $name] eq ""} {
+            set source [expr {[dict exists $suppliers $name] ? [dict get $suppliers $name] : "no known source"}]
+            lappend missing "$name ($source)"
+        }
+    }
+    if {[llength $missing]} {
+        fail "$what needs programs that are not on PATH: [join $missing {; }]"
+    }
+}
+
+# Parts of the specification not built yet
+# The error names the row of signoff/pending that holds the part, and the
+# row must exist there.
+proc ed::util::unbuilt {what row {hint ""}} {
+    set path [file join $::ed::root signoff pending]
+    set listed 0
+    if {[file readable $path]} {
+        foreach line [split [readfile $path] \n] {
+            if {[lindex [split [string trim $line]] 0] eq $row} {
+                set listed 1
+                break
+            }
+        }
+    }
+    if {!$listed} {
+        fail "$what is not built, and signoff/pending has no row $row for it"
+    }
+    fail "$what is not built yet (signoff/pending, $row)[expr {$hint eq "" ? "" : "; $hint"}]" UNBUILT
+}
+
 # Session state
+# Each key is made by one command, which a missing key names
+namespace eval ed::util {
+    variable producers {
+        kit     ed::kit
+        cells   ed::cell
+        strike  ed::strike
+        results ed::contour
+        setu    ed::sweep
+        sweep   ed::sweep_device
+        fits    ed::fit
+        cnode   ed::node_capacitance
+        trip    ed::predict::trip
+    }
+}
+
 proc ed::util::state {key} {
     variable ::ed::session
+    variable producers
     if {![dict exists $session $key]} {
-        fail "no $key loaded; run ed::$key first"
+        if {![dict exists $producers $key]} {
+            fail "no $key in the session, and no command makes it; known: [join [dict keys $producers] {, }]"
+        }
+        fail "no $key loaded; run [dict get $producers $key] first"
     }
     return [dict get $session $key]
 }
