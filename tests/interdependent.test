@@ -156,12 +156,12 @@ test interdependent-refuse-1 {garbled arguments are refused before any transient
     }
     join $messages \n
 } -match glob -result {ed::contour::interdependent needs at least one setup margin
-setup margin '-10p' is negative
+setup margin '-10p' is -1e-11 s, outside the range 0 to 10 ns; a bare number is SI (s), so write a suffix such as 20p
 bad setup margin 'soon': *
 setup margins '0 \{10p' are not a list
 unknown captured value '2'; accepted: 0, 1
 bad clock slew 'fast': *
-clock slew 0 s is not positive
+clock slew '0' is 0 s, outside the range 1 ps to 10 ns; a bare number is SI (s), so write a suffix such as 10p
 strike {charge 10f tau 90p tskew 250p} has no diff}
 
 test interdependent-refuse-2 {the contour starts its own tasks and refuses to run inside one} -body {

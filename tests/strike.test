@@ -236,11 +236,14 @@ test strike-4.4 {a sweep that does not land on stop ends below it} -body {
     dict get [ed::strike -tskew {0 25p 10p}] points
 } -result {0.0 1e-11 2e-11}
 
-test strike-4.5 {limits: zero charge and the smallest tau pass, just past them fails} -body {
-    list [dict get [ed::strike -q {0 1e-18}] q] [dict get [ed::strike -tau 1e-18] tau] \
-         [errorof {ed::strike -q -1e-18}] [errorof {ed::strike -tau 0}] [errorof {ed::strike -tau -1e-18}]
-} -result [list {0.0 1e-18} 1e-18 \
+test strike-4.5 {limits: zero charge, 0.01 fC and a 1 ps tau pass, just past them fails} -body {
+    list [dict get [ed::strike -q {0 0.01f}] q] [dict get [ed::strike -tau 1p] tau] \
+         [errorof {ed::strike -q -1e-18}] [errorof {ed::strike -q {0 1e-18}}] [errorof {ed::strike -tau 1e-18}] \
+         [errorof {ed::strike -tau 0}] [errorof {ed::strike -tau -1e-18}]
+} -result [list {0.0 1e-17} 1e-12 \
     {charge '-1e-18' is negative; the direction of the current is set by -diff} \
+    {ed::strike: -q '1e-18' is 1e-18 C, outside the range 0.01 fC to 1 pC, or 0; a bare number is SI (C), so write a suffix such as 10f} \
+    {ed::strike: -tau '1e-18' is 1e-18 s, outside the range 1 ps to 10 ns; a bare number is SI (s), so write a suffix such as 90p} \
     {tau '0' is not positive} {tau '-1e-18' is not positive}]
 
 test strike-4.6 {sweep point limit: 10000 points pass, 10001 fail} -body {

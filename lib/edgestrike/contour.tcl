@@ -83,15 +83,18 @@ proc ed::contour::configure {name arguments} {
     if {$pushout <= 0 || $pushout >= 1} {
         ed::util::fail "ed::contour: -pushout must lie between 0 and 1, got $pushout"
     }
-    foreach key {slew load clock_slew data_slew} {
-        set values [ed::util::values [dict get $options $key] "-$key value"]
-        if {[llength $values] < 2} {
+    foreach {key kind} {slew slew load load clock_slew slew data_slew slew} {
+        if {[catch {llength [dict get $options $key]}]} {
+            ed::util::fail "ed::contour: -$key '[dict get $options $key]' is not a list"
+        }
+        set values [ed::util::quantities [dict get $options $key] $kind "-$key value"]
+        if {[llength [lsort -real -unique $values]] < 2} {
             ed::util::fail "ed::contour: -$key needs at least two values"
         }
         dict set options $key [lsort -real -unique $values]
     }
-    dict set options constraint_load [ed::util::value [dict get $options constraint_load] -constraint_load]
-    set settled [ed::util::value [dict get $options settled] -settled]
+    dict set options constraint_load [ed::util::quantity [dict get $options constraint_load] load -constraint_load]
+    set settled [ed::util::quantity [dict get $options settled] settle -settled]
     if {$settled <= [lindex [dict get $ed::contour::brackets setup] 1]} {
         ed::util::fail "ed::contour: -settled must lie beyond the setup bracket, got $settled s"
     }
@@ -1025,8 +1028,8 @@ proc ed::contour::struck_search {context type new clockSlew dataSlew strike {bra
     variable searches
     set strike [checked_strike $strike]
     ed::util::oneof $type {setup hold} "constraint type"
-    set clockSlew [ed::util::value $clockSlew "clock slew"]
-    set dataSlew  [ed::util::value $dataSlew "data slew"]
+    set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
+    set dataSlew  [ed::util::quantity $dataSlew slew "data slew"]
 
     set plain [prepare $context $type $new $clockSlew $dataSlew]
     set bench [prepare $context $type $new $clockSlew $dataSlew $strike]
@@ -1060,10 +1063,12 @@ proc ed::contour::checked_strike {strike {keys {charge tau tskew diff}}} {
             ed::util::fail "strike {$strike} has no $key"
         }
     }
-    dict set strike charge [ed::strike::charge [dict get $strike charge]]
-    dict set strike tau    [ed::strike::tau [dict get $strike tau]]
+    ed::strike::charge [dict get $strike charge]
+    ed::strike::tau [dict get $strike tau]
+    dict set strike charge [ed::util::quantity [dict get $strike charge] charge charge]
+    dict set strike tau    [ed::util::quantity [dict get $strike tau] tau tau]
     if {[dict exists $strike tskew]} {
-        dict set strike tskew [ed::util::value [dict get $strike tskew] t_skew]
+        dict set strike tskew [ed::util::quantity [dict get $strike tskew] tskew t_skew]
     }
     ed::util::oneof [dict get $strike diff] {n p} diffusion
     return $strike
@@ -1078,14 +1083,14 @@ proc ed::contour::onset {context type new clockSlew dataSlew strike first second
     variable searches
     set strike [checked_strike [dict remove $strike tskew] {charge tau diff}]
     ed::util::oneof $type {setup hold} "constraint type"
-    set clockSlew [ed::util::value $clockSlew "clock slew"]
-    set dataSlew  [ed::util::value $dataSlew "data slew"]
-    set first  [ed::util::value $first t_skew]
-    set second [ed::util::value $second t_skew]
-    set resolution [ed::util::value $resolution resolution]
-    if {$resolution <= 0} {
-        ed::util::fail "onset resolution [format %g $resolution] s is not positive"
+    set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
+    set dataSlew  [ed::util::quantity $dataSlew slew "data slew"]
+    set first  [ed::util::quantity $first tskew t_skew]
+    set second [ed::util::quantity $second tskew t_skew]
+    if {[ed::util::value $resolution resolution] <= 0} {
+        ed::util::fail "onset resolution [format %g [ed::util::value $resolution resolution]] s is not positive"
     }
+    set resolution [ed::util::quantity $resolution resolution "onset resolution"]
     set count [ed::search::halvings [expr {min($first, $second)}] [expr {max($first, $second)}] $resolution]
     set ends {}
     foreach tskew [list $first $second] {

@@ -23,26 +23,15 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
 
     # Arguments
     ed::util::oneof $new {0 1} "captured value"
-    set clockSlew [ed::util::value $clockSlew "clock slew"]
-    set dataSlew  [ed::util::value $dataSlew "data slew"]
-    foreach {slew what} [list $clockSlew "clock slew" $dataSlew "data slew"] {
-        if {$slew <= 0} {
-            ed::util::fail "$what [format %g $slew] s is not positive"
-        }
-    }
+    set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
+    set dataSlew  [ed::util::quantity $dataSlew slew "data slew"]
     if {[catch {llength $margins} count]} {
         ed::util::fail "setup margins '$margins' are not a list"
     }
     if {$count == 0} {
         ed::util::fail "ed::contour::interdependent needs at least one setup margin"
     }
-    set margins [lmap margin $margins {
-        set value [ed::util::value $margin "setup margin"]
-        if {$value < 0} {
-            ed::util::fail "setup margin '$margin' is negative"
-        }
-        set value
-    }]
+    set margins [ed::util::quantities $margins margin "setup margin"]
     if {[llength $strike]} {
         set strike [checked_strike $strike]
     }

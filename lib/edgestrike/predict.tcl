@@ -258,7 +258,7 @@ proc ed::node_capacitance::configure {arguments command} {
     if {$ramp <= 0} {
         ed::util::fail "$command: -ramp must be positive, got [dict get $options ramp]"
     }
-    dict set options ramp $ramp
+    dict set options ramp [ed::util::quantity [dict get $options ramp] slew "$command: -ramp"]
     return $options
 }
 
@@ -506,6 +506,7 @@ proc ed::predict::strike {arguments command} {
     if {$tskew <= 0} {
         ed::util::fail "$command: t_skew [dict get $options tskew] is not positive; the hit must land before the clock edge"
     }
+    set tskew [ed::util::quantity [dict get $options tskew] tskew "$command: -tskew"]
     set strike [ed::contour::checked_strike [dict create charge [dict get $options q] \
         tau [dict get $options tau] tskew $tskew diff [dict get $options diff]]]
     return $strike

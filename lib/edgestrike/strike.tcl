@@ -20,11 +20,13 @@ proc ed::strike {args} {
     set options [ed::util::options $args $defaults ed::strike]
 
     set shape [ed::util::oneof [dict get $options shape] $ed::strike::shapes shape]
-    set tau   [ed::strike::tau [dict get $options tau]]
+    ed::strike::tau [dict get $options tau]
+    set tau   [ed::util::quantity [dict get $options tau] tau "ed::strike: -tau"]
 
     set charges {}
     foreach item [ed::strike::words [dict get $options q] -q] {
-        lappend charges [ed::strike::charge $item]
+        ed::strike::charge $item
+        lappend charges [ed::util::quantity $item charge "ed::strike: -q"]
     }
     if {![llength $charges]} {
         ed::util::fail "ed::strike: -q names no charge"
@@ -105,6 +107,9 @@ proc ed::strike::window {text} {
     }
     if {$step <= 0} {
         ed::util::fail "t_skew step [lindex $items 2] is not positive"
+    }
+    foreach item $items kind {tskew tskew step} what {"t_skew start" "t_skew stop" "t_skew step"} {
+        ed::util::quantity $item $kind $what
     }
     return [list $start $stop $step]
 }

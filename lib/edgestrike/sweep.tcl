@@ -61,10 +61,13 @@ proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
         ed::util::fail "a curve needs at least one charge and one t_skew"
     }
     set cell [dict get $context cell]
-    set clockSlew [ed::util::value $clockSlew "clock slew"]
-    set dataSlew [ed::util::value $dataSlew "data slew"]
-    set charges [lmap charge $charges {canonical [ed::strike::charge $charge]}]
-    set tskews [lmap tskew $tskews {canonical [ed::util::value $tskew t_skew]}]
+    set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
+    set dataSlew [ed::util::quantity $dataSlew slew "data slew"]
+    set charges [lmap charge $charges {
+        ed::strike::charge $charge
+        canonical [ed::util::quantity $charge charge charge]
+    }]
+    set tskews [lmap tskew $tskews {canonical [ed::util::quantity $tskew tskew t_skew]}]
     return [dict create \
         cell       [dict get $cell name] \
         pin        [dict get $context data] \
@@ -779,8 +782,11 @@ proc ed::sweep {name args} {
         -jobs [dict get $options jobs] -run [dict get $options run]]
     set specs {}
     foreach slews [dict get $options slews] {
-        if {[llength $slews] != 2} {
+        if {[catch {llength $slews} count] || $count != 2} {
             ed::util::fail "ed::sweep: a slew pair is {clock data}, got '$slews'"
+        }
+        foreach slew $slews what {clock data} {
+            ed::util::quantity $slew slew "ed::sweep: -slews $what slew"
         }
         foreach arc [dict get $options arcs] {
             foreach edge [dict get $options edges] {

@@ -40,6 +40,57 @@ proc ed::util::values {list {what value}} {
     return $out
 }
 
+# Physical quantities
+# Each kind has a range in SI and a written form of it. A value outside is
+# refused with its SI reading, because a bare number such as 0.5 for a slew
+# is read as seconds and would otherwise run as 0.5 s.
+namespace eval ed::util {
+    variable quantities {
+        slew       {1e-12  10e-9  s 1ps     10ns   10p}
+        tau        {1e-12  10e-9  s 1ps     10ns   90p}
+        load       {1e-17  1e-12  F 0.01fF  1pF    1.7f}
+        charge     {1e-17  1e-12  C 0.01fC  1pC    10f}
+        tskew      {-10e-9 10e-9  s -10ns   10ns   50p}
+        step       {1e-13  10e-9  s 0.1ps   10ns   10p}
+        settle     {1e-12  20e-9  s 1ps     20ns   2n}
+        margin     {0      10e-9  s 0       10ns   20p}
+        resolution {1e-14  10e-9  s 0.01ps  10ns   0.5p}
+    }
+}
+
+# A value of KIND with its SPICE suffix, checked against the kind's range.
+# A charge may also be exactly zero, the row without a hit.
+proc ed::util::quantity {text kind what} {
+    variable quantities
+    if {![dict exists $quantities $kind]} {
+        fail "unknown quantity '$kind'; accepted: [join [dict keys $quantities] {, }]"
+    }
+    lassign [dict get $quantities $kind] low high unit lowText highText example
+    set number [value $text $what]
+    if {$kind eq "charge" && $number == 0} {
+        return $number
+    }
+    if {$number < $low - 1e-9 * abs($low) || $number > $high + 1e-9 * abs($high)} {
+        set range "[spaced $lowText] to [spaced $highText]"
+        if {$kind eq "charge"} {
+            append range ", or 0"
+        }
+        fail "$what '$text' is [format %g $number] $unit, outside the range $range;\
+a bare number is SI ($unit), so write a suffix such as $example"
+    }
+    return $number
+}
+
+proc ed::util::quantities {list kind what} {
+    return [lmap item $list {quantity $item $kind $what}]
+}
+
+# 10ns as 10 ns
+proc ed::util::spaced {text} {
+    regsub {^(-?[0-9.]+)([a-zA-Z]+)$} $text {\1 \2} text
+    return $text
+}
+
 # Choices
 proc ed::util::oneof {word accepted what} {
     if {$word ni $accepted} {
