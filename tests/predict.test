@@ -111,18 +111,41 @@ test predict-11 {a tau of zero or below is refused} -body {
         [errorof {ed::predict dfxtp_1 -tskew 50p -q 5f -tau -90p}]
 } -result {{tau '0' is not positive} {tau '-90p' is not positive}}
 
-test predict-12 {no fit of the restoring role is refused} -body {
+test predict-12 {no fit of the restoring role and no cell to fit it on is refused, naming ed::cell} -body {
     synthetic {1e-4 0.5} {2e-4 0.6}
     ed::util::setstate fits [dict remove [ed::util::state fits] master_pu]
     list [errorof {ed::predict dfxtp_1 -tskew 50p -q 5f -diff n}] \
         [dict exists [ed::predict dfxtp_1 -tskew 50p -q 5f -diff p] voltage]
-} -result {{ed::predict: no fit of master_pu is loaded; run ed::sweep_device and ed::fit shichman -vds linear on master_pu first} 1}
+} -result {{no cells loaded; run ed::cell first} 1}
 
-test predict-13 {no C_node of the cell is refused} -body {
+test predict-13 {no C_node of the cell and no cell to measure it on is refused, naming ed::cell} -body {
     synthetic {1e-4 0.5} {2e-4 0.6}
     ed::util::setstate cnode [dict create sky130_fd_sc_hd__dfxtp_2 4e-15]
     errorof {ed::predict dfxtp_1 -tskew 50p -q 5f}
-} -result {ed::predict: no C_node of sky130_fd_sc_hd__dfxtp_1 is loaded; run ed::node_capacitance dfxtp_1 first}
+} -result {no cells loaded; run ed::cell first}
+
+test predict-13.1 {the diffusion comes from the session strike unless given} -body {
+    synthetic {1e-4 0.5} {2e-4 0.6}
+    ed::strike -q {5f} -tskew {0 10p 10p} -diff p
+    set fromStrike [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f] role]
+    set given [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f -diff n] role]
+    ed::strike -q {5f} -tskew {0 10p 10p} -diff n
+    set other [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f] role]
+    ed::strike -q {5f} -tskew {0 10p 10p} -diff both
+    set both [errorof {ed::predict dfxtp_1 -tskew 50p -q 5f}]
+    dict unset ::ed::session strike
+    set none [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f] role]
+    list $fromStrike $given $other $both $none
+} -result {master_pd master_pu master_pu {ed::predict: the session strike holds the diffusions n and p; give -diff with one of n, p} master_pu}
+
+test predict-13.2 {tau comes from the session strike unless given} -body {
+    synthetic {1e-4 0.5} {2e-4 0.6}
+    ed::strike -tau 50p -q {5f} -tskew {0 10p 10p} -diff n
+    set fromStrike [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f] tau]
+    set given [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f -tau 90p] tau]
+    dict unset ::ed::session strike
+    list $fromStrike $given [dict get [ed::predict dfxtp_1 -tskew 50p -q 5f] tau]
+} -result {5e-11 9e-11 9e-11}
 
 test predict-14 {a hit after the clock edge, an unknown model and an unknown diffusion are refused} -body {
     synthetic {1e-4 0.5} {2e-4 0.6}
@@ -176,6 +199,20 @@ test predict-19 {the prediction lies within 60 mV of ngspice inside the domain} 
     list [expr {$vdd - [dict get $predicted excursion] > $trip}] \
         [expr {abs([dict get $predicted voltage] - [dict get $simulated voltage]) <= 0.060}]
 } -result {1 1}
+
+test predict-20 {a missing fit and C_node are made with the defaults, each said in one line} -body {
+    set fits [ed::util::state fits]
+    ed::util::setstate fits [dict remove $fits master_pu]
+    dict unset ::ed::session cnode
+    ed::strike -q {10f} -tskew {0 10p 10p} -diff n
+    set predicted [ed::predict dfxtp_1 -tskew 50p -q 10f]
+    set made [dict get [ed::util::state fits] master_pu]
+    list [dict get $predicted role] [dict get $made cell] [dict get $made kind] \
+        [expr {abs([dict get $made k] - [dict get $fits master_pu k]) < 1e-12 * [dict get $fits master_pu k] + 1e-15}] \
+        [dict exists [ed::util::state cnode] $full]
+} -output "ed::predict: no fit of master_pu yet, so ed::sweep_device pfet_01v8_hvt -from-cell dfxtp_1 -inst master_pu and ed::fit shichman -vds linear run first
+ed::predict: no C_node of dfxtp_1 yet, so ed::node_capacitance dfxtp_1 runs first
+" -result {master_pu dfxtp_1 extracted 1 1}
 
 ed::run::shutdown
 cleanupTests

@@ -403,11 +403,11 @@ proc ed::predict::euler {capacitance k vth vdd diff charge tau tskew steps} {
 proc ed::predict {name args} {
     variable ::ed::predict::models
     variable ::ed::predict::fewest
-    set defaults {tskew {} q {} diff n tau 90p steps 2000 model shichman}
+    set defaults {tskew {} q {} diff {} tau {} steps 2000 model shichman}
     set options [ed::util::options $args $defaults ed::predict]
     set full [ed::util::fullname $name]
 
-    # Inputs
+    # Inputs, with the diffusion and tau of the session strike unless given
     set model [ed::util::oneof [dict get $options model] $models model]
     set hit {}
     dict for {key value} [dict remove $options steps model] {
@@ -428,6 +428,7 @@ proc ed::predict {name args} {
     # Session state
     set vdd [dict get [ed::util::state kit] vdd]
     set role [expr {$diff eq "n" ? "master_pu" : "master_pd"}]
+    ed::predict::complete $full $role $model
     set fit [ed::predict::fit $full $role $model]
     if {[catch {ed::util::state cnode} capacitances] || ![dict exists $capacitances $full]} {
         ed::util::fail "ed::predict: no C_node of $full is loaded; run ed::node_capacitance [ed::util::shortname $full] first"
@@ -442,6 +443,40 @@ proc ed::predict {name args} {
     dict merge $result [dict create cell $full diff $diff role $role model $model \
         capacitance $capacitance k [dict get $fit k] Vth [dict get $fit Vth] \
         charge $charge tau $tau tskew $tskew steps $steps]
+}
+
+# Diffusion given, else that of the session strike, else n
+proc ed::predict::diffusion {given} {
+    variable diffusions
+    if {$given ne ""} {
+        return [ed::util::oneof $given $diffusions diffusion]
+    }
+    if {[catch {ed::util::state strike} strike]} {
+        return n
+    }
+    set held [dict get $strike diff]
+    if {[llength $held] != 1} {
+        ed::util::fail "ed::predict: the session strike holds the diffusions [join $held { and }]; give -diff with one of [join $diffusions {, }]"
+    }
+    return $held
+}
+
+# A restoring path without a fit is swept and fitted with the defaults, and
+# a cell without C_node has it measured, each said in one line
+proc ed::predict::complete {full role model} {
+    set short [ed::util::shortname $full]
+    if {[catch {ed::util::state fits} fits] || ![dict exists $fits $role]} {
+        set cell [ed::contour::loaded $full]
+        set family [dict get [ed::device::path $cell $role] family]
+        puts "ed::predict: no fit of $role yet, so ed::sweep_device $family -from-cell $short -inst $role and ed::fit $model -vds linear run first"
+        ed::sweep_device $family -from-cell $short -inst $role
+        ed::fit $model -vds linear
+    }
+    if {[catch {ed::util::state cnode} capacitances] || ![dict exists $capacitances $full]} {
+        ed::contour::loaded $full
+        puts "ed::predict: no C_node of $short yet, so ed::node_capacitance $short runs first"
+        ed::node_capacitance $short
+    }
 }
 
 # Fit of ROLE for the cell, as ed::fit leaves it in the session
@@ -496,11 +531,15 @@ proc ed::predict::simulated {name args} {
 }
 
 proc ed::predict::strike {arguments command} {
-    set options [ed::util::options $arguments {tskew {} q {} diff n tau 90p} $command]
+    set options [ed::util::options $arguments {tskew {} q {} diff {} tau {}} $command]
     foreach key {tskew q} {
         if {[dict get $options $key] eq ""} {
             ed::util::fail "$command: -$key is required"
         }
+    }
+    dict set options diff [diffusion [dict get $options diff]]
+    if {[dict get $options tau] eq ""} {
+        dict set options tau [ed::liberty::tau]
     }
     set tskew [ed::util::value [dict get $options tskew] t_skew]
     if {$tskew <= 0} {
