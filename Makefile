@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 JOBS       ?= $(shell nproc)
+BENCH_JOBS ?= 2 6
 TCLSH      ?= tclsh
 NGSPICE    ?= ngspice
 NOHIT      := out/lib/edgestrike_tt_025C_1v80_nohit.lib
@@ -50,7 +51,7 @@ signoff-device: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_device.toml -jobs $(JOBS)
 
 bench: tools
-	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs '$(BENCH_JOBS)'
 
 samples:
 	@for file in $(NOHIT) $(RCX) $(MEASURE) $(CLASSES) $(STUDY) $(SETU); do \

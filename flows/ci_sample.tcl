@@ -77,8 +77,8 @@ proc keep {key script} {
     set ::found($key) [uplevel #0 $script]
 }
 foreach tskew [dict get $strike points] {
-    ed::run::task [list keep $tskew [list ed::contour::struck_search $context setup 0 {*}$pair \
-        [dict create charge 10f tau 90p tskew $tskew diff n]]]
+    ed::run::task [list ed::progress::job 1 17 [list keep $tskew [list ed::contour::struck_search $context setup 0 {*}$pair \
+        [dict create charge 10f tau 90p tskew $tskew diff n]]]]
 }
 ed::run::wait
 set worst ""

@@ -39,13 +39,13 @@ proc onset_row {context hit slews} {
 }
 
 foreach slews $onsetSlews {
-    ed::run::task [list keep [list onset $slews] [list onset_row $context $hit $slews]]
+    ed::run::task [list ed::progress::job 2 44 [list keep [list onset $slews] [list onset_row $context $hit $slews]]]
 }
 foreach point $chargePoints {
     lassign $point clock data tskew
     foreach charge $charges {
-        ed::run::task [list keep [list charge $point $charge] [list ed::contour::struck_search $context setup 0 \
-            $clock $data [dict merge $hit [list charge $charge tskew $tskew]]]]
+        ed::run::task [list ed::progress::job 1 17 [list keep [list charge $point $charge] \
+            [list ed::contour::struck_search $context setup 0 $clock $data [dict merge $hit [list charge $charge tskew $tskew]]]]]
     }
 }
 try {

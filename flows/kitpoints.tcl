@@ -63,7 +63,7 @@ proc at_kit {context key type new clockSlew dataSlew offset} {
 
 foreach entry $entries {
     lassign $entry type table i j new clockSlew dataSlew offset
-    ed::run::task [list at_kit $context [list $type $table $i $j] $type $new $clockSlew $dataSlew $offset]
+    ed::run::task [list ed::progress::job 0 2 [list at_kit $context [list $type $table $i $j] $type $new $clockSlew $dataSlew $offset]]
 }
 try {
     ed::run::wait

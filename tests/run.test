@@ -145,6 +145,148 @@ test run-state-2 {the state is part of the cache key} -body {
     list [format %.3f [dict get $::found(b) vend]] [dict get [ed::run::statistics] hits]
 } -result {0.184 1}
 
+# ----------------------------------------------------------------------------
+# Workers for waiting decks
+# ----------------------------------------------------------------------------
+
+# A pool of fake workers {name deck busy} and tasks {task deck}, for the
+# choice of the worker to close
+proc with_pool {workers tasks script} {
+    set saved [list $ed::run::workers $ed::run::interest]
+    set ed::run::workers [dict create]
+    foreach {name deck busy} $workers {
+        dict set ed::run::workers $name [dict create deck $deck busy $busy ready 1]
+    }
+    set ed::run::interest [dict create]
+    foreach {task deck} $tasks {
+        dict set ed::run::interest $task $deck
+    }
+    set status [catch {uplevel 1 $script} result]
+    lassign $saved ed::run::workers ed::run::interest
+    return -code $status $result
+}
+
+test run-victim-1 {a worker of a deck no task wants goes before one with a surplus, in both orders} -body {
+    list \
+        [with_pool {w0 spare 0 w1 spare 0 w2 dead 0 w3 main 1} {t1 spare t2 main t3 main} {ed::run::victim main}] \
+        [with_pool {w2 dead 0 w0 spare 0 w1 spare 0 w3 main 1} {t1 spare t2 main t3 main} {ed::run::victim main}]
+} -result {w2 w2}
+
+test run-victim-2 {of two decks with a surplus the greater goes first, in both orders} -body {
+    list \
+        [with_pool {a0 a 0 a1 a 0 b0 b 0 b1 b 0 b2 b 0 m0 main 1} {t1 a t2 b t3 main t4 main} {ed::run::victim main}] \
+        [with_pool {b0 b 0 b1 b 0 b2 b 0 a0 a 0 a1 a 0 m0 main 1} {t1 a t2 b t3 main t4 main} {ed::run::victim main}]
+} -result {b0 b0}
+
+test run-victim-3 {a worker whose tasks it serves one each stays while another is busy} -body {
+    with_pool {w0 held 0 w1 main 1} {t1 held t2 main t3 main} {ed::run::victim main}
+} -result {}
+
+test run-victim-4 {with no worker busy or loading, an idle worker of another deck is closed} -body {
+    with_pool {w0 held 0 w1 main 0} {t1 held t2 main t3 main t4 other} {ed::run::victim other}
+} -result w0
+
+test run-victim-6 {a deck without a worker takes one from a deck that holds three, in both orders} -body {
+    set tasks {t1 a t2 a t3 a t4 a t5 b t6 b t7 b t8 new}
+    list \
+        [with_pool {a0 a 0 a1 a 1 a2 a 1 b0 b 0 b1 b 1} $tasks {ed::run::victim new}] \
+        [with_pool {b0 b 0 b1 b 1 a2 a 1 a1 a 1 a0 a 0} $tasks {ed::run::victim new}] \
+        [with_pool {a0 a 0 a1 a 1 a2 a 1 n0 new 1} [concat $tasks t9 new] {ed::run::victim new}] \
+        [with_pool {a0 a 0 a1 a 1 b0 b 0 b1 b 1} $tasks {ed::run::victim new}]
+} -result {a0 a0 {} {}}
+
+test run-victim-5 {a worker of the deck asked for is never closed for it} -body {
+    with_pool {w0 main 0} {t1 main t2 main} {ed::run::victim main}
+} -result {}
+
+# Six decks of one point each fill a pool of three, and then six tasks of
+# eight points wait on one deck. Every worker of a finished deck is closed
+# for it, so it is loaded three times.
+proc single_deck {index} {
+    ed::run::simulate "single $index\nV1 a 0 1\nR1 a 0 1k\n.end\n" "op\nlet current = i(v1)\nprint current"
+}
+
+proc rc_points {key} {
+    foreach resistance {1k 2k 3k 4k 5k 6k 7k 8k} {
+        rc_point "$key$resistance"
+    }
+}
+
+test run-pool-6 {a deck that tasks wait for takes the places of finished decks} -body {
+    set ed::cache::dir [file join [scratch run-pool-6] cache]
+    set ::rc "rc step testbench
+Vin in 0 PWL(0 0 1n 0 1.01n 1)
+R1 in out 1k
+C1 out 0 1p
+.save v(in) v(out)
+.end
+"
+    ed::run::configure -jobs 3
+    ed::run::reset
+    for {set index 0} {$index < 6} {incr index} {
+        ed::run::task [list single_deck $index]
+    }
+    foreach key {a b c d e f} {
+        ed::run::task [list rc_points $key]
+    }
+    ed::run::wait
+    ed::run::shutdown
+    set stats [ed::run::statistics]
+    list [dict get $stats loads] [dict get $stats points]
+} -cleanup {
+    ed::run::configure -jobs 2
+} -result {9 54}
+
+test run-pool-7 {mean busy workers over a timeline} -body {
+    set saved $ed::run::timeline
+    set ed::run::timeline {{0 0} {1000 2} {3000 1} {4000 0}}
+    set means [list [ed::run::mean_busy 0 4000] [ed::run::mean_busy 1000 3000] [ed::run::mean_busy 2000 5000] \
+        [ed::run::mean_busy 5000 5000]]
+    set ed::run::timeline $saved
+    set means
+} -result {1.25 2.0 1.0 0.0}
+
+# ----------------------------------------------------------------------------
+# Task groups
+# ----------------------------------------------------------------------------
+
+proc child {key value} {
+    set ::found($key) [expr {[dict get [rc_point 1k] tau] > 0 ? $value : "none"}]
+}
+
+# A task that starts children and waits for them while the pool runs
+proc parent {key} {
+    set group [ed::run::group]
+    foreach index {1 2 3} {
+        ed::run::task [list child $key$index $index] $group
+    }
+    ed::run::await $group
+    set ::found($key) [lmap index {1 2 3} {set ::found($key$index)}]
+}
+
+test run-group-1 {tasks inside tasks: each parent waits for its own children} -body {
+    set ed::cache::dir [file join [scratch run-group] cache]
+    array unset ::found
+    ed::run::task [list parent x]
+    ed::run::task [list parent y]
+    ed::run::wait
+    list $::found(x) $::found(y)
+} -result {{1 2 3} {1 2 3}}
+
+test run-group-2 {a child's failure reaches its parent as it was, and the top level counts it} -body {
+    set group [ed::run::group]
+    ed::run::task {
+        set inner [ed::run::group]
+        ed::run::task {error "broken child"} $inner
+        ed::run::await $inner
+    } $group
+    errorof {ed::run::await $group}
+} -match glob -result {1 task(s) failed; first: broken child*}
+
+test run-group-3 {an unknown group is refused} -body {
+    list [errorof {ed::run::await group0}] [errorof {ed::run::task {} group0}]
+} -result {{task group 'group0' does not exist; make one with ed::run::group} {task group 'group0' does not exist; make one with ed::run::group}}
+
 test run-program-1 {ngspice missing from PATH is an error} -body {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

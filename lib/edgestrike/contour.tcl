@@ -2,9 +2,6 @@
 # contour.tcl  no-hit delay, constraint and capacitance characterisation
 # ----------------------------------------------------------------------------
 namespace eval ed::contour {
-    variable collected
-    array set collected {}
-
     # Clocked start states by run key, and the tasks waiting for one
     variable states
     array set states {}
@@ -14,6 +11,11 @@ namespace eval ed::contour {
 
     # Transients of each search run this session, its reference included
     variable searches {}
+
+    # Results of the tasks of each gathering, by call and key
+    variable collected
+    array set collected {}
+    variable calls 0
 
     # Search brackets: 13 halvings of 2 ns reach 0.244 ps
     variable brackets {setup {-0.5e-9 1.5e-9} hold {-1.0e-9 1.0e-9}}
@@ -33,7 +35,9 @@ proc ed::contour {name args} {
     lassign [ed::contour::configure $name $args] cell options
     set context [ed::contour::context $kit $cell $options]
     try {
-        set result [ed::contour::characterise $context $cell $options]
+        ed::progress::around "ed::contour [dict get $cell short]" {
+            set result [ed::contour::characterise $context $cell $options]
+        }
     } finally {
         ed::run::shutdown
     }
@@ -122,6 +126,8 @@ proc ed::contour::configure {name arguments} {
     return [list $cell $options]
 }
 
+# Every part of the tables is issued at once, so that the pool has work for
+# each worker while any waits. The energies need the leakage first.
 proc ed::contour::characterise {context cell options} {
     set result [dict create \
         cell      [dict get $cell name] \
@@ -132,17 +138,27 @@ proc ed::contour::characterise {context cell options} {
         misses    {} \
         unsettled {}]
 
-    # Leakage first, since the internal energies leave it out
-    dict set result leakage [ed::contour::leakage $context]
-    set powers [dict values [dict get $result leakage]]
-    dict set context leakage_mean [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    # Parts
+    set jobs [list delay [list ::ed::contour::delay_part $context $options] {0 0} delay]
+    foreach pin [dict get $cell table constrained] {
+        foreach arcType {setup hold} {
+            lappend jobs [list $pin $arcType] [list ::ed::contour::refine $context \
+                [list ::ed::contour::constraint_values $arcType] \
+                [dict get $options clock_slew] [dict get $options data_slew] \
+                {rise_constraint fall_constraint} \
+                [dict get $options constraint_budget] [dict get $options constraint_rounds]] {0 0} $arcType
+        }
+    }
+    lappend jobs pulse [list ::ed::contour::refine_line $context ::ed::contour::pulse_values \
+        [dict get $options clock_slew] {rise_constraint fall_constraint} \
+        [dict get $options constraint_budget] [dict get $options constraint_rounds]] {0 0} pulse
+    lappend jobs capacitance [list ::ed::contour::capacitance $context] {0 0} capacitance
+    set parts [gather $jobs]
 
-    # Delay, transition and internal energy tables; energy does not refine
-    # the grid
-    set grid [ed::contour::refine $context ::ed::contour::delay_values \
-        [dict get $options slew] [dict get $options load] \
-        {cell_rise rise_transition cell_fall fall_transition} \
-        [dict get $options budget] [dict get $options rounds]]
+    # Leakage, delay, transition and internal energy tables
+    set delay [dict get $parts delay]
+    dict set result leakage [dict get $delay leakage]
+    set grid [dict get $delay grid]
     set output [dict get $context output]
     set arc [dict create sense non_unate type rising_edge \
         index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]]
@@ -163,11 +179,7 @@ proc ed::contour::characterise {context cell options} {
     # Setup and hold
     foreach pin [dict get $cell table constrained] {
         foreach arcType {setup hold} {
-            set measure [list ::ed::contour::constraint_values $arcType]
-            set grid [ed::contour::refine $context $measure \
-                [dict get $options clock_slew] [dict get $options data_slew] \
-                {rise_constraint fall_constraint} \
-                [dict get $options constraint_budget] [dict get $options constraint_rounds]]
+            set grid [dict get $parts [list $pin $arcType]]
             dict set result constraint $pin ${arcType}_rising [dict create \
                 related   [dict get $context clock] \
                 index_1   [dict get $grid index_1] \
@@ -183,9 +195,7 @@ proc ed::contour::characterise {context cell options} {
 
     # Minimum pulse width of the clock
     set clock [dict get $context clock]
-    set line [ed::contour::refine_line $context ::ed::contour::pulse_values \
-        [dict get $options clock_slew] {rise_constraint fall_constraint} \
-        [dict get $options constraint_budget] [dict get $options constraint_rounds]]
+    set line [dict get $parts pulse]
     dict set result pulse $clock [dict create \
         index_1         [dict get $line index_1] \
         rise_constraint [dict get $line tables rise_constraint] \
@@ -199,15 +209,39 @@ proc ed::contour::characterise {context cell options} {
     }
 
     # Input capacitance and the internal energy of input edges
-    dict set result pins [ed::contour::capacitance $context]
+    dict set result pins [dict get $parts capacitance]
     set slews [dict get $options slew]
-    set energies [evaluate $context ::ed::contour::input_values [lmap slew $slews {list $slew {}}] {}]
+    set energies [dict get $delay energies]
     foreach pin [list [dict get $context clock] [dict get $context data]] {
         dict set result pins $pin energy [dict create index_1 $slews \
             rise_power [lmap slew $slews {dict get $energies [list $slew {}] ${pin}_rise}] \
             fall_power [lmap slew $slews {dict get $energies [list $slew {}] ${pin}_fall}]]
     }
     return $result
+}
+
+# Leakage, then the delay grid and the input edge energies together, both
+# of which leave the leakage out
+proc ed::contour::delay_part {context options} {
+    set leakage [leakage $context]
+    set powers [dict values $leakage]
+    dict set context leakage_mean [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    set slews [dict get $options slew]
+    set parts [gather [list \
+        grid [list ::ed::contour::refine $context ::ed::contour::delay_values \
+            $slews [dict get $options load] \
+            {cell_rise rise_transition cell_fall fall_transition} \
+            [dict get $options budget] [dict get $options rounds]] {0 0} delay \
+        energies [list ::ed::contour::evaluate $context ::ed::contour::input_values \
+            [lmap slew $slews {list $slew {}}] {}] {0 0} energy]]
+    return [dict create leakage $leakage grid [dict get $parts grid] energies [dict get $parts energies]]
+}
+
+# A search finished, with the transients it took
+proc ed::contour::searched {transients} {
+    variable searches
+    lappend searches $transients
+    ed::progress::note search
 }
 
 proc ed::contour::loaded {name} {
@@ -442,6 +476,7 @@ proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
     }
     if {[info exists awaited($key)]} {
         lappend awaited($key) [info coroutine]
+        ed::run::aside
         lassign [yield] status result
         if {$status ne "ok"} {
             ed::util::fail $result
@@ -646,8 +681,8 @@ proc ed::contour::delay_point {context slew load new} {
 # Jobs for one grid point: each returns one or two table values
 proc ed::contour::delay_values {context x1 x2} {
     return [list \
-        [list {cell_rise rise_transition rise_power} [list ::ed::contour::delay_point $context $x1 $x2 1]] \
-        [list {cell_fall fall_transition fall_power} [list ::ed::contour::delay_point $context $x1 $x2 0]]]
+        [list {cell_rise rise_transition rise_power} [list ::ed::contour::delay_point $context $x1 $x2 1] {0 1}] \
+        [list {cell_fall fall_transition fall_power} [list ::ed::contour::delay_point $context $x1 $x2 0] {0 1}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -659,8 +694,8 @@ proc ed::contour::delay_values {context x1 x2} {
 proc ed::contour::constraint_values {type context x1 x2} {
     set rise [expr {$type eq "setup" ? 1 : 0}]
     return [list \
-        [list rise_constraint [list ::ed::contour::constraint_search $context $type $rise $x1 $x2]] \
-        [list fall_constraint [list ::ed::contour::constraint_search $context $type [expr {!$rise}] $x1 $x2]]]
+        [list rise_constraint [list ::ed::contour::constraint_search $context $type $rise $x1 $x2] {1 16}] \
+        [list fall_constraint [list ::ed::contour::constraint_search $context $type [expr {!$rise}] $x1 $x2] {1 16}]]
 }
 
 # One search: setup (data NEW arriving before the edge) or hold (data leaving
@@ -671,8 +706,7 @@ proc ed::contour::constraint_search {context type new clockSlew dataSlew} {
     set bench [prepare $context $type $new $clockSlew $dataSlew]
     lassign [dict get $brackets $type] low high
     set found [ed::search::bisect [list ::ed::contour::judge $context $bench] $low $high]
-    variable searches
-    lappend searches [expr {[dict get $found transients] + 1}]
+    searched [expr {[dict get $found transients] + 1}]
     if {[dict get $found status] ne "ok"} {
         ed::util::fail "[dict get $bench what]: the search gave status [dict get $found status] over \[$low, $high\] s, so it has no value"
     }
@@ -819,18 +853,17 @@ proc ed::contour::pulse_point {context level new slew width} {
 # bound of a pulse held for the settling time. The floor is the answer when
 # the narrowest full-swing pulse already passes.
 proc ed::contour::pulse_search {context level new slew} {
-    variable searches
     set floor [pulse_floor $context $level $slew]
     set what "$level pulse capturing [expr {$new ? {a 1} : {a 0}}] at clock slew [format %.4g $slew] s"
     set settled [dict get $context options settled]
     set reference [ed::search::reference [pulse_point $context $level $new $slew [expr {$floor + $settled}]] $what]
     set judge [list ::ed::contour::pulse_judge $context $level $new $slew $reference]
     if {[{*}$judge $floor]} {
-        lappend searches 2
+        searched 2
         return $floor
     }
     set found [ed::search::bisect $judge $floor [expr {$floor + 1.0e-9}]]
-    lappend searches [expr {[dict get $found transients] + 1}]
+    searched [expr {[dict get $found transients] + 1}]
     if {[dict get $found status] ne "ok"} {
         ed::util::fail "$what: the search gave status [dict get $found status] over \[[format %.4g $floor],\
 [format %.4g [expr {$floor + 1.0e-9}]]\] s, so it has no value"
@@ -850,11 +883,16 @@ proc ed::contour::pulse_worst {context level slew} {
 }
 
 # Jobs for one clock slew: high pulses fill rise_constraint, low ones
-# fall_constraint, as Liberty's min_pulse_width reads them
+# fall_constraint, as Liberty's min_pulse_width reads them, each the wider
+# of the two captured values searched apart
 proc ed::contour::pulse_values {context x1 x2} {
-    return [list \
-        [list rise_constraint [list ::ed::contour::pulse_worst $context high $x1]] \
-        [list fall_constraint [list ::ed::contour::pulse_worst $context low $x1]]]
+    set jobs {}
+    foreach {level table} {high rise_constraint low fall_constraint} {
+        foreach new {1 0} {
+            lappend jobs [list [list [list max $table]] [list ::ed::contour::pulse_search $context $level $new $x1] {1 16}]
+        }
+    }
+    return $jobs
 }
 
 # ----------------------------------------------------------------------------
@@ -913,20 +951,18 @@ proc ed::contour::leakage_point {context deck output what} {
 
 # Leakage power of every held state, keyed by its when string
 proc ed::contour::leakage {context} {
-    variable collected
-    array unset collected
     set states [leakage_states $context]
+    set jobs {}
     foreach state $states {
         lassign $state clock data output when
         set deck [leakage_deck $context $clock $data $output]
-        ed::run::task [list ::ed::contour::store [list leakage $when] power \
-            [list ::ed::contour::leakage_point $context $deck $output "leakage at $when"]]
+        lappend jobs $when [list ::ed::contour::leakage_point $context $deck $output "leakage at $when"] {0 1} leakage
     }
-    ed::run::wait
+    set powers [gather $jobs]
     set result [dict create]
     foreach state $states {
         set when [lindex $state 3]
-        dict set result $when $collected([list [list leakage $when] power])
+        dict set result $when [dict get $powers $when]
     }
     return $result
 }
@@ -995,21 +1031,15 @@ proc ed::contour::input_point {context pin slew state} {
     return [lmap name {rise fall} {expr {-[dict get $measures $name] * $vdd - $leakage * [dict get $spans $name]}}]
 }
 
-# Mean over the held states of each edge's energy, as one table entry each
-proc ed::contour::input_energy {context pin slew} {
-    set sums {0.0 0.0}
-    set states [input_states $context $pin]
-    foreach state $states {
-        set sums [lmap sum $sums energy [input_point $context $pin $slew $state] {expr {$sum + $energy}}]
-    }
-    return [lmap sum $sums {expr {$sum / [llength $states]}}]
-}
-
-# Jobs for one slew: the energy of each input pin
+# Jobs for one slew: the energy of each input pin in each held state, whose
+# mean is the table entry
 proc ed::contour::input_values {context x1 x2} {
     set jobs {}
     foreach pin [list [dict get $context clock] [dict get $context data]] {
-        lappend jobs [list [list ${pin}_rise ${pin}_fall] [list ::ed::contour::input_energy $context $pin $x1]]
+        foreach state [input_states $context $pin] {
+            lappend jobs [list [list [list mean ${pin}_rise] [list mean ${pin}_fall]] \
+                [list ::ed::contour::input_point $context $pin $x1 $state] {0 1}]
+        }
     }
     return $jobs
 }
@@ -1025,7 +1055,6 @@ proc ed::contour::input_values {context x1 x2} {
 # replaces the full bracket of the search type.
 proc ed::contour::struck_search {context type new clockSlew dataSlew strike {bracket {}}} {
     variable brackets
-    variable searches
     set strike [checked_strike $strike]
     ed::util::oneof $type {setup hold} "constraint type"
     set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
@@ -1036,7 +1065,7 @@ proc ed::contour::struck_search {context type new clockSlew dataSlew strike {bra
     set result [dict create type $type new $new clock_slew $clockSlew data_slew $dataSlew \
         strike $strike nohit_reference [dict get $plain reference]]
     if {[dict exists $bench upset]} {
-        lappend searches 1
+        searched 1
         return [dict merge $result {status upset value {} reference {} pushout {}}]
     }
     set reference [dict get $bench reference]
@@ -1048,7 +1077,7 @@ proc ed::contour::struck_search {context type new clockSlew dataSlew strike {bra
     }
     lassign $bracket low high
     set found [ed::search::bisect [list ::ed::contour::judge $context $bench] $low $high]
-    lappend searches [expr {[dict get $found transients] + 1}]
+    searched [expr {[dict get $found transients] + 1}]
     foreach key {status value low high low_pass high_pass transients} {
         dict set result $key [dict get $found $key]
     }
@@ -1080,7 +1109,6 @@ proc ed::contour::checked_strike {strike {keys {charge tau tskew diff}}} {
 # The result holds the last t_skew that upsets, the first that does not, and
 # the transients spent. Ends that do not bracket an onset are an error.
 proc ed::contour::onset {context type new clockSlew dataSlew strike first second {resolution 0.5e-12}} {
-    variable searches
     set strike [checked_strike [dict remove $strike tskew] {charge tau diff}]
     ed::util::oneof $type {setup hold} "constraint type"
     set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
@@ -1117,7 +1145,7 @@ proc ed::contour::onset {context type new clockSlew dataSlew strike first second
             set clear $middle
         }
     }
-    lappend searches [expr {$count + 2}]
+    searched [expr {$count + 2}]
     dict unset strike tskew
     return [dict create type $type new $new clock_slew $clockSlew data_slew $dataSlew \
         strike $strike upset $upset clear $clear transients [expr {$count + 2}]]
@@ -1257,35 +1285,91 @@ proc ed::contour::refine_line {context measure index tables budget rounds} {
     return [dict create index_1 $index tables $line misses $misses settled $settled]
 }
 
-# Run the jobs of every point not already known, in parallel tasks
+# Run the jobs of every point not already known as tasks of one group. A
+# job is {names command ?plan?}, with PLAN its searches and transients. A
+# name {max NAME} or {mean NAME} gives NAME the greatest or the mean value
+# of every job that names it so, in the order of the jobs.
 proc ed::contour::evaluate {context measure points known} {
-    variable collected
-    array unset collected
+    set jobs {}
+    set named [dict create]
+    set index 0
     foreach point $points {
         if {[dict exists $known $point]} {
             continue
         }
         lassign $point x1 x2
         foreach job [{*}$measure $context $x1 $x2] {
-            lassign $job names command
-            ed::run::task [list ::ed::contour::store $point $names $command]
+            lassign $job names command plan
+            set key [list $point [incr index]]
+            lappend jobs $key $command $plan {}
+            dict set named $key $names
         }
     }
-    ed::run::wait
     set found [dict create]
-    foreach {key value} [array get collected] {
-        lassign $key point name
-        dict set found $point $name $value
+    set sums [dict create]
+    dict for {key values} [gather $jobs] {
+        set point [lindex $key 0]
+        foreach name [dict get $named $key] value $values {
+            if {[llength $name] == 1} {
+                dict set found $point $name $value
+                continue
+            }
+            lassign $name reduction table
+            switch -- $reduction {
+                max {
+                    if {[dict exists $found $point $table]} {
+                        set value [expr {max([dict get $found $point $table], $value)}]
+                    }
+                    dict set found $point $table $value
+                }
+                mean {
+                    if {![dict exists $sums $point $table]} {
+                        dict set sums $point $table {0.0 0}
+                    }
+                    lassign [dict get $sums $point $table] sum count
+                    dict set sums $point $table [list [expr {$sum + $value}] [incr count]]
+                }
+                default {
+                    ed::util::fail "unknown reduction '$reduction' of $table; accepted: max, mean"
+                }
+            }
+        }
+    }
+    dict for {point tables} $sums {
+        dict for {table entry} $tables {
+            lassign $entry sum count
+            dict set found $point $table [expr {$sum / $count}]
+        }
     }
     return $found
 }
 
-proc ed::contour::store {point names command} {
+# Run {key command plan tag} jobs as tasks of one group and return their
+# results by key. Inside a task the caller yields until they are done. An
+# empty plan is one transient, and an empty tag is the caller's.
+proc ed::contour::gather {jobs} {
     variable collected
-    set values [{*}$command]
-    foreach name $names value $values {
-        set collected([list $point $name]) $value
+    variable calls
+    set call [incr calls]
+    set group [ed::run::group]
+    foreach {key command plan tag} $jobs {
+        if {$plan eq ""} {
+            set plan {0 1}
+        }
+        ed::run::task [list ::ed::contour::keep $call $key $command $plan] $group $tag
     }
+    ed::run::await $group
+    set results [dict create]
+    foreach {key command plan tag} $jobs {
+        dict set results $key $collected([list $call $key])
+        unset collected([list $call $key])
+    }
+    return $results
+}
+
+proc ed::contour::keep {call key command plan} {
+    variable collected
+    set collected([list $call $key]) [ed::progress::job {*}$plan $command]
 }
 
 # ----------------------------------------------------------------------------
@@ -1295,11 +1379,9 @@ proc ed::contour::store {point names command} {
 # Charge drawn from the pin's source over a rising and a falling ramp, with
 # the clock low and the output held, divided by the swing
 proc ed::contour::capacitance {context} {
-    variable collected
-    array unset collected
     set vdd [dict get $context vdd]
     set slew 50e-12
-    set pins [dict create]
+    set jobs {}
     foreach pin [list [dict get $context clock] [dict get $context data]] {
         set source [expr {$pin eq [dict get $context clock] ? "vclk" : "vd"}]
         set deck [dict get $context decks 0]
@@ -1318,13 +1400,14 @@ proc ed::contour::capacitance {context} {
             "tran 2p 4.5e-9 0 20p" \
             "meas tran qrise integ i($source) from=[format %.6e [expr {$rise - $ramp}]] to=[format %.6e [expr {$rise + $window}]]" \
             "meas tran qfall integ i($source) from=[format %.6e [expr {$fall - $ramp}]] to=[format %.6e [expr {$fall + $window}]]"] \n]
-        ed::run::task [list ::ed::contour::store [list capacitance $pin] {qrise qfall} \
-            [list ::ed::contour::charges $deck $commands $pin]]
+        lappend jobs $pin [list ::ed::contour::charges $deck $commands $pin] {0 1} {}
     }
-    ed::run::wait
+    set charges [gather $jobs]
+    set pins [dict create]
     foreach pin [list [dict get $context clock] [dict get $context data]] {
-        set rise [expr {abs($collected([list [list capacitance $pin] qrise])) / $vdd}]
-        set fall [expr {abs($collected([list [list capacitance $pin] qfall])) / $vdd}]
+        lassign [dict get $charges $pin] qrise qfall
+        set rise [expr {abs($qrise) / $vdd}]
+        set fall [expr {abs($qfall) / $vdd}]
         dict set pins $pin [dict create capacitance [expr {max($rise, $fall)}] \
             rise_capacitance $rise fall_capacitance $fall]
     }

@@ -41,10 +41,10 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
 
     # Independent setup and hold
     array unset gathered
-    ed::run::task [list ::ed::contour::pair_gather setup \
-        [list ::ed::contour::pair_origin $context $new $clockSlew $dataSlew $strike]]
-    ed::run::task [list ::ed::contour::pair_gather hold \
-        [list ::ed::contour::pair_single $context hold $new $clockSlew $dataSlew $strike]]
+    ed::run::task [list ed::progress::job 1 17 [list ::ed::contour::pair_gather setup \
+        [list ::ed::contour::pair_origin $context $new $clockSlew $dataSlew $strike]]]
+    ed::run::task [list ed::progress::job 1 17 [list ::ed::contour::pair_gather hold \
+        [list ::ed::contour::pair_single $context hold $new $clockSlew $dataSlew $strike]]]
     ed::run::wait
     lassign [pair_outcome setup] s0 bench
     set h0 [pair_outcome hold]
@@ -52,8 +52,8 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
     # Hold at each setup
     set index 0
     foreach margin $margins {
-        ed::run::task [list ::ed::contour::pair_gather [list point $index] \
-            [list ::ed::contour::pair_search $context $bench [expr {$s0 + $margin}]]]
+        ed::run::task [list ed::progress::job 1 16 [list ::ed::contour::pair_gather [list point $index] \
+            [list ::ed::contour::pair_search $context $bench [expr {$s0 + $margin}]]]]
         incr index
     }
     ed::run::wait
@@ -133,7 +133,6 @@ proc ed::contour::pair_origin {context new clockSlew dataSlew strike} {
 proc ed::contour::pair_search {context bench setup} {
     variable brackets
     variable pulse_gap
-    variable searches
     lassign [dict get $brackets hold] bottom top
     set level [expr {[dict get $bench new] ? "high" : "low"}]
     set floor [pulse_floor $context $level [dict get $bench data_slew]]
@@ -146,7 +145,7 @@ proc ed::contour::pair_search {context bench setup} {
         set high [expr {$low + $top - $bottom}]
     }
     set found [ed::search::bisect [list ::ed::contour::pair_judge $context $bench $setup] $low $high]
-    lappend searches [dict get $found transients]
+    searched [dict get $found transients]
     dict set found setup $setup
     return $found
 }

@@ -168,7 +168,7 @@ proc ed::predict::inverter {cell} {
 
 proc ed::predict::gather {key script} {
     variable found
-    set found($key) [uplevel #0 $script]
+    set found($key) [ed::progress::job 0 1 [list uplevel #0 $script]]
 }
 
 proc ed::predict::finish {} {

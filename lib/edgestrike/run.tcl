@@ -17,6 +17,14 @@ namespace eval ed::run {
     variable done     0
     variable interest [dict create]
     variable stats    {}
+
+    # Task groups, tags, and the busy workers over time
+    variable groups   [dict create]
+    variable group    0
+    variable tagof    [dict create]
+    variable spans    [dict create]
+    variable timeline {}
+    variable busy     0
 }
 
 proc ed::run::configure {args} {
@@ -54,27 +62,65 @@ proc ed::run::program {} {
 # Tasks
 # ----------------------------------------------------------------------------
 
-# Start a task: a script run at global level as a coroutine
-proc ed::run::task {script} {
+# Start a task: a script run at global level as a coroutine. A task of a
+# GROUP is waited for with ed::run::await. TAG names the part of the work it
+# belongs to, and a task started by another takes its tag by default.
+proc ed::run::task {script {group ""} {tag ""}} {
     variable serial
     variable running
+    variable groups
+    variable tagof
     set name ::ed::run::task[incr serial]
+    if {$tag eq ""} {
+        set parent [info coroutine]
+        set tag [expr {[dict exists $tagof $parent] ? [dict get $tagof $parent] : "other"}]
+    }
+    dict set tagof $name $tag
+    if {$group ne ""} {
+        if {![dict exists $groups $group]} {
+            ed::util::fail "task group '$group' does not exist; make one with ed::run::group"
+        }
+        dict with groups $group {
+            incr outstanding
+        }
+    }
     incr running
-    coroutine $name ::ed::run::body $script
+    coroutine $name ::ed::run::body $script $group
     return $name
 }
 
-proc ed::run::body {script} {
+proc ed::run::body {script group} {
     variable running
     variable failures
     variable done
     variable interest
+    variable groups
+    variable tagof
     if {[catch {uplevel #0 $script} message options]} {
-        lappend failures [dict get $options -errorinfo]
+        if {$group eq ""} {
+            lappend failures [dict get $options -errorinfo]
+        } else {
+            dict with groups $group {
+                lappend problems [list $message [dict get $options -errorinfo]]
+            }
+        }
     }
-    dict unset interest [info coroutine]
+    set task [info coroutine]
+    dict unset interest $task
+    dict unset tagof $task
+    ed::progress::forget $task
     incr running -1
     incr done
+    if {$group ne ""} {
+        dict with groups $group {
+            incr outstanding -1
+        }
+        set waiter [dict get $groups $group waiter]
+        if {[dict get $groups $group outstanding] == 0 && $waiter ne ""} {
+            dict set groups $group waiter ""
+            after 0 [list $waiter ok]
+        }
+    }
 }
 
 # Wait until every task has finished; the first failure is raised. Workers
@@ -94,6 +140,121 @@ proc ed::run::wait {} {
     }
 }
 
+# A group of tasks that one caller waits for, which may itself be a task
+proc ed::run::group {} {
+    variable groups
+    variable group
+    set name group[incr group]
+    dict set groups $name [dict create outstanding 0 waiter "" problems {}]
+    return $name
+}
+
+# Wait for every task of a group. Inside a task the caller yields, so that
+# the tasks it started can run; its first failure is raised as it was. At
+# the top level the count of failures is given as by ed::run::wait.
+proc ed::run::await {group} {
+    variable groups
+    if {![dict exists $groups $group]} {
+        ed::util::fail "task group '$group' does not exist; make one with ed::run::group"
+    }
+    set task [info coroutine]
+    if {$task ne ""} {
+        aside
+        if {[dict get $groups $group outstanding] > 0} {
+            dict set groups $group waiter $task
+            yield
+        }
+    } else {
+        while {[dict get $groups $group outstanding] > 0} {
+            vwait ::ed::run::done
+        }
+    }
+    set problems [dict get $groups $group problems]
+    dict unset groups $group
+    if {![llength $problems]} {
+        return
+    }
+    lassign [lindex $problems 0] message info
+    if {$task ne ""} {
+        return -code error -errorcode {EDGESTRIKE EDGESTRIKE} -errorinfo $info $message
+    }
+    shutdown
+    ed::util::fail "[llength $problems] task(s) failed; first: $info"
+}
+
+# The calling task waits for something other than a worker, so no worker
+# is held for it
+proc ed::run::aside {} {
+    variable interest
+    dict unset interest [info coroutine]
+}
+
+# ----------------------------------------------------------------------------
+# Busy workers
+# ----------------------------------------------------------------------------
+
+# First point sent and last point answered for the tasks of each tag, in
+# milliseconds
+proc ed::run::span {task end} {
+    variable spans
+    variable tagof
+    set tag [expr {[dict exists $tagof $task] ? [dict get $tagof $task] : "other"}]
+    set now [clock milliseconds]
+    if {$end eq "first" && [dict exists $spans $tag first]} {
+        return
+    }
+    dict set spans $tag $end $now
+}
+
+# Workers loading a deck or running a point, noted at every change
+proc ed::run::mark {} {
+    variable workers
+    variable busy
+    variable timeline
+    set count 0
+    dict for {worker state} $workers {
+        if {[dict get $state busy] || ![dict get $state ready]} {
+            incr count
+        }
+    }
+    if {$count != $busy} {
+        set busy $count
+        lappend timeline [list [clock milliseconds] $count]
+    }
+}
+
+# Mean busy workers between two times in milliseconds
+proc ed::run::mean_busy {from to} {
+    variable timeline
+    if {$to <= $from} {
+        return 0.0
+    }
+    set area 0.0
+    set level 0
+    set time $from
+    foreach entry $timeline {
+        lassign $entry at count
+        if {$at > $from} {
+            set until [expr {min($at, $to)}]
+            set area [expr {$area + $level * ($until - $time)}]
+            set time $until
+        }
+        if {$at >= $to} {
+            break
+        }
+        set level $count
+    }
+    if {$time < $to} {
+        set area [expr {$area + $level * ($to - $time)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc ed::run::spans {} {
+    variable spans
+    return $spans
+}
+
 # ----------------------------------------------------------------------------
 # Points
 # ----------------------------------------------------------------------------
@@ -109,6 +270,8 @@ proc ed::run::simulate {deck commands {state ""}} {
     set cached [ed::cache::get $key]
     if {$cached ne ""} {
         dict incr stats hits
+        ed::progress::note hit
+        ed::progress::note transient
         return $cached
     }
     if {[info coroutine] eq ""} {
@@ -123,6 +286,7 @@ proc ed::run::simulate {deck commands {state ""}} {
     if {$status ne "ok"} {
         ed::util::fail $result
     }
+    ed::progress::note transient
     return $result
 }
 
@@ -166,12 +330,9 @@ proc ed::run::dispatch {} {
     # Workers are shared out in turn, so no deck waits for another to drain
     while {[dict size $need]} {
         foreach deck [dict keys $need] {
-            if {[dict get $need $deck] <= 0} {
+            if {[dict get $need $deck] <= 0 || ![start $deck]} {
                 dict unset need $deck
                 continue
-            }
-            if {![start $deck]} {
-                return
             }
             dict incr need $deck -1
         }
@@ -195,25 +356,19 @@ proc ed::run::idle {deck args} {
 # Workers
 # ----------------------------------------------------------------------------
 
-# Start a worker for the deck when the pool has room. When it is full, an
-# idle worker of a deck its tasks no longer use is closed for a deck that has
-# no worker at all. Returns 0 when no worker can be started.
+# Start a worker for the deck when the pool has room. When it is full, a
+# deck that more tasks want than workers hold takes the place of an idle
+# worker that no task needs. Returns 0 when no worker can be started.
 proc ed::run::start {deck} {
     variable workers
     variable stats
     if {[dict size $workers] >= [size]} {
-        # A load costs about as much as thirty points, so another deck's
-        # worker is closed only for a deck that has none
-        if {[count $deck] > 0} {
+        # A load costs about as much as thirty points, so a deck whose tasks
+        # its workers already serve one each gets no more
+        if {[wanted $deck] <= [count $deck]} {
             return 0
         }
-        set victim ""
-        dict for {worker state} $workers {
-            if {[dict get $state busy] == 0 && [dict get $state ready] && [spare [dict get $state deck]]} {
-                set victim $worker
-                break
-            }
-        }
+        set victim [victim $deck]
         if {$victim eq ""} {
             return 0
         }
@@ -239,13 +394,60 @@ proc ed::run::start {deck} {
     puts $channel "set num_threads=1"
     puts $channel "echo @@ready"
     dict incr stats loads
+    ed::progress::note load
+    mark
     return 1
 }
 
-# A deck has a spare worker when fewer tasks are still working on it than
-# workers hold it; closing a worker its tasks will want again costs a load.
-proc ed::run::spare {deck} {
-    return [expr {[wanted $deck] < [count $deck]}]
+# The idle worker to close for DECK: one of a deck no task wants, else one
+# of a deck with more workers than tasks, the greatest surplus first. A deck
+# without a worker may also take one from a deck that holds three or more,
+# so that its tasks do not wait for every other deck to drain; with two
+# workers the extra loads would cost more than the wait. When no worker
+# is busy or loading, any idle worker of another deck will do, so that
+# requests never wait on workers that nothing will free.
+proc ed::run::victim {deck} {
+    variable workers
+    set best ""
+    set surplus 0
+    set moving 0
+    set fallback ""
+    set shared ""
+    set most 2
+    dict for {worker state} $workers {
+        if {[dict get $state busy] || ![dict get $state ready]} {
+            set moving 1
+            continue
+        }
+        set held [dict get $state deck]
+        if {$held eq $deck} {
+            continue
+        }
+        if {$fallback eq ""} {
+            set fallback $worker
+        }
+        set tasks [wanted $held]
+        set holders [count $held]
+        set extra [expr {$tasks == 0 ? 1000 : $holders - $tasks}]
+        if {$extra > $surplus} {
+            set best $worker
+            set surplus $extra
+        }
+        if {$holders > $most} {
+            set shared $worker
+            set most $holders
+        }
+    }
+    if {$best ne ""} {
+        return $best
+    }
+    if {[count $deck] == 0 && $shared ne ""} {
+        return $shared
+    }
+    if {!$moving} {
+        return $fallback
+    }
+    return ""
 }
 
 # Workers holding a deck, loaded or loading
@@ -279,6 +481,8 @@ proc ed::run::send {worker request} {
     dict set workers $worker request $request
     dict set workers $worker output {}
     dict set workers $worker started [clock milliseconds]
+    mark
+    span [lindex $request 0] first
     set state [lindex $request 4]
     if {$state ne "" && $state ne [dict get $workers $worker state]} {
         variable stats
@@ -312,6 +516,7 @@ proc ed::run::readable {worker} {
             }
             dict set workers $worker output {}
             dict set workers $worker ready 1
+            mark
             dict set stats load_seconds [expr {[dict get $stats load_seconds] + ([clock milliseconds] - [dict get $workers $worker started]) / 1000.0}]
             after 0 ::ed::run::dispatch
             continue
@@ -330,6 +535,7 @@ proc ed::run::readable {worker} {
         set state [dict get $workers $worker]
         catch {close $channel}
         dict unset workers $worker
+        mark
         set tail [join [lrange [dict get $state output] end-12 end] \n]
         set request [dict get $state request]
         if {$request ne ""} {
@@ -363,6 +569,8 @@ proc ed::run::finish {worker} {
     lassign [dict get $state request] coroutine deck commands key
     dict set workers $worker busy 0
     dict set workers $worker request {}
+    mark
+    span $coroutine last
     dict incr stats points
     dict set stats tran_seconds [expr {[dict get $stats tran_seconds] + ([clock milliseconds] - [dict get $state started]) / 1000.0}]
     # The task is resumed at once, so its next point is queued before the
@@ -386,6 +594,7 @@ proc ed::run::close_worker {worker} {
     catch {fconfigure $channel -blocking 1}
     catch {close $channel}
     dict unset workers $worker
+    mark
     if {!$keep} {
         file delete -force [dict get $state folder]
     }
@@ -440,7 +649,13 @@ proc ed::run::statistics {} {
 
 proc ed::run::reset {} {
     variable stats
+    variable spans
+    variable timeline
+    variable busy
     set stats [dict create loads 0 points 0 hits 0 states 0 tran_seconds 0.0 load_seconds 0.0]
+    set spans [dict create]
+    set busy 0
+    set timeline [list [list [clock milliseconds] 0]]
 }
 
 ed::run::reset

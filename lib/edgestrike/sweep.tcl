@@ -19,6 +19,11 @@ namespace eval ed::sweep {
 # Curves and points
 # ----------------------------------------------------------------------------
 
+# A task of SEARCHES searches of up to 16 transients each, and EXTRA more
+proc ed::sweep::planned {searches script {extra 0}} {
+    ed::run::task [list ed::progress::job $searches [expr {16 * $searches + $extra}] $script]
+}
+
 # Liberty's arc and data edge as the search type and the captured value:
 # rise_constraint of setup captures a 1, rise_constraint of hold keeps a 0
 proc ed::sweep::sense {arc edge} {
@@ -193,9 +198,9 @@ proc ed::sweep::fill {context} {
                 continue
             }
             if {$charge == 0} {
-                ed::run::task [list ::ed::sweep::unstruck $context $id $missing]
+                planned 1 [list ::ed::sweep::unstruck $context $id $missing]
             } else {
-                ed::run::task [list ::ed::sweep::row $context $id $charge $missing]
+                planned [llength $missing] [list ::ed::sweep::row $context $id $charge $missing]
             }
         }
     }
@@ -261,11 +266,13 @@ proc ed::sweep::edges {curve charge} {
 # fill the other rows there
 proc ed::sweep::bands {context} {
     variable curves
+    variable resolution
     set before [dict map {id curve} $curves {llength [dict get $curve tskews]}]
     dict for {id curve} $curves {
         foreach charge [dict get $curve charges] {
             foreach pair [edges $curve $charge] {
-                ed::run::task [list ::ed::sweep::edge $context $id $charge {*}$pair]
+                planned [ed::search::halvings [tcl::mathfunc::min {*}$pair] [tcl::mathfunc::max {*}$pair] $resolution] \
+                    [list ::ed::sweep::edge $context $id $charge {*}$pair]
             }
         }
     }
@@ -303,7 +310,7 @@ proc ed::sweep::onsets {context} {
     dict for {id curve} $curves {
         foreach charge [dict get $curve charges] {
             foreach run [runs $curve $charge] {
-                ed::run::task [list ::ed::sweep::onset $context $id $charge $run]
+                planned 0 [list ::ed::sweep::onset $context $id $charge $run] 16
             }
         }
     }
@@ -438,7 +445,7 @@ proc ed::sweep::refine_tskew {context} {
                 }
                 if {[llength $pairs]} {
                     dict set asked $id $charge $pairs
-                    ed::run::task [list ::ed::sweep::midpoints $context $id $charge $pairs]
+                    planned [llength $pairs] [list ::ed::sweep::midpoints $context $id $charge $pairs]
                 }
             }
         }
@@ -507,7 +514,7 @@ proc ed::sweep::refine_charge {context} {
                 }
                 if {[llength $tskews]} {
                     dict set asked $id [list $low $high] $tskews
-                    ed::run::task [list ::ed::sweep::across $context $id $low $high $tskews]
+                    planned [llength $tskews] [list ::ed::sweep::across $context $id $low $high $tskews]
                 }
             }
         }
@@ -683,7 +690,7 @@ proc ed::sweep::zones {context} {
     variable curves
     variable found
     dict for {id curve} $curves {
-        ed::run::task [list ::ed::sweep::zone $context $id]
+        planned 1 [list ::ed::sweep::zone $context $id] 1
     }
     ed::run::wait
     dict for {id curve} $curves {
@@ -796,8 +803,10 @@ proc ed::sweep {name args} {
             }
         }
     }
-    set curves [ed::sweep::run $context $specs [dict get $strike q] [dict get $strike points] \
-        [dict create tau [dict get $strike tau]]]
+    ed::progress::around "ed::sweep [dict get $context cell short]" {
+        set curves [ed::sweep::run $context $specs [dict get $strike q] [dict get $strike points] \
+            [dict create tau [dict get $strike tau]]]
+    }
 
     # Session state for the table and the report
     set cell [dict get $context cell]
@@ -896,7 +905,7 @@ proc ed::sweep::compare {context points tau} {
     set index 0
     foreach item $chosen {
         lassign $item selector charge tskew
-        ed::run::task [list ::ed::sweep::direct $context $tau $index $selector $charge $tskew]
+        planned 1 [list ::ed::sweep::direct $context $tau $index $selector $charge $tskew]
         incr index
     }
     ed::run::wait
