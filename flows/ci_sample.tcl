@@ -17,6 +17,7 @@ set out [dict get $options out]
 if {[dict get $options cache] ne ""} {
     set ed::cache::dir [dict get $options cache]
 }
+ed::util::require {magic gnuplot} flows/ci_sample.tcl
 set kit [ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto]
 set cell [ed::cell dfxtp_1 -node auto -kind extracted -netlist [ed::extract::run dfxtp_1]]
 set run "make lib (flows/ci_sample.tcl)"
@@ -78,8 +79,8 @@ proc keep {key script} {
     set ::found($key) [uplevel #0 $script]
 }
 foreach tskew [dict get $strike points] {
-    ed::run::task [list keep $tskew [list ed::contour::struck_search $context setup 0 {*}$pair \
-        [dict create charge 10f tau 90p tskew $tskew diff n]]]
+    ed::run::task [list ed::progress::job 1 17 [list keep $tskew [list ed::contour::struck_search $context setup 0 {*}$pair \
+        [dict create charge 10f tau 90p tskew $tskew diff n]]]]
 }
 ed::run::wait
 set worst ""

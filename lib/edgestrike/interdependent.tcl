@@ -23,26 +23,15 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
 
     # Arguments
     ed::util::oneof $new {0 1} "captured value"
-    set clockSlew [ed::util::value $clockSlew "clock slew"]
-    set dataSlew  [ed::util::value $dataSlew "data slew"]
-    foreach {slew what} [list $clockSlew "clock slew" $dataSlew "data slew"] {
-        if {$slew <= 0} {
-            ed::util::fail "$what [format %g $slew] s is not positive"
-        }
-    }
+    set clockSlew [ed::util::quantity $clockSlew slew "clock slew"]
+    set dataSlew  [ed::util::quantity $dataSlew slew "data slew"]
     if {[catch {llength $margins} count]} {
         ed::util::fail "setup margins '$margins' are not a list"
     }
     if {$count == 0} {
         ed::util::fail "ed::contour::interdependent needs at least one setup margin"
     }
-    set margins [lmap margin $margins {
-        set value [ed::util::value $margin "setup margin"]
-        if {$value < 0} {
-            ed::util::fail "setup margin '$margin' is negative"
-        }
-        set value
-    }]
+    set margins [ed::util::quantities $margins margin "setup margin"]
     if {[llength $strike]} {
         set strike [checked_strike $strike]
     }
@@ -52,10 +41,10 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
 
     # Independent setup and hold
     array unset gathered
-    ed::run::task [list ::ed::contour::pair_gather setup \
-        [list ::ed::contour::pair_origin $context $new $clockSlew $dataSlew $strike]]
-    ed::run::task [list ::ed::contour::pair_gather hold \
-        [list ::ed::contour::pair_single $context hold $new $clockSlew $dataSlew $strike]]
+    ed::run::task [list ed::progress::job 1 17 [list ::ed::contour::pair_gather setup \
+        [list ::ed::contour::pair_origin $context $new $clockSlew $dataSlew $strike]]]
+    ed::run::task [list ed::progress::job 1 17 [list ::ed::contour::pair_gather hold \
+        [list ::ed::contour::pair_single $context hold $new $clockSlew $dataSlew $strike]]]
     ed::run::wait
     lassign [pair_outcome setup] s0 bench
     set h0 [pair_outcome hold]
@@ -63,8 +52,8 @@ proc ed::contour::interdependent {context new clockSlew dataSlew margins {strike
     # Hold at each setup
     set index 0
     foreach margin $margins {
-        ed::run::task [list ::ed::contour::pair_gather [list point $index] \
-            [list ::ed::contour::pair_search $context $bench [expr {$s0 + $margin}]]]
+        ed::run::task [list ed::progress::job 1 16 [list ::ed::contour::pair_gather [list point $index] \
+            [list ::ed::contour::pair_search $context $bench [expr {$s0 + $margin}]]]]
         incr index
     }
     ed::run::wait
@@ -144,7 +133,6 @@ proc ed::contour::pair_origin {context new clockSlew dataSlew strike} {
 proc ed::contour::pair_search {context bench setup} {
     variable brackets
     variable pulse_gap
-    variable searches
     lassign [dict get $brackets hold] bottom top
     set level [expr {[dict get $bench new] ? "high" : "low"}]
     set floor [pulse_floor $context $level [dict get $bench data_slew]]
@@ -157,7 +145,7 @@ proc ed::contour::pair_search {context bench setup} {
         set high [expr {$low + $top - $bottom}]
     }
     set found [ed::search::bisect [list ::ed::contour::pair_judge $context $bench $setup] $low $high]
-    lappend searches [dict get $found transients]
+    searched [dict get $found transients]
     dict set found setup $setup
     return $found
 }

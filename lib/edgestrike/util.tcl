@@ -40,6 +40,57 @@ proc ed::util::values {list {what value}} {
     return $out
 }
 
+# Physical quantities
+# Each kind has a range in SI and a written form of it. A value outside is
+# refused with its SI reading, because a bare number such as 0.5 for a slew
+# is read as seconds and would otherwise run as 0.5 s.
+namespace eval ed::util {
+    variable quantities {
+        slew       {1e-12  10e-9  s 1ps     10ns   10p}
+        tau        {1e-12  10e-9  s 1ps     10ns   90p}
+        load       {1e-17  1e-12  F 0.01fF  1pF    1.7f}
+        charge     {1e-17  1e-12  C 0.01fC  1pC    10f}
+        tskew      {-10e-9 10e-9  s -10ns   10ns   50p}
+        step       {1e-13  10e-9  s 0.1ps   10ns   10p}
+        settle     {1e-12  20e-9  s 1ps     20ns   2n}
+        margin     {0      10e-9  s 0       10ns   20p}
+        resolution {1e-14  10e-9  s 0.01ps  10ns   0.5p}
+    }
+}
+
+# A value of KIND with its SPICE suffix, checked against the kind's range.
+# A charge may also be exactly zero, the row without a hit.
+proc ed::util::quantity {text kind what} {
+    variable quantities
+    if {![dict exists $quantities $kind]} {
+        fail "unknown quantity '$kind'; accepted: [join [dict keys $quantities] {, }]"
+    }
+    lassign [dict get $quantities $kind] low high unit lowText highText example
+    set number [value $text $what]
+    if {$kind eq "charge" && $number == 0} {
+        return $number
+    }
+    if {$number < $low - 1e-9 * abs($low) || $number > $high + 1e-9 * abs($high)} {
+        set range "[spaced $lowText] to [spaced $highText]"
+        if {$kind eq "charge"} {
+            append range ", or 0"
+        }
+        fail "$what '$text' is [format %g $number] $unit, outside the range $range;\
+a bare number is SI ($unit), so write a suffix such as $example"
+    }
+    return $number
+}
+
+proc ed::util::quantities {list kind what} {
+    return [lmap item $list {quantity $item $kind $what}]
+}
+
+# 10ns as 10 ns
+proc ed::util::spaced {text} {
+    regsub {^(-?[0-9.]+)([a-zA-Z]+)$} $text {\1 \2} text
+    return $text
+}
+
 # Choices
 proc ed::util::oneof {word accepted what} {
     if {$word ni $accepted} {
@@ -119,11 +170,77 @@ proc ed::util::program {name} {
     return ""
 }
 
+# Programs the flows call, with what supplies each
+namespace eval ed::util {
+    variable suppliers {
+        ngspice {ngspice 45, built from source into /usr/local/bin (apt serves 44.2)}
+        gnuplot {apt package gnuplot-nox}
+        magic   {Magic, as installed with the kit}
+        yosys   {Yosys, as installed}
+        sta     {OpenSTA, as installed}
+        signoff {the project's sign-off, as installed on the machine}
+    }
+}
+
+# Stops before any simulation when a program is missing from PATH
+proc ed::util::require {names what} {
+    variable suppliers
+    set missing {}
+    foreach name $names {
+        if {[program $name] eq ""} {
+            set source [expr {[dict exists $suppliers $name] ? [dict get $suppliers $name] : "no known source"}]
+            lappend missing "$name ($source)"
+        }
+    }
+    if {[llength $missing]} {
+        fail "$what needs programs that are not on PATH: [join $missing {; }]"
+    }
+}
+
+# Parts of the specification not built yet
+# The error names the row of signoff/pending that holds the part, and the
+# row must exist there.
+proc ed::util::unbuilt {what row {hint ""}} {
+    set path [file join $::ed::root signoff pending]
+    set listed 0
+    if {[file readable $path]} {
+        foreach line [split [readfile $path] \n] {
+            if {[lindex [split [string trim $line]] 0] eq $row} {
+                set listed 1
+                break
+            }
+        }
+    }
+    if {!$listed} {
+        fail "$what is not built, and signoff/pending has no row $row for it"
+    }
+    fail "$what is not built yet (signoff/pending, $row)[expr {$hint eq "" ? "" : "; $hint"}]" UNBUILT
+}
+
 # Session state
+# Each key is made by one command, which a missing key names
+namespace eval ed::util {
+    variable producers {
+        kit     ed::kit
+        cells   ed::cell
+        strike  ed::strike
+        results ed::contour
+        setu    ed::sweep
+        sweep   ed::sweep_device
+        fits    ed::fit
+        cnode   ed::node_capacitance
+        trip    ed::predict::trip
+    }
+}
+
 proc ed::util::state {key} {
     variable ::ed::session
+    variable producers
     if {![dict exists $session $key]} {
-        fail "no $key loaded; run ed::$key first"
+        if {![dict exists $producers $key]} {
+            fail "no $key in the session, and no command makes it; known: [join [dict keys $producers] {, }]"
+        }
+        fail "no $key loaded; run [dict get $producers $key] first"
     }
     return [dict get $session $key]
 }
