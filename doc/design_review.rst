@@ -148,7 +148,9 @@ fourteen findings are listed in the table below.
        ``tests/struck.test`` (struck-6, a 20 fC n hit 300 ps before the edge
        upsets on the node of the structural rule and not on the output
        buffer input ``a_1059_315#``), 1 s and 22 s. The worst-reduction
-       fault is not built yet (``scope:fault:worst_minimum``).
+       fault is a command entry of ``signoff/edgestrike_hit.toml``:
+       ``tests/worst.test`` (worst-1, the greatest of unequal values in
+       either order), under a second.
    * - R11
      - The pulse reaches 41% of its peak 3 ps after it starts, so a straight
        line over 10 ps t_skew steps errs by up to 12.6% of the peak setup
@@ -677,7 +679,147 @@ findings taken up so far are listed below.
      - high
      - The state is simulated once for each stored value, starting data
        level, slews and load, and a worker loads it with ``alterparam`` and
-       ``reset`` only when its last state differs. RESULT_T1
+       ``reset`` only when its last state differs, and the pool gives a
+       point to a worker that already holds its state where one is idle.
+       On two jobs the no-hit tables of plain and extracted dfxtp_1 took
+       141 s and 130 s against 114 s and 120 s at 9dec3c4 in the same run,
+       with 60 history runs and 72 and 74 state loads, and the CI hit
+       sample 653 s against 661 s. A clean clone of c40b2e1 passed
+       ``.ci/run`` on two cores in 1704 s beside other simulations, which
+       leaves 30 minutes for the worst_q variant's 20.
      - ``flows/bench.tcl`` (``make bench``), ``tests/run.test``
        (run-state-1 and 2), the CI time in the README
+   * - H3
+     - Six ngspice jobs ran the no-hit tables of plain dfxtp_1 in 112.2 s
+       against 140.6 s for two, at 9dec3c4. The eight leakage decks
+       filled the pool, and a full pool closed another deck's worker only
+       for a deck that had none, so each transient deck kept one worker
+       and four stayed idle.
+     - medium
+     - Every part of ``ed::contour`` is issued at once as task groups,
+       and each pulse width search and held energy state is a task of its
+       own. A full pool closes an idle worker of a deck that no task
+       wants, or that holds more workers than tasks, for a deck that more
+       tasks want than workers hold, and a deck without a worker may take
+       one from a deck that holds three or more.
+     - ``tests/run.test`` (run-victim-1 to 6, run-pool-6 and 7,
+       run-group-1 to 3), ``make bench`` (``flows/bench.tcl``, two and six
+       jobs)
+   * - H4
+     - ``-slew {0.01 0.5} -load {0.0017 0.005}`` was accepted as 10 ms,
+       0.5 s, 1.7 mF and 5 mF and ``-q {10}`` as 10 C, and ``make lib``
+       stopped on a missing gnuplot after 16 minutes of simulation.
+     - medium
+     - Physical ranges for every time, capacitance and charge (N4), and a
+       ``make tools`` that checks every tool first (N1).
+     - ``tests/units.test``, ``tests/tools.test``
 
+7. Findings of a newcomer's run
+===============================
+
+The commands of the specification were tried as a new user would, on a
+fresh clone, and ``make lib`` was run on a machine without gnuplot. H3 and
+H4 of section 6 come from the same run. The cases and what was done with
+each are listed below. None of them changes a deck, a criterion or a
+figure.
+
+.. list-table:: Findings of a newcomer's run
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - ``make lib`` simulated for 16 minutes and stopped on the missing
+       gnuplot at the picture of ``flows/ci_sample.tcl``, because
+       ``make tools`` checked only ngspice and tcllib. signoff is first
+       called after the whole no-hit contour and Magic at the start of the
+       extracted run. Without the C SHA-256 of tcllib-critcl a ``make lib``
+       answered wholly from the cache took 13.6 minutes of Tcl time, and
+       nothing said why.
+     - medium
+     - ``make tools`` (``bin/tools``) checks ngspice 45, Tcl 8.6, tcllib
+       and its C SHA-256, gnuplot, Magic, Yosys, OpenSTA, signoff and the
+       files of sky130A under ``PDK_ROOT``, and names each one missing
+       with what supplies it. Every target that runs a tool depends on it,
+       the flows check their own programs on entry, and the cache says
+       once when it hashes keys in Tcl.
+     - ``tests/tools.test`` (tools-1 with a PATH without gnuplot, tools-2
+       to 8), ``tests/messages.test`` (messages-8), ``tests/cache.test``
+       (cache-speed-1)
+   * - N2
+     - ``package require edgestrike`` in a plain tclsh failed, although
+       the README said the commands are typed there, and with
+       ``PDK_ROOT`` unset ``ed::kit`` stopped, although the README gave it
+       a default.
+     - medium
+     - The README names ``lappend auto_path lib`` for a plain tclsh, and
+       ``bin/edgestrike`` without a script reads commands at a prompt.
+       The package sets ``PDK_ROOT`` to ``/opt/pdk``, the Makefile's
+       default, when it is unset, for itself and for Magic and signoff.
+     - ``tests/session.test`` (session-1 to 5), ``tests/kit.test``
+       (kit-2.13, kit-2.15)
+   * - N3
+     - ``ed::nodes`` before any cell said "run ed::cells first" and
+       ``ed::write_liberty`` with no results "run ed::results first",
+       because the session key stood for the command. Neither command
+       exists.
+     - low
+     - Each session key names the command that makes it, and a part not
+       built yet names its row of ``signoff/pending``, which must exist.
+     - ``tests/messages.test`` (messages-1 to 7), ``tests/liberty.test``,
+       ``tests/lut.test``
+   * - N4
+     - Bare numbers were read as SI with no range check, so a Liberty
+       user's ns and pF ran as seconds and farads.
+     - medium
+     - Slews, loads, charges, tau, t_skew and its step, the settling
+       time, setup margins and the onset resolution each have a range in
+       SI (slews 1 ps to 10 ns, loads 0.01 fF to 1 pF, charges 0.01 fC to
+       1 pC or zero, tau 1 ps to 10 ns). A value outside stops with the
+       option, its SI reading, the range and the hint that a bare number
+       is SI.
+     - ``tests/units.test`` (units-1 to 15, each end and just past it,
+       garbled and missing input), ``tests/strike.test`` (strike-4.5),
+       ``tests/interdependent.test``
+   * - N5
+     - ``ed::predict dfxtp_1 -tskew 50p -q 10f`` after ``ed::sweep_device
+       nfet_01v8 -from-cell dfxtp_1 -inst master_pd`` and ``ed::fit
+       shichman -vds linear`` stopped with "no fit of master_pu is
+       loaded", because predict took ``-diff n`` whatever the session
+       strike held.
+     - medium
+     - ``ed::predict`` takes the diffusion and tau of the session strike
+       unless given, and sweeps and fits a restoring path without a fit,
+       and measures a missing C_node, each said in one line. The command
+       list of the specification runs to its end and stops only at
+       ``ed::resize``, at ``ed::write_lut`` after ``ed::contour`` alone
+       (``scope:cmd:contour_hit``, because the SETU table is made by
+       ``ed::sweep``) and at the worst_q variant.
+     - ``tests/predict.test`` (predict-12, 13, 13.1, 13.2, 20),
+       ``tests/commands.test`` (commands-1 to 4)
+   * - N6
+     - The flows printed nothing until they ended. The no-hit run was
+       silent for two minutes and the CI hit sample for ten.
+     - low
+     - Every flow run by ``bin/edgestrike``, ``ed::contour`` and
+       ``ed::sweep`` print the searches and transients done of those
+       planned, model loads and cache answers at most once every 5% of the
+       planned transients and once at the end, on standard error.
+     - ``tests/progress.test`` (progress-1 to 10)
+   * - N7
+     - The no-hit flow of plain dfxtp_1 from an empty cache took 140.6 s
+       with two jobs and 112.2 s with six. All six workers were busy for
+       the first 6 s (model loads) and two for the next 90 s.
+     - medium
+     - As H3. ``flows/bench.tcl`` runs the no-hit tables at two and six
+       jobs from empty caches in one run and reports both wall times,
+       their ratio, the mean busy workers and the part that runs alone at
+       the end, with a ``signoff/pending`` row when the ratio is below 2.
+       On a 2x2 grid with one round of refinement at two jobs the tables
+       are unchanged and took 87.7 s against 127.6 s, with 1.90 busy
+       workers against 1.22.
+     - ``make bench`` (``out/reports/bench.txt``)

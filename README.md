@@ -17,33 +17,36 @@ The tools listed below must be present.
 
 | Tool | Version | Source |
 |---|---|---|
-| tclsh | 8.6 with tcllib | apt packages `tcl`, `tcllib` and `tcllib-critcl` (a C SHA-256 for the cache keys, far faster than tcllib's Tcl one) |
+| tclsh | 8.6 with tcllib | apt packages `tcl`, `tcllib` and `tcllib-critcl` (a C SHA-256 for the cache keys, without which a `make lib` answered wholly from the cache took 13.6 minutes of Tcl time) |
 | gnuplot | as packaged | apt package `gnuplot-nox`, for the pictures of the hit sweeps |
-| ngspice | 45 | `/usr/local/bin` |
+| ngspice | 45 | built from source into `/usr/local/bin` (apt serves 44.2) |
 | Magic | as installed with the kit | the C-only extraction of the kit layout |
 | Yosys | as installed | the mapping test of every written library |
 | OpenSTA | as installed (`sta`) | `sta/link.tcl` and its test |
 | signoff | as installed on the machine | the project's sign-off, which also drives OpenSTA and Yosys |
-| PDK | sky130A | `$PDK_ROOT`, default `/opt/pdk` |
+| PDK | sky130A | `$PDK_ROOT`, default `/opt/pdk` in the Makefile and in the package |
 
-ngspice 45 cannot come from apt, which serves 44.2. `make lib`, `make test` and `make bench` first check that `ngspice --version` reports 45 and that tclsh is 8.6 with tcllib, and they stop with a message naming the missing tool.
+Every target that runs a tool (`lib`, `test`, `bench` and each `signoff-*`) first runs `make tools`, which checks each tool of the table above, the C SHA-256 of tcllib and the files of sky130A under `PDK_ROOT`. It stops before any simulation with one line for each that is missing, naming the package or step that supplies it (for example `make tools: missing gnuplot (apt package gnuplot-nox, for the pictures of the hit sweeps)`). The flows check the programs they call again on entry, so that a flow run by hand also stops before its first simulation, and the package says once when it hashes cache keys without the C SHA-256.
 
 `signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`.
 
-The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool (by default the number of cores), and `PDK_ROOT` defaults to `/opt/pdk`.
+The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool (by default the number of cores), `BENCH_JOBS` the pool sizes that `make bench` compares (by default 2 and 6), and `PDK_ROOT` defaults to `/opt/pdk`, which the package also takes when it is unset.
 
 | Target | Action |
 |---|---|
 | `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
 | `test` | `tclsh tests/all.tcl` |
 | `signoff` | `signoff-plain`, `signoff-rcx`, `signoff-hit` and `signoff-device`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml`, `signoff/edgestrike_hit.toml` or `signoff/edgestrike_device.toml` (section 5) |
-| `bench` | `bin/edgestrike flows/bench.tcl -jobs $(JOBS)` |
+| `bench` | `bin/edgestrike flows/bench.tcl -jobs '$(BENCH_JOBS)'` |
+| `tools` | `bin/tools`, which checks every tool of the table and the kit, run first by `lib`, `test`, `bench` and each `signoff-*` target |
 | `samples` | copies both written libraries, both class reports, the hit study report and the SETU report to `samples/`, and both measurement libraries to `samples/measure/` |
 | `clean` | removes `out/` and `build/` |
 
+Every flow run by `bin/edgestrike`, and `ed::contour` and `ed::sweep` when typed, print a progress line on standard error at most once every 5% of the transients planned and once at the end, of the form `flows/nohit.tcl 35%: searches S of S, transients T of T, model loads L, cache answers C, W s`. A search whose count is known only when it ends, such as a pulse width search whose floor already passes, is planned at its greatest count and then counted as what it spent, so the last line gives every count equal to its plan.
+
 ## 2. Commands
 
-The commands are typed in `tclsh` after `package require edgestrike`, or placed in a script run by `bin/edgestrike`. Each command reads and extends the session state left by the ones before it. The commands of this release are listed below.
+The commands are typed at the prompt of `bin/edgestrike` started without a script, or in a plain `tclsh` started in the root of the clone after `lappend auto_path lib` and `package require edgestrike`, or placed in a script run by `bin/edgestrike`. When `PDK_ROOT` is unset the package sets it to `/opt/pdk`, as the Makefile does, for itself and for the programs it starts. Each command reads and extends the session state left by the ones before it, and a command that finds a part of that state missing names the command that makes it (for example `no cells loaded; run ed::cell first`). The commands of this release are listed below.
 
 | Command | Purpose | Output |
 |---|---|---|
@@ -62,15 +65,29 @@ The commands are typed in `tclsh` after `package require edgestrike`, or placed 
 | `ed::sweep_device nfet_01v8 -from-cell dfxtp_1 -inst master_pd` | DC sweep of a restoring path of the struck node with its netlist lines, over the gate of its data device and the node voltage (section 3.2). | I-V table |
 | `ed::fit shichman -vds linear` | Shichman-Hodges fit of the last sweep in the linear region; `ed::fit::check FIT VDS` compares it with the path inside the full cell. | k, Vth, points, residual |
 | `ed::node_capacitance dfxtp_1` | C_node of the struck node by charge; `ed::node_capacitance::check` adds the ac susceptance at 1 GHz. | farads |
-| `ed::predict dfxtp_1 -tskew 50p -q 10f -diff n` | Forward Euler of the KCL model of the struck node up to the clock edge; `ed::predict::simulated` runs the same hit in ngspice. | node voltage, excursion |
+| `ed::predict dfxtp_1 -tskew 50p -q 10f` | Forward Euler of the KCL model of the struck node up to the clock edge, on the diffusion and with the tau of the session strike unless `-diff` or `-tau` is given. A restoring path without a fit is first swept and fitted with the defaults of `ed::sweep_device` and `ed::fit`, and a cell without C_node has it measured, each said in one line. `ed::predict::simulated` runs the same hit in ngspice. | node voltage, excursion |
 | `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. | `.lib` |
 | `ed::classes::reference CONFIG LIBDIR tt JOBS` | Runs signoff's reference check on an unfiltered library through the netlist's own configuration and returns its `models/reference.tt.csv`. | CSV path |
 | `ed::classes::judge CLASSES HELD BOUND` | Judges the class medians of the CSV (`ed::classes::measure [ed::classes::read CSV]`) against the bound, for every class that the library holds. | written or left out per cell |
 | `ed::extract::run dfxtp_1` | Runs `magic/extract.tcl` on the kit layout and checks the netlist it writes. | netlist path |
 
-Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Values take SPICE suffixes (f, p, n, u, m, k, meg), with the unit implied by the option. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
+Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Times, capacitances and charges take SPICE suffixes (f, p, n, u, m, k, meg), and a number without one is read in SI units (seconds, farads or coulombs). Each quantity has the physical range listed below, and a value outside it stops with the option, its SI reading, the range and the hint that a bare number is SI, so `-slew {0.01 0.5}` stops at 0.01 s instead of running at 10 ms. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
 
-The command `ed::resize` is not built yet and stands in `signoff/pending` under `scope:cmd:resize`, as do the worst_q library and the other five cells.
+The ranges of the quantities are listed below.
+
+| Quantity | Where | Range |
+|---|---|---|
+| Slew | `ed::contour -slew`, `-clock_slew` and `-data_slew`, `ed::sweep -slews`, `ed::node_capacitance -ramp`, single searches | 1 ps to 10 ns |
+| Load | `ed::contour -load` and `-constraint_load` | 0.01 fF to 1 pF |
+| Charge | `ed::strike -q`, `ed::predict -q`, single searches | 0.01 fC to 1 pC, or 0 for the row without a hit |
+| tau | `ed::strike -tau`, `ed::predict -tau` | 1 ps to 10 ns |
+| t_skew | `ed::strike -tskew` start and stop, `ed::predict -tskew` (which must also be positive) | -10 ns to 10 ns |
+| t_skew step | `ed::strike -tskew` step | 0.1 ps to 10 ns |
+| Settling time | `ed::contour -settled` | past the setup bracket (1.5 ns) to 20 ns |
+| Setup margin | `ed::contour::interdependent` | 0 to 10 ns |
+| Onset resolution | `ed::contour::onset` | 0.01 ps to 10 ns |
+
+`ed::resize`, the `worst_q=Q` variant of `ed::write_liberty` and the hit contours that the specification gives `ed::contour` are not built yet. Each stops with an error naming its row of `signoff/pending` (`scope:cmd:resize`, `scope:liberty:worst_q` and `scope:cmd:contour_hit`, the last raised by `ed::write_lut` after `ed::contour` alone), and the SETU table is made by `ed::sweep`. The other five cells stand there as well.
 
 ## 3. Method in brief
 
@@ -170,7 +187,7 @@ Every Liberty header names the run that made it, the netlist kind, the criterion
 
 ## 5. Verification
 
-`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. The set-up and the commands are held by tests of their own. `tests/tools.test` runs `make tools` with a PATH of links to every program but gnuplot, with one lacking Magic, Yosys, OpenSTA and signoff, with an ngspice that reports 44.2, a tclsh that reports 8.5 and an empty `PDK_ROOT`, and expects each named. `tests/session.test` types commands in a plain tclsh and at the prompt of `bin/edgestrike` with `PDK_ROOT` and `TCLLIBPATH` unset. `tests/messages.test` holds every `run X first` message, and every `ed::` name in a message, to a command or make target that exists. `tests/units.test` holds each range to values at and just past both of its ends and to garbled and missing input. `tests/commands.test` types the command list of the specification on dfxtp_1, with a contour of the first two slews and loads of the kit's axes and no refinement so that the cache of `make lib` answers most of it, and expects it to stop only at the three rows of section 2. `tests/progress.test` and `tests/run.test` hold the progress lines, the task groups and the choice of the worker that a full pool closes. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, `tests/worst.test` the worst value of an entry over t_skew and diffusion that the worst_q variant will take (its planted fault, the least in place of the greatest, is a `[[fault]]` of `signoff/edgestrike_hit.toml`), and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
 
 ### 5.1 Arc classes
 
@@ -206,16 +223,34 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1434 s at commit 3af7865: 1009 s for `make lib` (of which about 640 s for the hit sample), 194 s for `make test` (701 passed, four listed misses), and 116 s, 7 s, 38 s and 68 s for the four sign-off steps.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1704 s at c40b2e1, the first commit with the clocked start, on a machine that was running other simulations beside it: 1195 s for `make lib`, 275 s for `make test` (727 passed, four listed misses), and 107 s, 7 s, 57 s and 60 s for the four sign-off steps.
 
 ## 6. Speed
 
-The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from an empty cache of its own with two ngspice jobs on two cores, is listed below (run `taskset -c 6,7 bin/edgestrike flows/bench.tcl -jobs 2`, report `out/reports/bench.txt`, on a machine that was running other simulations at the same time). A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each with the full bracket and 12 with a bracket narrowed to plus or minus 40 ps. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The no-hit transients count 28 more for the input edge energies, and the eight leakage states are eight decks of one operating point each, which is why a netlist needs 10 model loads.
+A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each with the full bracket and 12 with a bracket narrowed to plus or minus 40 ps. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The no-hit transients count 28 more for the input edge energies and 60 history runs, and the eight leakage states are eight decks of one operating point each. A state load (`alterparam` and `reset`) costs about three transients and counts in the seconds per transient below.
 
-| Run | Searches | Transients per search | Transients | Model loads | Share of ngspice time in transient analysis | Wall time |
-|---|---|---|---|---|---|---|
-| no-hit tables, plain | 120 | 2 to 16 | 2068 | 10 | 74% | 121 s |
-| no-hit tables, extracted | 120 | 2 to 16 | 2068 | 10 | 79% | 127 s |
-| CI hit sample, extracted | 859 | 11.5 on average | 7889 | 13 | 95% | 745 s |
+Every part of `ed::contour` (leakage, delay, setup, hold, pulse width, capacitance and input edge energy) is issued at once, and each pulse width search and each held state of an input energy is a task of its own. A full pool closes an idle worker of a deck that no task wants, or that holds more workers than tasks, for a deck that more tasks want than workers hold, and a deck without a worker may take one from a deck that holds three or more. At 9dec3c4 the eight leakage decks filled a pool of six, and a full pool then gave a deck a worker only when it had none, so four workers stayed idle after the leakage, and the no-hit tables of plain dfxtp_1 took 140.6 s with two jobs and 112.2 s with six.
 
-The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Band edges, refinement and the rows that charge refinement adds bring it to 859 searches, with the direct searches at the unseen points and the interdependent contours counted. Section 14 of the plan estimated about 370 searches for a sample of one entry and 4,400 searches a pin for the full library of one netlist; the full library has not been run yet.
+The no-hit tables of plain dfxtp_1 from an empty cache of their own at two and six jobs are listed below (run `bin/edgestrike flows/bench.tcl -jobs '2 6' -extracted 0 -sample 0` on six cores with two more running other simulations, report `out/reports/bench.txt`). Busy workers are those loading a deck or running a point, averaged over the wall time.
+
+| Jobs | Wall time | Transients | Model loads | Mean busy workers |
+|---|---|---|---|---|
+| 2 | 129.3 s | 2128 | 20 | 1.86 |
+| 6 | 60.4 s | 2128 | 38 | 5.73 |
+
+The ratio of the two wall times is 2.14, where the ideal is 3 and 2.4 was aimed for. Both pools stay busy to the end, and the six-job run spends its extra time loading decks: every deck is loaded on more workers (38 loads against 20), at about 3.5 s each.
+
+The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from an empty cache of its own with two ngspice jobs, is listed below before and after the clocked start. Both were run at the same time on the same machine (`bin/edgestrike flows/bench.tcl -jobs 2` at 9dec3c4 on two cores, and `make bench` at 3866686 on six, whose two-job rows are quoted), with other simulations running beside them.
+
+| Run | Searches | Transients per search | Transients | Model loads | History runs | State loads | Seconds per transient | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| no-hit tables, plain, 9dec3c4 | 120 | 2 to 16 | 2068 | 10 | | | | 114 s |
+| no-hit tables, plain, clocked start | 120 | 2 to 16 | 2128 | 20 | 60 | 72 | 0.083 | 141 s |
+| no-hit tables, extracted, 9dec3c4 | 120 | 2 to 16 | 2068 | 10 | | | | 120 s |
+| no-hit tables, extracted, clocked start | 120 | 2 to 16 | 2128 | 20 | 60 | 74 | 0.079 | 130 s |
+| CI hit sample, extracted, 9dec3c4 | 859 | 11.5 on average | 7889 | 13 | | | | 661 s |
+| CI hit sample, extracted, clocked start | 888 | 11.4 on average | 8176 | 26 | 9 | 67 | 0.132 | 653 s |
+
+The bench at 9dec3c4 does not report the seconds per transient. From the operating point with the present pool (`bin/edgestrike flows/bench.tcl -jobs 2 -start op -sample 0` at 3866686, on two cores beside fewer other runs) the plain and extracted tables took 101 s and 113 s at 0.071 s and 0.080 s a transient, with 14 model loads each, so the clocked start costs its history runs, state loads and model loads and leaves the transients about as fast. Section 14 of the plan rested on 0.17 s a transient, 12 to 16 transients (2 to 3 s) a search and 171 s a netlist for the no-hit tables, and those figures are now 0.08 to 0.13 s, the same counts (1.0 to 2.1 s a search) and 130 to 141 s.
+
+The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Band edges, refinement and the rows that charge refinement adds bring it to 888 searches, with the direct searches at the unseen points and the interdependent contours counted. Section 14 of the plan estimated about 370 searches for a sample of one entry and 4,400 searches a pin for the full library of one netlist; the full library has not been run yet.
