@@ -684,9 +684,10 @@ findings taken up so far are listed below.
        On two jobs the no-hit tables of plain and extracted dfxtp_1 took
        141 s and 130 s against 114 s and 120 s at 9dec3c4 in the same run,
        with 60 history runs and 72 and 74 state loads, and the CI hit
-       sample 653 s against 661 s. A clean clone of c40b2e1 passed
-       ``.ci/run`` on two cores in 1704 s beside other simulations, which
-       leaves 30 minutes for the worst_q variant's 20.
+       sample 653 s against 661 s. A clean clone of ed88cdd passed
+       ``.ci/run`` on two cores in 1386 s (1704 s at c40b2e1 beside other
+       simulations), which leaves over 30 minutes for the worst_q
+       variant's 20.
      - ``flows/bench.tcl`` (``make bench``), ``tests/run.test``
        (run-state-1 and 2), the CI time in the README
    * - H3

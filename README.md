@@ -223,11 +223,11 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1704 s at c40b2e1, the first commit with the clocked start, on a machine that was running other simulations beside it: 1195 s for `make lib`, 275 s for `make test` (727 passed, four listed misses), and 107 s, 7 s, 57 s and 60 s for the four sign-off steps.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1386 s at ed88cdd, with the clocked start and the repairs of section 2: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At c40b2e1, the first commit with the clocked start, it took 1704 s on a machine that was running other simulations beside it.
 
 ## 6. Speed
 
-A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each with the full bracket and 12 with a bracket narrowed to plus or minus 40 ps. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The no-hit transients count 28 more for the input edge energies and 60 history runs, and the eight leakage states are eight decks of one operating point each. A state load (`alterparam` and `reset`) costs about three transients and counts in the seconds per transient below.
+A model load takes about 3.5 s and a transient about 0.1 s on this machine. Setup and hold searches cost 16 transients each with the full bracket and 12 with a bracket narrowed to plus or minus 40 ps. A pulse width search costs 2 when the floor already passes (the reference and the floor) and 15 otherwise (the reference, the two ends and 12 halvings). The no-hit transients count 28 more for the input edge energies and 60 history runs, and the eight leakage states are eight decks of one operating point each. A state load (`alterparam` and `reset`) re-reads the netlist and counts in the seconds per transient below.
 
 Every part of `ed::contour` (leakage, delay, setup, hold, pulse width, capacitance and input edge energy) is issued at once, and each pulse width search and each held state of an input energy is a task of its own. A full pool closes an idle worker of a deck that no task wants, or that holds more workers than tasks, for a deck that more tasks want than workers hold, and a deck without a worker may take one from a deck that holds three or more. At 9dec3c4 the eight leakage decks filled a pool of six, and a full pool then gave a deck a worker only when it had none, so four workers stayed idle after the leakage, and the no-hit tables of plain dfxtp_1 took 140.6 s with two jobs and 112.2 s with six.
 
