@@ -49,7 +49,6 @@ proc measure {kind jobs} {
     file delete -force $ed::cache::dir
     set ed::contour::searches {}
     set ed::contour::histories 0
-    array unset ed::contour::states
     ed::run::reset
 
     set cellOptions [list -node auto -kind $kind]

@@ -223,7 +223,7 @@ proc levels {times} {
         }
     }
     set start {q0 1 d0 1 clock_slew 10e-12 data_slew 10e-12}
-    set measures [ed::contour::launch $probed decks $start [ed::contour::wave $::context 0 [list [list $clock 0 1 10e-12]]] \
+    set measures [ed::contour::launch $probed decks $start [ed::contour::clock_edge $::context $clock 10e-12] \
         [ed::contour::wave $::context 1 [list [list [expr {$clock - $value}] 1 0 10e-12]]] \
         [dict get $bench load] 0 [dict get $bench stop] 1 {} $extra]
     lmap name [lsort -dictionary [lsearch -all -inline [dict keys $measures] level*]] {dict get $measures $name}

@@ -305,7 +305,7 @@ proc ed::contour::context {kit cell options} {
     # follows the data, so only the nets that hold Q are given a .nodeset and
     # every data level shares the deck. The clocked decks take every net of
     # the cell from .ic parameters.
-    dict set context state_nets [state_nets $cell $context]
+    dict set context state_nets [state_nets $cell]
     foreach family {decks struck clocked clocked_struck} {
         dict set context $family [dict create]
     }
@@ -396,7 +396,7 @@ proc ed::contour::deck_values {kit cell context output {master {}}} {
 # deck loads it through .ic parameters.
 
 # Internal nets of the cell by their .ic parameter
-proc ed::contour::state_nets {cell context} {
+proc ed::contour::state_nets {cell} {
     set nets [dict create]
     set index 0
     foreach net [lsort [dict get $cell nets]] {
@@ -448,6 +448,8 @@ proc ed::contour::history_wave {context q0 d0 clockSlew dataSlew load cycles} {
 
 # State of every net after the clocked history, as alterparam lines; runs
 # inside a task. Tasks that ask for a state being simulated wait for it.
+# States are kept by cache folder, so that a run from an empty cache
+# simulates its histories again.
 # The history runs on the operating-point deck of Q0, which the clock-to-q
 # points load anyway. Its save command adds every net of the cell to what
 # that worker saves from then on, which leaves every measure unchanged.
@@ -474,7 +476,7 @@ proc ed::contour::history {context q0 d0 clockSlew dataSlew load} {
     lappend lines "meas tran icq find v($output) at=[format %.6e $span]"
     set commands [join $lines \n]
     set deck [dict get $context decks $q0]
-    set key [ed::cache::key $deck $commands]
+    set key [list [ed::cache::folder] [ed::cache::key $deck $commands]]
 
     if {[info exists states($key)]} {
         return $states($key)
@@ -596,9 +598,14 @@ proc ed::contour::pwl {breakpoints} {
 # of {time from to slew} changes after starting at DATA0, output edge NEW,
 # and the breakpoints of the hit current on a struck deck.
 proc ed::contour::commands {context clockTime clockSlew data0 changes load new stop {hit {}}} {
-    set clock [wave $context 0 [list [list $clockTime 0 1 $clockSlew]]]
+    set clock [clock_edge $context $clockTime $clockSlew]
     set data [wave $context $data0 $changes]
     return [transient $context $clock $data $load $new $stop 1 $hit]
+}
+
+# Breakpoints of a clock that rises once, crossing its threshold at TIME
+proc ed::contour::clock_edge {context time slew} {
+    return [wave $context 0 [list [list $time 0 1 $slew]]]
 }
 
 # Breakpoints of a level START followed by {time from to slew} changes
@@ -793,7 +800,7 @@ proc ed::contour::point_delay {context bench offset} {
         set change [list [expr {$clock_time + $offset}] $new [expr {!$new}] $data_slew]
         set data0 $new
     }
-    set clock [wave $context 0 [list [list $clock_time 0 1 $clock_slew]]]
+    set clock [clock_edge $context $clock_time $clock_slew]
     set data [wave $context $data0 [list $change]]
     set start [dict create q0 [expr {!$new}] d0 $data0 clock_slew $clock_slew data_slew $data_slew]
     return [launch $context $family $start $clock $data $load $new $stop 1 $hit]

@@ -169,7 +169,7 @@ proc ed::contour::pair_point {context bench setup hold} {
     set changes [list \
         [list [expr {$clock_time - $setup}] $old $new $data_slew] \
         [list [expr {$clock_time + $hold}] $new $old $data_slew]]
-    set clock [wave $context 0 [list [list $clock_time 0 1 $clock_slew]]]
+    set clock [clock_edge $context $clock_time $clock_slew]
     set start [dict create q0 $old d0 $old clock_slew $clock_slew data_slew $data_slew]
     return [launch $context $family $start $clock [wave $context $old $changes] $load $new $stop 1 $hit]
 }

@@ -563,7 +563,7 @@ proc ed::predict::transient {setup strike} {
     set hit $lead
     set edge [expr {$hit + [dict get $strike tskew]}]
     set stop [expr {$edge + 20e-12}]
-    set clock [ed::contour::wave $context 0 [list [list $edge 0 1 $slew]]]
+    set clock [ed::contour::clock_edge $context $edge $slew]
     set current [ed::strike::vector $node [dict get $strike charge] [dict get $strike tau] $hit $diff]
     set extreme [expr {$diff eq "n" ? "min" : "max"}]
     set commands [join [list \

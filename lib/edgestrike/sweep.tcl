@@ -659,7 +659,7 @@ proc ed::sweep::zone {context id} {
         lappend names gate$index
         incr index
     }
-    set clock [ed::contour::wave $context 0 [list [list $clockTime 0 1 $clockSlew]]]
+    set clock [ed::contour::clock_edge $context $clockTime $clockSlew]
     set start [dict create q0 $q0 d0 $data0 clock_slew $clockSlew data_slew $dataSlew]
     set measures [ed::contour::launch $probed decks $start $clock [ed::contour::wave $context $data0 $changes] \
         [dict get $bench load] $new [dict get $bench stop] 1 {} $extra]
