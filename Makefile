@@ -10,19 +10,30 @@ TCLSH      ?= tclsh
 NGSPICE    ?= ngspice
 NOHIT      := out/lib/edgestrike_tt_025C_1v80_nohit.lib
 RCX        := out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
+WORSTQ     := out/lib/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib
 MEASURE    := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
               build/measure/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
 CLASSES    := out/reports/classes_tt_025C_1v80_nohit.txt \
-              out/reports/classes_tt_025C_1v80_nohit_rcx.txt
+              out/reports/classes_tt_025C_1v80_nohit_rcx.txt \
+              out/reports/classes_tt_025C_1v80_worst_q=10f_rcx.txt
 STUDY      := out/reports/hitstudy_tt_025C_1v80.txt
 SETU       := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
+CENTRE     := out/reports/worst_q_centre_tt_025C_1v80_worst_q=10f_rcx.txt
+# Files of make worst-q, built outside CI and committed with the hash of the
+# method that made them, which make lib checks before it simulates
+METHOD     := samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
+              samples/edgestrike_tt_025C_1v80_worst_q=10f_late.tcl \
+              samples/edgestrike_tt_025C_1v80_worst_q=10f_late_kit.tcl \
+              samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt
+RESIZE     := out/reports/resize_dfxtp_1_tt_025C_1v80_rcx.txt
 
-.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-device bench samples clean tools
+.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-worst-q signoff-device bench resize worst-q \
+        worst-q-bench method samples clean tools
 
 # ----------------------------------------------------------------------------
 # Main targets
 # ----------------------------------------------------------------------------
-lib: tools
+lib: tools method
 	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/hitstudy.tcl -jobs $(JOBS)
@@ -33,7 +44,7 @@ test: tools
 
 # A written library with no cell is not signed off; flows/signoff.tcl runs
 # its measurement run instead and says so
-signoff: signoff-plain signoff-rcx signoff-hit signoff-device
+signoff: signoff-plain signoff-rcx signoff-hit signoff-worst-q signoff-device
 
 signoff-plain: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike.toml -library $(NOHIT) \
@@ -47,18 +58,40 @@ signoff-hit: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_hit.toml \
 	    -rows build/measure/setu.rows -prefix setu: -jobs $(JOBS)
 
+signoff-worst-q: tools
+	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_worst_q.toml -library '$(WORSTQ)' \
+	    -rows build/measure/edgestrike_worst_q.rows -prefix edgestrike_worst_q-written:liberty: -jobs $(JOBS)
+
 signoff-device: tools
 	$(TCLSH) bin/edgestrike flows/signoff.tcl -config signoff/edgestrike_device.toml -jobs $(JOBS)
 
 bench: tools
 	$(TCLSH) bin/edgestrike flows/bench.tcl -jobs '$(BENCH_JOBS)'
 
+# The sizing study of dfxtp_1, outside CI. Its report, which names the run,
+# is copied to samples/ to be committed; the picture stays in out/pictures
+resize: tools
+	$(TCLSH) bin/edgestrike flows/resize.tcl -jobs $(JOBS)
+	cp $(RESIZE) samples/
+
+# The full worst_q measurement variant, its derate files and its report,
+# outside CI; the flow copies them to samples/ to be committed
+worst-q: tools
+	$(TCLSH) bin/edgestrike flows/worst_q.tcl -jobs $(JOBS)
+
+# The worst_q bench at the unseen point of every grid cell, outside CI
+worst-q-bench: tools
+	$(TCLSH) bin/edgestrike flows/worst_bench.tcl -points all -jobs $(JOBS)
+
+method:
+	$(TCLSH) bin/edgestrike flows/method.tcl $(METHOD)
+
 samples:
-	@for file in $(NOHIT) $(RCX) $(MEASURE) $(CLASSES) $(STUDY) $(SETU); do \
+	@for file in $(NOHIT) $(RCX) $(WORSTQ) $(MEASURE) $(CLASSES) $(STUDY) $(SETU) $(CENTRE); do \
 	    test -f $$file || { echo "make: $$file does not exist, run 'make lib' first" >&2; exit 1; }; \
 	done
 	mkdir -p samples/measure
-	cp $(NOHIT) $(RCX) $(CLASSES) $(STUDY) $(SETU) samples/
+	cp $(NOHIT) $(RCX) $(WORSTQ) $(CLASSES) $(STUDY) $(SETU) $(CENTRE) samples/
 	cp $(MEASURE) samples/measure/
 
 clean:

@@ -39,8 +39,13 @@ fourteen findings are listed in the table below.
        t_skew leaves the worst_q variant and is listed.
      - The struck reference and the delay push-out of every point, and the
        ``unbounded`` status without a value, are built (``ed::sweep``,
-       ``tests/sweep.test`` sweep-6.3). The worst_q part is not
-       (``scope:liberty:worst_q``, ``scope:review2:1:unbounded_cell_out``).
+       ``tests/sweep.test`` sweep-6.3). The worst_q reduction leaves out
+       upset and guard points and lists every unbounded one, and such a
+       cell leaves the written variant (``ed::worst::entry``,
+       ``tests/worst.test`` worst-5, 6 and 10). In the CI sample at 10 fC
+       the hold of a rising D is unbounded on the n diffusion at 0.5/1.5
+       and 1.5/1.5 ns clock/data slew, and the row of
+       ``edgestrike_worst_q-written`` in ``signoff/pending`` says so.
    * - R2
      - signoff simulates worst_q setup and hold without a hit. A 120 ps hit
        setup tried at 84 ps shows 0.7% pushout, so the item fails on every
@@ -49,8 +54,11 @@ fourteen findings are listed in the table below.
      - The worst_q configuration marks setup and hold as differing, with the
        hit as reason. The constraint-median goal binds no-hit configurations
        only, and the unseen-point bench proves the hit tables.
-     - Not built yet (``scope:liberty:worst_q``,
-       ``scope:bench:unseen_points``).
+     - ``signoff/edgestrike_worst_q.toml`` sets ``differs`` for setup and
+       hold, and its worst_q bench (``flows/worst_bench.tcl``) compares the
+       variant with direct worst-case searches under the hit
+       (``make signoff-worst-q``). The unseen bench of
+       ``signoff/edgestrike_hit.toml`` proves the SETU table.
    * - R3
      - With 10 fC on the n diffusion the one-node model of master_pu is
        177 mV off at t_skew 150 ps, where X17 conducts across X4. The fit
@@ -89,8 +97,11 @@ fourteen findings are listed in the table below.
        device, with special_nfet_01v8 accepted for nfet_01v8. The length
        fault doubles X21 where the netlist is read and is caught by the
        kept fit (device-5.1, fault ``pulldown_length`` of
-       ``signoff/edgestrike_device.toml``). The size refusal is not built
-       yet (``scope:cmd:resize``).
+       ``signoff/edgestrike_device.toml``). ``ed::resize`` refuses a W or
+       L outside every bin of the device's model, read from the kit's
+       model cards, with the device, model and limit named, so M3 by 1.32
+       (W 0.4752 um against 0.42 um) is refused (``tests/resize.test``,
+       just inside and just past both limits of each model).
    * - R6
      - 10 fC on the n diffusion of plain dfxtp_1 upsets from -200 to 175 ps
        and is unbounded at 200 ps, but the onset was reported at -200 ps,
@@ -170,8 +181,13 @@ fourteen findings are listed in the table below.
      - The onset is bisected to 0.5 ps, the refined points take part in the
        worst value, and the header states the guard band.
      - The onset and the guard band are built (``ed::sweep``,
-       ``tests/sweep.test``); the worst value over the refined points is
-       part of the worst_q variant, not built yet (``scope:liberty:worst_q``).
+       ``tests/sweep.test``). The worst value of the variant is taken over
+       the refined points, and its header lists the t_skew of each worst
+       value, the window and the upset and guard bands
+       (``ed::worst::tables``, ``tests/worst.test`` worst-9 and 11). A
+       second simulation reproduces the worst t_skew of the centre setup
+       rise and finds the cell upset half a step before it
+       (``tests/worstq.test`` worstq-1).
    * - R13
      - Saving every vector costs 2.6 MB a transient, 12 GB in CI against a
        3 GB limit, and a fully swept 3x3 worst_q grid costs 553 core-hours.
@@ -181,8 +197,12 @@ fourteen findings are listed in the table below.
        is swept over the full t_skew range.
      - ``tests/deck.test`` for the ``.save`` of measured nets. Zones come from
        ``meas`` on the data node and the clocked gates of the input stage
-       (``ed::sweep::zone``, ``tests/sweep.test`` sweep-6.4). The windowed
-       worst_q sweep is not built yet (``scope:liberty:worst_q``).
+       (``ed::sweep::zone``, ``tests/sweep.test`` sweep-6.4). The eight
+       outer entries of the worst_q variant are swept in windows of plus or
+       minus 30 ps around each centre curve's worst t_skew and onset,
+       widened while the greatest value or a point without a value lies on
+       an edge (``ed::worst::sweep``, ``tests/worst.test`` worst-13, 14 and
+       14.1, ``tests/worstq.test`` worstq-2, W2 of section 8).
    * - R14
      - Cache keys on size and whole-second mtime miss after a byte-identical
        re-extraction and hit wrongly for two resized copies of equal size.
@@ -201,8 +221,9 @@ under a 90 ps Freeman pulse on the n diffusion of ``a_466_413#``. The figures
 come from ``make lib`` (``flows/hitstudy.tcl``), whose report is committed as
 ``samples/hitstudy_tt_025C_1v80.txt`` and held to the rebuilt one by
 signoff's rebuilt check. Cases 3, 4 and 5 concern cells and a writer that are
-not built, so they were read against the plan and not simulated. No case is
-built yet; each stands in ``signoff/pending`` with its rule.
+not built, so they were read against the plan and not simulated. Cases 1,
+2, 4 and 6 are built; cases 3 and 5 stand in ``signoff/pending`` with their
+rules.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -229,7 +250,13 @@ built yet; each stands in ``signoff/pending`` with its rule.
        upsets, and the onset lies between 171.1 and 197.7 ps. The rule
        stands, since an arc that is unbounded elsewhere would still be
        dropped.
-     - Not built yet (``scope:review2:1:unbounded_cell_out``)
+     - Built. A cell with an unbounded t_skew outside its guard bands
+       leaves the written worst_q variant and is listed with its bands
+       (``flows/ci_sample.tcl``, ``tests/worst.test`` worst-6, 10 and 16).
+       At 10 fC the hold of a rising D on extracted dfxtp_1 is unbounded
+       on the n diffusion at 0.5/1.5 and 1.5/1.5 ns clock/data slew
+       (run ``make lib``), so the cell leaves the variant on that count
+       too.
    * - 2
      - worst_q delay tables
      - A setup measured against the struck delay is paired with no-hit delay
@@ -243,7 +270,10 @@ built yet; each stands in ``signoff/pending`` with its rule.
        delay is 374.3 ps against 158.0 ps without a hit (2.37 times) at
        10/10 ps slews, 1.63 times at 500/500 ps and 1.65 times at
        1500/500 ps.
-     - Not built yet (``scope:review2:2:struck_delay_tables``)
+     - Built. Two late derate files, against the variant and against the
+       kit's table, hold 2.3703 and 2.3410 for extracted dfxtp_1 at 10 fC
+       (``ed::derate``, ``tests/derate.test``, ``flows/hit_timing.tcl``),
+       and the worst_q bench checks both against direct struck delays.
    * - 3
      - Liberty arc list
      - The D-to-Q arc of dlxtn_1 and the SET_B arcs of dfstp_4 are missing,
@@ -264,7 +294,9 @@ built yet; each stands in ``signoff/pending`` with its rule.
        full t_skew range, within 5% or 2 ps.
      - Not run: no worst_q library is written yet. The plan's checks indeed
        read no worst_q table under a hit.
-     - Not built yet (``scope:review2:4:worst_q_bench``)
+     - Built (``flows/worst_bench.tcl``, ``tests/bench.test``). The grid
+       entries agree within a ratio of 0.003; the off-grid pair misses
+       (W3 of section 8).
    * - 5
      - SCE and DE searches
      - Constraints are searched for only one of the two captured values, so
@@ -529,15 +561,15 @@ findings below. C1 and C2 are L1 and L2 of section 3. S1 to S6 are the cases
      - high
      - The whole cell leaves the variant, STA scripts stop on a missing
        cell, and the CI charge has a setup value at every entry.
-     - The STA stop is built (``tests/sta.test``). The variant is not
-       (``scope:review2:1:unbounded_cell_out``, ``scope:liberty:worst_q``).
+     - The STA stop (``tests/sta.test``) and the variant, as case 1 of
+       section 2.
    * - S2
      - worst_q paired hit setups with no-hit delays. The struck reference
        delay is 2.37 times the no-hit one at 10 ps slews.
      - high
      - A late-delay derate file for OpenSTA holds the greatest struck delay,
        and the no-hit tables stay for early analysis.
-     - Not built yet (``scope:review2:2:struck_delay_tables``)
+     - As case 2 of section 2.
    * - S3
      - No D-to-Q arc on dlxtn_1 and no SET_B arcs on dfstp_4.
      - high
@@ -549,7 +581,7 @@ findings below. C1 and C2 are L1 and L2 of section 3. S1 to S6 are the cases
      - high
      - A bench reads the written variant on and off its grid against
        direct worst-case searches.
-     - Not built yet (``scope:review2:4:worst_q_bench``)
+     - As case 4 of section 2.
    * - S5
      - SCE of sdfxtp_1 and DE of edfxtp_1 have two side states each, and
        one table per edge covers one.
@@ -593,25 +625,28 @@ was done with each are listed below.
        ``lock``, ``liberty``, ``arcs``, ``logic``, ``reference``,
        ``rebuilt`` and ``faults`` stands in and gates CI.
      - ``tests/classes.test`` (classes-3.1, 3.2, 3.5), ``make lib``,
-       ``flows/signoff.tcl``. The worst_q variant keeps its own gate and is
-       not built yet (``scope:liberty:worst_q``).
+       ``flows/signoff.tcl``. The worst_q variant holds its delay classes
+       to the kit in the same way and leaves dfxtp_1 out for Q
+       rise_transition (``out/reports/classes_tt_025C_1v80_worst_q=10f_rcx.txt``),
+       and its measurement run adds ``spec`` to the list, so its bench
+       gates CI.
    * - P2
      - Struck late delays in worst_q fail signoff's arcs check on every
        landing (137% at 10 ps slews).
      - high
      - The variant keeps no-hit delays, and the late delay goes into an
        OpenSTA derate file checked by the worst_q bench.
-     - Not built yet (``scope:review2:2:struck_delay_tables``,
-       ``scope:review2:4:worst_q_bench``)
+     - signoff's arcs check passes 22 of 22 on the measurement variant,
+       and the bench checks both derate files (``make signoff-worst-q``).
    * - P3
      - With two charges, refinement and a whole-table bench, the CI sample
        needs about 110 minutes on two cores.
      - high
      - CI runs fixed short samples with stated search counts and a
        20-minute cap each, and the whole-table bench runs outside CI.
-     - The hit sample is built (``flows/ci_sample.tcl``, its counts and time
-       in the README). The worst_q sample is not
-       (``scope:liberty:worst_q``).
+     - The hit sample and the worst_q sample are built
+       (``flows/ci_sample.tcl``), and the README gives their counts and
+       times and the CI time.
    * - P4
      - A left-out class is no longer in signoff's CSV, so its listed figure
        goes stale and it can never come back.
@@ -628,7 +663,10 @@ was done with each are listed below.
      - medium
      - The worst is taken over a closed range ending a guard band before
        the onset, and the bench adds a coarse full-range scan.
-     - Not built yet (``scope:hit:onset``, ``scope:liberty:worst_q``)
+     - The variant and the bench refine in the same way and agree at the
+       grid entries within a ratio of 0.003, and the bench's scan found no
+       greater value outside a window (``make signoff-worst-q``,
+       ``tests/bench.test`` bench-2, 5 and 11).
 
 6. Findings of the third turn
 =============================
@@ -714,6 +752,27 @@ findings taken up so far are listed below.
      - Physical ranges for every time, capacitance and charge (N4), and a
        ``make tools`` that checks every tool first (N1).
      - ``tests/units.test``, ``tests/tools.test``
+   * - T2
+     - With extracted dfxtp_1 left out, the written worst_q variant is
+       empty, its configuration is not run, and the bench, the only check
+       of hit constraints and derates, never runs in CI.
+     - high
+     - The bench and signoff's own checks run on the measurement variant
+       on every landing, with ``spec`` in its ``--only`` list, and Yosys
+       maps onto every measurement library.
+     - ``flows/signoff.tcl``, ``make signoff-worst-q``,
+       ``tests/mapping.test``
+   * - T4
+     - A derate taken against the project's no-hit delay and applied to
+       the kit's faster table falls short of the struck delay.
+     - medium
+     - A factor is declared only for the library it was taken against, so
+       a second file is written against the kit's own table, and the
+       bench checks each on its library. At 10 fC the factors are 2.3703
+       against the variant and 2.3410 against the kit, and every struck
+       delay of the CI bench is covered by both.
+     - ``tests/derate.test`` (derate-3.5, 3.7, 5.1, 5.2),
+       ``make signoff-worst-q``
 
 7. Findings of a newcomer's run
 ===============================
@@ -797,9 +856,9 @@ figure.
        unless given, and sweeps and fits a restoring path without a fit,
        and measures a missing C_node, each said in one line. The command
        list of the specification runs to its end and stops only at
-       ``ed::resize``, at ``ed::write_lut`` after ``ed::contour`` alone
-       (``scope:cmd:contour_hit``, because the SETU table is made by
-       ``ed::sweep``) and at the worst_q variant.
+       ``ed::write_lut`` and the worst_q variant after ``ed::contour``
+       alone (``scope:cmd:contour_hit``, because the SETU table is made
+       by ``ed::sweep``).
      - ``tests/predict.test`` (predict-12, 13, 13.1, 13.2, 20),
        ``tests/commands.test`` (commands-1 to 4)
    * - N6
@@ -824,3 +883,229 @@ figure.
        are unchanged and took 87.7 s against 127.6 s, with 1.90 busy
        workers against 1.22.
      - ``make bench`` (``out/reports/bench.txt``)
+
+8. Findings of the worst_q variant
+==================================
+
+The first measurement run of the worst_q variant of extracted dfxtp_1 at
+10 fC took the outer entries in windows around the centre entry's worst
+t_skew and onsets, with band edges bisected to 0.5 ps. Its bench at the
+centre entry, the corner entry 10/1500 ps and the off-grid pair 250/1000 ps
+brought findings W1 to W5. The plan was changed for them, and its review
+added G1 to G4. The variant is now built by the changed rule: every entry
+is swept over the whole t_skew range of -200 to 400 ps, each onset is
+bisected to 0.01 ps, the t_skew within G = 5 ps of an onset on its clear
+side is a guard band, and the slew grid gains a line where a midpoint
+misses. The figures of the rows below come from ``make worst-q``
+(``flows/worst_q.tcl``, report ``samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt``)
+and from the worst_q bench (``make signoff-worst-q`` in CI, ``make
+worst-q-bench`` at every grid cell outside CI), unless a row names another
+run.
+
+.. list-table:: Findings of the worst_q variant
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Over the CI range of -30 to 40 ps a hit at every t_skew shortens
+       some checks, so the greatest value under the hit fell below the
+       no-hit one. The hold fall entry at 10/500 ps was -323.0 ps, and
+       signoff's ngspice still lost the value at -306.8 ps without a hit
+       (first measurement run, ``make lib`` before this landing).
+     - high
+     - A cycle without a hit must be timed too, so an entry is never less
+       than its no-hit value, searched once at each entry with a zero
+       charge and stated in the header. Over the whole range every one of
+       the 100 entries of the 5x5 grid is set by the hit.
+     - ``tests/worst.test`` worst-9.1, the bench's no-hit search at each
+       of its points, signoff's arcs check of the measurement run
+   * - W2
+     - The window of an outer curve missed its greatest value. At 10/1500
+       ps setup fall on the p diffusion the window of 10 to 40 ps held
+       only lower values, while a scan found 214.1 ps at -30 ps.
+     - high
+     - Windows are dropped. Every entry is swept over the whole range at
+       the 10 ps step, 13,010 searches for the 25 slew pairs.
+     - ``make worst-q``, ``tests/guard.test``
+   * - W3
+     - The worst value is not interpolable in slew on the kit's 3x3 grid.
+       At 250/1000 ps the bilinear value missed the direct worst by 7.1 to
+       28.1 times the bound of 5% or 2 ps.
+     - high
+     - The grid gains a slew line in a kit interval where the direct worst
+       at its midpoint misses the straight line by more than 5% or 2 ps.
+       Fourteen midpoints missed (ratios 1.2 to 11.7), so both axes gained
+       lines at 255 and 1000 ps and the grid is 5x5. At the 16 unseen
+       points of that grid 48 of 64 classes lie within the bound (median
+       ratio 0.22) and 16 miss by 1.15 to 7.78, twelve of them with the
+       table above the direct worst. The four misses of setup fall at a
+       clock slew of 666.67 ps lie below it by up to 260 ps (ratio 3.67),
+       because the onset of that class on n moves from -9.8 ps at a 500 ps
+       clock slew to -126.3 ps at 1000 ps and the worst next to it does not
+       follow a straight line between them. At the CI point 91.67/666.67 ps
+       three classes lie within a ratio of 0.19 and setup rise misses at
+       1.686. No bound, grid or entry is changed: each miss stands in
+       ``signoff/pending`` by its point with its ratio, and dfxtp_1 is left
+       out of the written variant.
+     - ``make signoff-worst-q`` (``worst_q_tables``), ``make
+       worst-q-bench``, ``tests/guard.test`` guard-5.1 to 5.5
+   * - W4
+     - The onset moves with the slews, so a window around the centre
+       entry's onset missed it elsewhere. At 250/1000 ps setup fall and
+       hold rise on n upset at every t_skew of the CI range, so their
+       direct worst was the no-hit floor while the table interpolated
+       937.6 and 43.7 ps.
+     - high
+     - Every entry finds its own onsets over the whole range. The onset of
+       setup fall on n at a data slew of 500 ps lies at 100.0, 46.2, -9.8,
+       -126.3 and -142.7 ps for clock slews of 10, 255, 500, 1000 and
+       1500 ps, each found by its own sweep, as the plan's study found at
+       the first three.
+     - ``make worst-q`` (onsets per curve and entry in its report)
+   * - W5
+     - Next to an onset the struck setup grows without bound (falling D at
+       500/500 ps on n: 919.4 ps 5 ps from the onset, 1416.3 ps 0.02 ps
+       from it). A worst value taken up to the last point that still
+       brackets, with the edge bisected to 0.5 ps, was 266 ps apart
+       between two runs (``flows/onset_probe.tcl``).
+     - high
+     - Onsets are bisected to 0.01 ps with settled transients, and the
+       t_skew within G = 5 ps of an onset carries no value. The centre
+       entry of that class is 919.43 ps at its guard edge, 5.000 ps from
+       the onset at -9.775 ps, as the probe found. Of the 140 onsets of
+       the variant, 130 have a guard band of exactly G and 10 reach the
+       end of the range first. Every one of the 100 entries takes its
+       worst at a guard edge, as the plan's study of ten curves found.
+     - ``tests/worstq.test`` worstq-1 and worstq-2 (the onset, the guard
+       edge and the worst t_skew simulated again at and next to them),
+       ``tests/guard.test``
+   * - W6
+     - A guard band that runs into an end of the t_skew range left its
+       end point outside the band, because only points strictly inside a
+       band were marked. The first full run kept hold fall at 500/10 ps
+       on p as 320.31 ps at t_skew -200 ps, 0.264 ps from an onset.
+     - high
+     - A band that reaches an end of the range holds the end point, so a
+       value closer than G to an onset is never written.
+     - ``tests/guard.test`` guard-11.1 and 11.2
+   * - W7
+     - A derate factor taken over the swept slew pairs does not bound the
+       struck delay between them. At a clock slew of 666.67 ps the struck
+       Q fall delay reaches 928.79 ps at 666.67/1166.67 ps, where the
+       derated delay is 722.37 ps against the variant (22.2% short) and
+       729.44 ps against the kit (21.5% short), at all four data slews of
+       that column.
+     - high
+     - None within the rule, which takes the factor over the entries. Each
+       point stands in ``signoff/pending`` as a ``worst_q:dfxtp_1/Q/...``
+       row with its shortfall, which leaves dfxtp_1 out of the written
+       variant, and the bench fails when its misses differ from the rows.
+     - ``make worst-q-bench``, ``tests/guard.test`` guard-8.4
+   * - G1
+     - The hold of a rising D at 1500 ps data slew read exactly 1000.0 ps,
+       the end of its bracket, next to an ``unbounded`` band that was the
+       bracket and not a hanging latch.
+     - high
+     - A struck search whose ends both fail is repeated once with its late
+       end at 1.95 ns. No point of the variant stays ``unbounded``, and
+       hold rise at 10/1500 ps is 1257.72 ps at t_skew 104.5 ps.
+     - ``tests/worstq.test`` worstq-3 (10/1500 ps at t_skew 110 ps against
+       a search over the wide bracket)
+   * - G2
+     - The CI bench pair 250/1000 ps lies at the midpoint of a kit cell,
+       where the grid refinement probes, so CI would pass by construction.
+     - high
+     - CI benches the unseen point one third into both axes of the final
+       grid's cell that holds 250/1000 ps, which is 91.67/666.67 ps in the
+       cell of 10 to 255 ps by 500 to 1000 ps. A miss stands on a row
+       ``worst_q:dfxtp_1/D/TYPE/EDGE/rcx@CLOCK/DATA`` of
+       ``signoff/pending``, and CI fails when the misses at its own point
+       differ from its rows.
+     - ``tests/guard.test`` guard-7.1 to 8.3, ``make signoff-worst-q``
+   * - G3
+     - At 0.143 core-seconds a transient, the rebuild of the centre entry
+       and the bench at one point would cost about 1,350 s on two cores,
+       and CI would reach about 70 minutes.
+     - high
+     - The CI hit sample's 10 fC rows are the points of the centre sweep,
+       the worst is taken over step points and guard edges, not refined
+       points, and CI is measured on a clean clone. RESULT_G3
+     - ``.ci/run`` on a clean clone (README, section 6)
+   * - G4
+     - Setup of a falling D at 500/1500 ps: the search 0.5 ps from the
+       settled onset was still unbounded, so with a small G the grid
+       point at G would carry no value.
+     - medium
+     - Where the point at G is not ok, the edge outward to the first ok
+       point is bisected by searches to 0.01 ps and G is measured from it.
+       In the variant every point at G was ok.
+     - ``tests/guard.test`` guard-3.2 (both sides, G doubled and taken from
+       the wrong point are caught)
+
+9. Findings of the sizing study
+===============================
+
+Section 9 of the plan (``ed::resize`` and its study) is covered by rows R5,
+R7 and R14 above and by the rows below, which the study of ``make resize``
+found (report ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``).
+
+.. list-table:: Findings of the sizing study
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - The plan's report names a sizing by role, but the extraction
+       numbers devices differently from the kit netlist, so a role by
+       instance would size the wrong device: M1 is X5 in both, M2 is X8,
+       M3 is X20 and M4 is X22 in the extraction, where X21 is a slave
+       device.
+     - high
+     - Roles resolve by terminals and family on each netlist (R7), and
+       the study names the devices each copy sized.
+     - ``tests/resize.test`` resize-1.4 and resize-5 (X5 of the
+       extraction sized by the test's own edit, simulated again)
+   * - Z2
+     - M3 by 1.32 gives W 0.4752 um, past the 0.42 um that the bins of
+       special_nfet_01v8 reach, and ngspice would stop on it.
+     - medium
+     - Refused by ``ed::resize`` with the device, model and limit; the
+       study lists the refusal as its row.
+     - ``tests/resize.test`` (just past both W limits), the study report
+   * - Z3
+     - At 10 fC the reference's worst setup is setup fall 1265.87 ps at
+       t_skew -9.69 ps, next to an onset of upset. Every n sizing moves
+       that onset out of the window of -30 to 40 ps, so the worst falls by
+       57 to 60% even for M2 alone, and the change at 10 fC measures where
+       the onset lies rather than how fast the node is restored.
+     - medium
+     - None; reported as measured. The README gives the 5 fC column, far
+       from any onset, beside it, and the report gives the t_skew and the
+       onset of every worst value.
+     - ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``
+   * - Z4
+     - The source study found that M2 alone does not help. On extracted
+       dfxtp_1 M2 by 1.32 cuts the worst setup at 5 fC by 6.9%, against
+       17.6% for M1 by 1.32 and 14.3% for M1 and M2 by 1.16.
+     - low
+     - None; reported as measured and named in the README. The order of
+       the three sizings is that of the source study.
+     - ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``
+   * - Z5
+     - A supply energy of one cycle, which signoff does not simulate,
+       could be off by the halving of the two cycles or taken on the wrong
+       supply.
+     - medium
+     - The energy is checked against C Vdd^2/2 per farad of load, which a
+       missing halving would double and the ground current would turn in
+       sign, within 5% on the kit netlist of dfxtp_1.
+     - ``tests/study.test`` study-4

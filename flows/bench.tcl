@@ -125,6 +125,11 @@ if {[dict get $options sample]} {
         ed::util::fail "flows/ci_sample.tcl printed no run counts"
     }
     set sample [list $searches $transients $points $loads $share [format %.0f $wall] $histories $states $seconds]
+    if {![regexp {worst_q sweep: (\d+) searches, (\d+) transients, (\d+) windowed curves, (\d+) of (\d+) grid t_skews in the windows, (\d+) s} \
+            $output -> searches transients curves windowed whole seconds]} {
+        ed::util::fail "flows/ci_sample.tcl printed no worst_q counts"
+    }
+    set variant [list $searches $transients $curves $windowed $whole $seconds]
 }
 
 # ============================================================================
@@ -190,6 +195,12 @@ if {[llength $sample]} {
     lappend lines "CI hit sample (flows/ci_sample.tcl): $searches searches of [format %.1f [expr {double($transients) / $searches}]] transients on average,"
     lappend lines "$points points simulated, $loads model loads, transient share $share%, wall $wall s,"
     lappend lines "$histories history runs, $states state loads, $seconds s a transient"
+    lassign $variant searches transients curves windowed whole seconds
+    lappend lines ""
+    lappend lines "worst_q=10f variant of the CI sample, within the run above: $searches searches of"
+    lappend lines "[format %.1f [expr {double($transients) / max($searches, 1)}]] transients on average for $curves windowed curves of the eight outer entries,"
+    lappend lines "$windowed of their $whole grid t_skews inside the windows ([format %.0f [expr {100.0 * ($whole - $windowed) / $whole}]]% of a full sweep saved),"
+    lappend lines "$seconds s for the sweep, the variant, its classes and its derates"
 }
 lappend lines ""
 lappend lines "Transients per search count the reference delay, the two bracket ends and the halvings."

@@ -58,7 +58,7 @@ if {$library ne ""} {
         }
         set libdir [file join [dict get $options measure] lib]
         set command [list $signoff run $config -D libset=measure -D libdir=$libdir \
-            --only lock,liberty,arcs,logic,reference,rebuilt,faults {*}$jobs]
+            --only lock,liberty,arcs,logic,reference,spec,rebuilt,faults {*}$jobs]
         puts "==== Measurement run instead: signoff [join [lrange $command 1 end] { }]"
     }
 }

@@ -50,14 +50,14 @@ ed::run::shutdown
 
 test commands-1 {the list runs to its end and stops only at the parts listed as not built} -body {
     list $stopped $outcomes
-} -result {{} {ok ok ok ok ok ok ok ok scope:cmd:resize scope:cmd:contour_hit ok scope:liberty:worst_q}}
+} -result {{} {ok ok ok ok ok ok ok ok ok scope:cmd:contour_hit ok scope:cmd:contour_hit}}
 
 test commands-2 {each part not built stands in signoff/pending} -body {
     set pending [ed::util::readfile [file join $::testroot signoff pending]]
-    lmap row {scope:cmd:resize scope:cmd:contour_hit scope:liberty:worst_q} {
+    lmap row {scope:cmd:contour_hit} {
         regexp -line "^$row\\s" $pending
     }
-} -result {1 1 1}
+} -result {1}
 
 test commands-3 {the prediction took the strike's n diffusion and fitted master_pu for it} -body {
     set fits [ed::util::state fits]

@@ -468,14 +468,20 @@ kit header voltage_unit '1kV' is not a number of V or mV}
 # ----------------------------------------------------------------------------
 # Refused input
 # ----------------------------------------------------------------------------
-test liberty-5.1 {only the nohit variant} -body {
+test liberty-5.1 {a worst_q variant needs the hit sweep and the worst_q sweep} -body {
     session
-    errorof {ed::write_liberty [scratch liberty-5.1] -variant worst_q=10f}
-} -result {ed::write_liberty -variant worst_q=10f is not built yet (signoff/pending, scope:liberty:worst_q)}
+    dict unset ::ed::session setu
+    dict unset ::ed::session worst
+    set first [errorof {ed::write_liberty [scratch liberty-5.1] -variant worst_q=10f}]
+    ed::util::setstate setu {}
+    list $first [errorof {ed::write_liberty [scratch liberty-5.1] -variant worst_q=10f}]
+} -result {{ed::write_liberty -variant worst_q=10f: the session holds no hit sweep, because the hit part of ed::contour is not built yet (signoff/pending, scope:cmd:contour_hit); run ed::sweep CELL and ed::worst::sweep CELL -charge Q first} {ed::write_liberty -variant worst_q=10f: no worst_q sweep in the session; run ed::worst::sweep CELL -charge Q first}}
 
-test liberty-5.2 {variant checked in the text as well} -body {
-    errorof {ed::liberty::text $kit [cells] [results] hit tests/liberty.test}
-} -result {unknown Liberty variant 'hit'; accepted: nohit}
+test liberty-5.2 {variant names checked in the text as well} -body {
+    list [errorof {ed::liberty::text $kit [cells] [results] hit tests/liberty.test}] \
+        [errorof {ed::liberty::variant worst_q=fast}] [errorof {ed::liberty::variant worst_q=-5f}] \
+        [ed::liberty::variant worst_q=10f] [ed::liberty::variant worst_q=1e-14] [ed::liberty::charge worst_q=10f]
+} -result {{Liberty variant 'hit' is neither nohit nor worst_q=Q (for example worst_q=10f)} {Liberty variant 'worst_q=fast': the charge 'fast' is not a positive charge such as 10f} {Liberty variant 'worst_q=-5f': the charge '-5f' is not a positive charge such as 10f} worst_q=10f worst_q=10f 1e-14}
 
 test liberty-5.3 {cells of two kinds in one call} -body {
     set other [dict replace $cell name sky130_fd_sc_hd__dfxtp_2 short dfxtp_2 kind extracted]

@@ -94,7 +94,7 @@ test messages-3 {each missing session key names the command that makes it, and t
     }
     set ::ed::session $saved
     set result
-} -result {{kit ed::kit 1} {cells ed::cell 1} {strike ed::strike 1} {results ed::contour 1} {setu ed::sweep 1} {sweep ed::sweep_device 1} {fits ed::fit 1} {cnode ed::node_capacitance 1} {trip ed::predict::trip 1}}
+} -result {{kit ed::kit 1} {cells ed::cell 1} {strike ed::strike 1} {results ed::contour 1} {setu ed::sweep 1} {worst ed::worst::sweep 1} {sweep ed::sweep_device 1} {fits ed::fit 1} {cnode ed::node_capacitance 1} {trip ed::predict::trip 1}}
 
 test messages-4 {every key the package reads from the session has a producer} -body {
     set keys {}
@@ -110,7 +110,7 @@ test messages-4 {every key the package reads from the session has a producer} -b
 
 test messages-5 {a key no command makes is refused with the known ones} -body {
     errorof {ed::util::state everything}
-} -result {no everything in the session, and no command makes it; known: kit, cells, strike, results, setu, sweep, fits, cnode, trip}
+} -result {no everything in the session, and no command makes it; known: kit, cells, strike, results, setu, worst, sweep, fits, cnode, trip}
 
 test messages-6 {the commands of the issue: ed::nodes before any cell and ed::write_liberty with no results} -body {
     set saved $::ed::session
@@ -128,10 +128,10 @@ test messages-6 {the commands of the issue: ed::nodes before any cell and ed::wr
 # ============================================================================
 
 test messages-7 {a part not built yet names its row of signoff/pending, which must exist} -body {
-    list [errorof {ed::util::unbuilt ed::resize scope:cmd:resize}] \
-        [errorof {ed::util::unbuilt ed::resize scope:cmd:nothing}] \
+    list [errorof {ed::util::unbuilt "the plain hit sweep" scope:hit:plain}] \
+        [errorof {ed::util::unbuilt "the plain hit sweep" scope:cmd:nothing}] \
         [errorof {ed::util::unbuilt "ed::write_lut: no table" scope:cmd:contour_hit "run ed::sweep CELL first"}]
-} -result {{ed::resize is not built yet (signoff/pending, scope:cmd:resize)} {ed::resize is not built, and signoff/pending has no row scope:cmd:nothing for it} {ed::write_lut: no table is not built yet (signoff/pending, scope:cmd:contour_hit); run ed::sweep CELL first}}
+} -result {{the plain hit sweep is not built yet (signoff/pending, scope:hit:plain)} {the plain hit sweep is not built, and signoff/pending has no row scope:cmd:nothing for it} {ed::write_lut: no table is not built yet (signoff/pending, scope:cmd:contour_hit); run ed::sweep CELL first}}
 
 test messages-8 {a program missing from PATH is named with what supplies it} -body {
     set saved $::env(PATH)

@@ -47,4 +47,23 @@ test session-5 {without PDK_ROOT the package sets the Makefile's default for the
     list $status $output
 } -result {0 /opt/pdk}
 
+test session-6 {at the prompt the session commands print one line each, and the state stays readable} -body {
+    lassign [typed [file join $::testroot bin edgestrike] "ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto
+ed::cell dfxtp_1 -node auto
+ed::strike -q {0 10f} -tskew {-20p 20p 10p} -diff n
+ed::resize dfxtp_1 -scale {M1 1.32}
+dict get \[ed::util::state cells\] dfxtp_1 node
+"] status output
+    set lines [split $output \n]
+    list $status [llength $lines] [lmap line $lines {expr {[string length $line] < 200}}] [lindex $lines 1] [lindex $lines 2] \
+        [string match "sky130_fd_sc_hd__dfxtp_1_M1x1p32 from sky130_fd_sc_hd__dfxtp_1, X5 x1.32, netlist *" [lindex $lines 3]] \
+        [lindex $lines 4]
+} -result {0 5 {1 1 1 1 1} {sky130_fd_sc_hd__dfxtp_1 plain, 24 devices, struck node a_466_413# (master_storage)} {freeman pulse, tau 90 ps, Q 0, 10 fC, t_skew -20 to 20 ps at 10 ps (5 points), n diffusion, guard 5 ps} 1 a_466_413#}
+
+test session-7 {a summarised command inside a longer line, or a result that is no state, prints as it is} -body {
+    list [ed::prompt::shown "set x \[ed::kit sky130A\]" {name sky130A}] \
+        [expr {[ed::prompt::shown "ed::cell dfxtp_1" "not a dict \{"] eq "not a dict \{"}] \
+        [ed::prompt::shown "ed::cell dfxtp_1" {name x}]
+} -result {{name sky130A} 1 {name x}}
+
 cleanupTests

@@ -284,7 +284,7 @@ test strike-4.8 {option and value errors} -body {
     {unknown shape 'gauss'; accepted: freeman} \
     {unknown diffusion 'x'; accepted: n, p, both} \
     {ed::strike: -diff names no diffusion; accepted: n, p, both} \
-    {ed::strike: unknown option '-charge'; accepted: -shape, -tau, -q, -tskew, -diff} \
+    {ed::strike: unknown option '-charge'; accepted: -shape, -tau, -q, -tskew, -diff, -guard} \
     {ed::strike: options come in pairs, got '-tau'} \
     {ed::strike: -q names no charge} \
     "ed::strike: -q '10f \{' is not a list" \

@@ -57,32 +57,38 @@ test sweep-1.3 {zones on each side of t1 and t2} -body {
 } -result {1 2 2 3 3}
 
 # ----------------------------------------------------------------------------
-# Runs and edges of a row
+# Band edges
 # ----------------------------------------------------------------------------
-set tskews {-30e-12 -20e-12 -10e-12 0 10e-12}
-proc row {statuses} {
-    set curve [dict create tskews $::tskews points [dict create]]
-    foreach tskew $::tskews status $statuses {
-        dict set curve points [ed::sweep::key 1e-14] [ed::sweep::key $tskew] [spot 1e-14 $tskew $status]
+
+# A probe whose points upset at or below EDGE and are ok above it, or the
+# other way round with SIDE below, with a value that grows toward the edge;
+# it notes each t_skew and the guess it was given
+proc edgeprobe {edge side tskew guess} {
+    lappend ::probed [list [format %.4f [expr {$tskew * 1e12}]] [expr {$guess eq "" ? "-" : [format %.1f [expr {$guess * 1e12}]]}]]
+    if {($side eq "above") == ($tskew <= $edge)} {
+        return [dict create tskew $tskew status upset value {} reference {}]
     }
-    return $curve
+    dict create tskew $tskew status ok value [expr {1e-10 + 1e-24 / abs($tskew - $edge)}] reference 3e-10
 }
 
-test sweep-2.1 {an ok point next to an upset one is an edge, either way round} -body {
-    list [ed::sweep::edges [row {upset upset 300 310 320}] 1e-14] [ed::sweep::edges [row {300 310 320 upset upset}] 1e-14]
-} -result {{{-10e-12 -20e-12}} {{-10e-12 0}}}
+test sweep-2.4 {a band edge is bisected with the count of its width, each probe given the value of the nearest ok point} -body {
+    set ::probed {}
+    set searched [ed::sweep::bisect {edgeprobe 13.3e-12 above} 20e-12 1e-10 10e-12 0.5e-12]
+    list $::probed [lmap {tskew point} $searched {dict get $point status}]
+} -result {{{15.0000 100.0} {12.5000 100.6} {13.7500 100.6} {13.1250 102.2} {13.4375 102.2}} {ok upset ok upset ok}}
 
-test sweep-2.2 {unconstrained points make no edge} -body {
-    ed::sweep::edges [row {unconstrained 300 310 320 330}] 1e-14
-} -result {}
-
-test sweep-2.3 {a run of unbounded then upset points keeps its ok neighbour} -body {
-    ed::sweep::runs [row {upset unbounded guard 300 310}] 1e-14
-} -result {{{{-30e-12 upset} {-20e-12 unbounded} {-10e-12 unbounded}} {} 0}}
+test sweep-2.5 {a band edge is bisected from the other side, and the points come back as t_skew and point} -body {
+    set ::probed {}
+    set searched [ed::sweep::bisect {edgeprobe 13.3e-12 below} 10e-12 1e-10 20e-12 0.5e-12]
+    list [lmap {tskew point} $searched {format %.4f [expr {$tskew * 1e12}]}] \
+        [lmap {tskew point} $searched {dict get $point status}] [lindex $::probed end 1]
+} -result {{15.0000 12.5000 13.7500 13.1250 13.4375} {upset ok upset ok upset} 105.7}
 
 # ----------------------------------------------------------------------------
 # Dips
 # ----------------------------------------------------------------------------
+set tskews {-30e-12 -20e-12 -10e-12 0 10e-12}
+
 proc dipcurve {values zones} {
     set curve [dict merge $::selector [dict create charges 1e-14 tskews $::tskews points [dict create]]]
     foreach tskew $::tskews value $values zone $zones {

@@ -17,14 +17,16 @@ proc ed::cell {name args} {
     set full [ed::util::fullname $name]
     set kind [ed::util::oneof [dict get $options kind] {plain extracted} "netlist kind"]
 
-    # Role table
+    # Role table, which a resized copy takes from its original
+    set original [ed::cell::original $short]
+    set originalfull [ed::util::fullname $original]
     set tablepath [dict get $options table]
     if {$tablepath eq ""} {
-        set tablepath [ed::cell::tablepath $short]
+        set tablepath [ed::cell::tablepath $original]
     }
     set table [ed::cell::table [file normalize $tablepath]]
-    if {[dict get $table name] ne $full} {
-        ed::util::fail "role table $tablepath is for [dict get $table name], not $full"
+    if {[dict get $table name] ne $originalfull} {
+        ed::util::fail "role table $tablepath is for [dict get $table name], not $originalfull"
     }
 
     # Netlist
@@ -34,6 +36,9 @@ proc ed::cell {name args} {
             ed::util::fail "ed::cell: -kind $kind needs -netlist"
         }
         set path [dict get [ed::util::state kit] spice]
+        if {$original ne $short} {
+            set path [file join [ed::resize::folder] $full.spice]
+        }
     }
     set path [file normalize $path]
     set netlist [ed::netlist::read $path $full]
@@ -58,7 +63,7 @@ proc ed::cell {name args} {
     set plain {}
     if {$kind eq "extracted"} {
         set plainpath [file normalize [dict get [ed::util::state kit] spice]]
-        set plain [ed::netlist::read $plainpath $full]
+        set plain [ed::netlist::read $plainpath $originalfull]
     }
 
     # Roles and named nets
@@ -128,6 +133,18 @@ proc ed::cell::folder {} {
         return [file join $::ed::root build netlists]
     }
     return $folder
+}
+
+# A resized copy names its original, which holds the role table
+proc ed::cell::original {short} {
+    if {[file exists [file join $::ed::root cells $short.tcl]]} {
+        return $short
+    }
+    set original [ed::resize::origin $short]
+    if {$original eq ""} {
+        return $short
+    }
+    return $original
 }
 
 proc ed::cell::tablepath {short} {
@@ -319,19 +336,8 @@ proc ed::cell::internal {netlist net short} {
 # Storage node by structure
 # ============================================================================
 
-# The master storage node is the output of the clocked input stage that is
-# open before the active edge, fed from outside its own loop, held by a keeper
-# that conducts in the other clock phase, and nearest the constrained pins.
-# Nets and devices are taken by connection only, so names and the order of
-# drain and source do not matter.
-proc ed::cell::structure {table netlist} {
-    set edge [dict get $table clock edge]
-    set before [expr {$edge eq "rise" ? 0 : 1}]
-    set clockpin [ed::util::netkey [dict get $table clock pin]]
-    set datapins [lmap pin [dict get $table constrained] {ed::util::netkey $pin}]
-    set ports [lmap port [dict get $netlist ports] {ed::util::netkey $port}]
-
-    # Rails
+# Power and ground pins of the role table
+proc ed::cell::rails {table} {
     set power {}
     set ground {}
     dict for {pin attributes} [dict get $table supplies] {
@@ -340,9 +346,12 @@ proc ed::cell::structure {table netlist} {
             primary_ground { lappend ground [ed::util::netkey $pin] }
         }
     }
-    set rails [concat $power $ground]
+    dict create power $power ground $ground
+}
 
-    # Transistors by connection
+# Transistors as {name type gate drain source}, indexed by gate and by
+# diffusion net, with the netlist's spelling of every net
+proc ed::cell::transistors {netlist} {
     set parts {}
     set spelled [dict create]
     foreach device [dict get $netlist devices] {
@@ -374,8 +383,11 @@ proc ed::cell::structure {table netlist} {
         }
         incr index
     }
+    dict create parts $parts spelled $spelled bygate $bygate bydiff $bydiff
+}
 
-    # Clock-derived nets through inverters, with parity to the clock pin
+# Clock-derived nets through inverters, with parity to the clock pin
+proc ed::cell::parity {parts bygate clockpin power ground rails} {
     set parity [dict create $clockpin 0]
     set queue [list $clockpin]
     while {[llength $queue]} {
@@ -397,8 +409,11 @@ proc ed::cell::structure {table netlist} {
             }
         }
     }
+    return $parity
+}
 
-    # Clock level at which each clocked transistor conducts
+# Clock level at which each clocked transistor conducts
+proc ed::cell::phase {parts parity} {
     set phase [dict create]
     set index 0
     foreach part $parts {
@@ -409,8 +424,11 @@ proc ed::cell::structure {table netlist} {
         }
         incr index
     }
+    return $phase
+}
 
-    # Distance from the constrained pins, outside rails and clock nets
+# Distance from the constrained pins, outside rails and clock nets
+proc ed::cell::distance {parts bygate bydiff datapins rails parity} {
     set distance [dict create]
     foreach pin $datapins {
         dict set distance $pin 0
@@ -434,8 +452,11 @@ proc ed::cell::structure {table netlist} {
             lappend queue $reached
         }
     }
+    return $distance
+}
 
-    # Transmission gates open before the edge
+# Transmission gates open before the edge
+proc ed::cell::gates {parts phase rails before} {
     set stages {}
     set pairs [dict create]
     dict for {index level} $phase {
@@ -451,8 +472,12 @@ proc ed::cell::structure {table netlist} {
             lappend stages [dict create kind gate devices $members sides $pair internal {}]
         }
     }
+    return $stages
+}
 
-    # Clocked inverters open before the edge
+# Clocked inverters open before the edge
+proc ed::cell::inverters {parts bydiff phase rails ports power ground before} {
+    set stages {}
     set stacks {n {} p {}}
     foreach output [dict keys $bydiff] {
         if {$output in $rails} {
@@ -494,8 +519,12 @@ proc ed::cell::structure {table netlist} {
             }
         }
     }
+    return $stages
+}
 
-    # Keep stages fed from outside their loop and held by a keeper
+# Stages fed from outside their loop and held by a keeper, each with its
+# input side and that side's distance from the constrained pins
+proc ed::cell::candidates {stages parts bydiff phase rails ports distance before} {
     set found {}
     foreach stage $stages {
         set members [dict get $stage devices]
@@ -528,6 +557,11 @@ proc ed::cell::structure {table netlist} {
             lappend found [dict merge $stage [dict create distance $steps input $input output $output]]
         }
     }
+    return $found
+}
+
+# The candidate nearest the constrained pins, which no other may tie
+proc ed::cell::nearest {found netlist spelled} {
     if {![llength $found]} {
         ed::util::fail "no clocked input stage held by a clocked keeper in [dict get $netlist name]"
     }
@@ -540,6 +574,44 @@ proc ed::cell::structure {table netlist} {
             ed::util::fail "input stage of [dict get $netlist name] is ambiguous: [dict get $spelled [dict get $best output]] and [dict get $spelled [dict get $other output]] lie equally near the constrained pins"
         }
     }
+    return $best
+}
+
+# The master storage node is the output of the clocked input stage that is
+# open before the active edge, fed from outside its own loop, held by a keeper
+# that conducts in the other clock phase, and nearest the constrained pins.
+# Nets and devices are taken by connection only, so names and the order of
+# drain and source do not matter.
+proc ed::cell::structure {table netlist} {
+    set edge [dict get $table clock edge]
+    set before [expr {$edge eq "rise" ? 0 : 1}]
+    set clockpin [ed::util::netkey [dict get $table clock pin]]
+    set datapins [lmap pin [dict get $table constrained] {ed::util::netkey $pin}]
+    set ports [lmap port [dict get $netlist ports] {ed::util::netkey $port}]
+
+    # Rails
+    set supplies [rails $table]
+    set power [dict get $supplies power]
+    set ground [dict get $supplies ground]
+    set rails [concat $power $ground]
+
+    # Transistors by connection
+    set connections [transistors $netlist]
+    set parts [dict get $connections parts]
+    set spelled [dict get $connections spelled]
+    set bygate [dict get $connections bygate]
+    set bydiff [dict get $connections bydiff]
+
+    # Clock phases and distances
+    set parity [parity $parts $bygate $clockpin $power $ground $rails]
+    set phase [phase $parts $parity]
+    set distance [distance $parts $bygate $bydiff $datapins $rails $parity]
+
+    # Input stage
+    set stages [gates $parts $phase $rails $before]
+    lappend stages {*}[inverters $parts $bydiff $phase $rails $ports $power $ground $before]
+    set found [candidates $stages $parts $bydiff $phase $rails $ports $distance $before]
+    set best [nearest $found $netlist $spelled]
 
     # Results in the netlist's own spelling
     set inputs [list [dict get $best input]]

@@ -182,22 +182,9 @@ proc ed::kit::choose {headers corner temp vdd} {
 # Header conventions
 # ============================================================================
 
-# Reads the library group up to the first cell and keeps only conventions.
-proc ed::kit::header {path} {
-    variable thresholds
-    if {![file readable $path]} {
-        ed::util::fail "shipped header $path cannot be read"
-    }
-    set attributes [dict create]
-    set templates [dict create]
-    set voltages [dict create]
-    set conditions [dict create]
-    set waveform [dict create]
-    set loadunit {}
-    set depth 0
-    set group {}
-    set groupname {}
-
+# Lines of the library group up to the first cell, continued lines joined
+proc ed::kit::preamble {path} {
+    set lines {}
     set channel [open $path r]
     set pending ""
     while {[gets $channel line] >= 0} {
@@ -211,6 +198,96 @@ proc ed::kit::header {path} {
         if {[regexp {^\s*cell\s*\(} $line]} {
             break
         }
+        lappend lines $line
+    }
+    close $channel
+    return $lines
+}
+
+# Group openings at library level, in the dict of conventions found so far
+proc ed::kit::opening {found kind label} {
+    dict with found {
+        switch -- $kind {
+            operating_conditions {
+                if {![dict size $conditions]} {
+                    set conditions [dict create name $label]
+                }
+            }
+            lu_table_template {
+                dict set templates $label [dict create]
+            }
+            normalized_driver_waveform {
+                set waveform [dict create template $label variables {} name {} \
+                    index_1 {} index_2 {} values {}]
+            }
+        }
+    }
+    return $found
+}
+
+# Simple attributes of the library and of its kept groups
+proc ed::kit::simple {found depth group groupname key value} {
+    dict with found {
+        set value [plain $value]
+        if {$depth == 1} {
+            dict set attributes $key $value
+        } elseif {$depth == 2} {
+            switch -- $group {
+                operating_conditions {
+                    if {[dict get $conditions name] eq $groupname} {
+                        dict set conditions $key $value
+                    }
+                }
+                lu_table_template {
+                    dict set templates $groupname $key $value
+                }
+                normalized_driver_waveform {
+                    if {$key eq "driver_waveform_name"} {
+                        dict set waveform name $value
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Complex attributes of the library and of the driver waveform
+proc ed::kit::complex {found depth group key body} {
+    dict with found {
+        set items [lmap item [split $body ,] {string trim [string trim $item] {" }}]
+        if {$depth == 1} {
+            switch -- $key {
+                capacitive_load_unit {
+                    set loadunit [list [plain [lindex $items 0]] [string tolower [lindex $items 1]]]
+                }
+                voltage_map {
+                    dict set voltages [lindex $items 0] [plain [lindex $items 1]]
+                }
+            }
+        } elseif {$depth == 2 && $group eq "normalized_driver_waveform"} {
+            set rows [regexp -all -inline {"[^"]*"} $body]
+            set rows [lmap row $rows {lmap item [split [string trim $row {"}] ,] {string trim $item}}]
+            switch -- $key {
+                index_1 - index_2 {
+                    dict set waveform $key [lindex $rows 0]
+                }
+                values {
+                    dict set waveform values $rows
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Conventions of the preamble lines, by group depth
+proc ed::kit::conventions {lines} {
+    set found [dict create attributes {} templates {} voltages {} conditions {} waveform {} loadunit {}]
+    set depth 0
+    set group {}
+    set groupname {}
+    foreach line $lines {
         set bare [regsub -all {"[^"]*"} $line {""}]
         set opens [regexp -all {\{} $bare]
         set closes [regexp -all {\}} $bare]
@@ -225,77 +302,25 @@ proc ed::kit::header {path} {
             if {$depth == 2} {
                 set group $kind
                 set groupname $label
-                switch -- $kind {
-                    operating_conditions {
-                        if {![dict size $conditions]} {
-                            set conditions [dict create name $label]
-                        }
-                    }
-                    lu_table_template {
-                        dict set templates $label [dict create]
-                    }
-                    normalized_driver_waveform {
-                        set waveform [dict create template $label variables {} name {} \
-                            index_1 {} index_2 {} values {}]
-                    }
-                }
+                set found [opening $found $kind $label]
             }
             continue
         }
 
-        # Simple attributes
+        # Simple and complex attributes
         if {[regexp {^\s*(\w+)\s*:\s*([^;]*);} $line -> key value]} {
-            set value [plain $value]
-            if {$depth == 1} {
-                dict set attributes $key $value
-            } elseif {$depth == 2} {
-                switch -- $group {
-                    operating_conditions {
-                        if {[dict get $conditions name] eq $groupname} {
-                            dict set conditions $key $value
-                        }
-                    }
-                    lu_table_template {
-                        dict set templates $groupname $key $value
-                    }
-                    normalized_driver_waveform {
-                        if {$key eq "driver_waveform_name"} {
-                            dict set waveform name $value
-                        }
-                    }
-                }
-            }
+            set found [simple $found $depth $group $groupname $key $value]
         } elseif {[regexp {^\s*(\w+)\s*\((.*)\)\s*;\s*$} $line -> key body]} {
-            # Complex attributes
-            set items [lmap item [split $body ,] {string trim [string trim $item] {" }}]
-            if {$depth == 1} {
-                switch -- $key {
-                    capacitive_load_unit {
-                        set loadunit [list [plain [lindex $items 0]] [string tolower [lindex $items 1]]]
-                    }
-                    voltage_map {
-                        dict set voltages [lindex $items 0] [plain [lindex $items 1]]
-                    }
-                }
-            } elseif {$depth == 2 && $group eq "normalized_driver_waveform"} {
-                set rows [regexp -all -inline {"[^"]*"} $body]
-                set rows [lmap row $rows {lmap item [split [string trim $row {"}] ,] {string trim $item}}]
-                switch -- $key {
-                    index_1 - index_2 {
-                        dict set waveform $key [lindex $rows 0]
-                    }
-                    values {
-                        dict set waveform values $rows
-                    }
-                }
-            }
+            set found [complex $found $depth $group $key $body]
         }
         incr depth $opens
         incr depth -$closes
     }
-    close $channel
+    return $found
+}
 
-    # Required conventions
+proc ed::kit::required {path attributes loadunit conditions} {
+    variable thresholds
     foreach key [list time_unit nom_voltage {*}$thresholds] {
         if {![dict exists $attributes $key]} {
             ed::util::fail "shipped header $path lacks $key"
@@ -310,6 +335,23 @@ proc ed::kit::header {path} {
     if {![string is double -strict [dict get $attributes nom_voltage]]} {
         ed::util::fail "shipped header $path gives nom_voltage '[dict get $attributes nom_voltage]', not a number"
     }
+}
+
+# Reads the library group up to the first cell and keeps only conventions.
+proc ed::kit::header {path} {
+    if {![file readable $path]} {
+        ed::util::fail "shipped header $path cannot be read"
+    }
+    set found [conventions [preamble $path]]
+    set attributes [dict get $found attributes]
+    set templates [dict get $found templates]
+    set voltages [dict get $found voltages]
+    set conditions [dict get $found conditions]
+    set waveform [dict get $found waveform]
+    set loadunit [dict get $found loadunit]
+
+    # Required conventions
+    required $path $attributes $loadunit $conditions
 
     # Driver waveform variables from its template
     if {[dict size $waveform]} {

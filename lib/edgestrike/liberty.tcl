@@ -66,8 +66,36 @@ proc ed::write_liberty {dir args} {
         set run [ed::liberty::runs $cells $results]
     }
 
+    # Under a hit the constraint tables are the worst over t_skew at the
+    # variant's charge, and the header lists how each entry was taken
+    set notes {}
+    if {$variant ne "nohit"} {
+        set charge [ed::liberty::charge $variant]
+        if {[catch {ed::util::state worst}]} {
+            if {[catch {ed::util::state setu}] && ![catch {ed::util::state results}]} {
+                ed::util::unbuilt "ed::write_liberty -variant $variant: the session holds no hit sweep, because the hit part of ed::contour" \
+                    scope:cmd:contour_hit "run ed::sweep CELL and ed::worst::sweep CELL -charge Q first"
+            }
+            ed::util::fail "ed::write_liberty -variant $variant: no worst_q sweep in the session; run ed::worst::sweep CELL -charge Q first"
+        }
+        dict for {short cell} $cells {
+            set full [dict get $cell name]
+            set found [ed::worst::tables $full $charge]
+            if {[llength [dict get $found empty]] && ![dict exists $leave $short]} {
+                ed::util::fail "ed::write_liberty -variant $variant: $full has no worst value at [join [ed::worst::leaves \
+                    [dict replace $found unbounded {}]] {; }], so it must be left out with -leave"
+            }
+            set result [ed::liberty::result $results $cell]
+            dict set result constraint [dict get $found constraint]
+            dict set results $full $result
+            if {![dict exists $leave $short]} {
+                lappend notes {*}[ed::worst::notes $full $found]
+            }
+        }
+    }
+
     # The whole text is built before the file is touched, so a failure keeps the old file
-    set text [ed::liberty::text $kit $cells $results $variant $run [ed::liberty::tau] $leave]
+    set text [ed::liberty::text $kit $cells $results $variant $run [ed::liberty::tau] $leave $notes]
     set path [file join $dir [ed::liberty::filename $kit $cells $variant]]
     ed::util::writefile $path $text
     return $path
@@ -77,12 +105,27 @@ proc ed::write_liberty {dir args} {
 # Names and session values
 # ----------------------------------------------------------------------------
 
+# The variant's name, with the charge of worst_q=Q in fC
 proc ed::liberty::variant {word} {
     variable variants
-    if {[string match worst_q=* $word]} {
-        ed::util::unbuilt "ed::write_liberty -variant $word" scope:liberty:worst_q
+    if {[regexp {^worst_q=(.+)$} $word -> charge]} {
+        if {[catch {ed::util::quantity $charge charge "worst_q charge"} value] || $value <= 0} {
+            ed::util::fail "Liberty variant '$word': the charge '$charge' is not a positive charge such as 10f"
+        }
+        return [format "worst_q=%gf" [expr {$value * 1e15}]]
     }
-    ed::util::oneof $word $variants "Liberty variant"
+    if {$word ni $variants} {
+        ed::util::fail "Liberty variant '$word' is neither [join $variants {, }] nor worst_q=Q (for example worst_q=10f)"
+    }
+    return $word
+}
+
+# Charge of a worst_q variant in coulombs
+proc ed::liberty::charge {variant} {
+    if {![regexp {^worst_q=(.+)f$} [variant $variant] -> femto]} {
+        ed::util::fail "Liberty variant '$variant' has no charge"
+    }
+    return [ed::sweep::canonical [expr {$femto * 1e-15}]]
 }
 
 # Netlist kind shared by every cell of one library
@@ -522,7 +565,7 @@ proc ed::liberty::area {kit cell} {
 # Library text
 # ----------------------------------------------------------------------------
 
-proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
+proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}} {notes {}}} {
     set variant [variant $variant]
     set library [file rootname [filename $kit $cells $variant]]
     set kind [kind $cells]
@@ -562,7 +605,7 @@ proc ed::liberty::text {kit cells results variant run {tau 90e-12} {leave {}}} {
     }
 
     # Comments, library attributes, templates and cells
-    set lines [header_comments $cells $variant $run $kind $netlists $criteria $tau $leave]
+    set lines [header_comments $cells $variant $run $kind $netlists $criteria $tau $leave $notes]
     lappend lines {*}[header $library $header $attributes $voltages]
     lappend lines {*}[templates $measures]
 
@@ -606,7 +649,7 @@ proc ed::liberty::measures {cells results order kind} {
 }
 
 # Comments ahead of the library group
-proc ed::liberty::header_comments {cells variant run kind netlists criteria tau leave} {
+proc ed::liberty::header_comments {cells variant run kind netlists criteria tau leave {notes {}}} {
     set lines {}
     lappend lines {*}[comment "Made by edgestrike from its own ngspice runs." ""]
     lappend lines {*}[comment "Run: $run" ""]
@@ -625,6 +668,9 @@ proc ed::liberty::header_comments {cells variant run kind netlists criteria tau 
     lappend lines {*}[comment [ed::strike::borrowed $tau] ""]
     if {$variant eq "nohit"} {
         lappend lines {*}[comment "Delay and constraint tables are measured with no hit." ""]
+    }
+    foreach note $notes {
+        lappend lines {*}[comment $note ""]
     }
     foreach short [lsort [dict keys $leave]] {
         lappend lines {*}[comment "Left out: [key [dict get $cells $short] name "cell $short"], [dict get $leave $short]" ""]

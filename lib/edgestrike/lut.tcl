@@ -741,21 +741,9 @@ proc ed::report::hit {path kit result} {
 # Picture
 # ============================================================================
 
-# Setup and hold against t_skew, one line for each charge, in one panel for
-# each arc and diffusion, after the study's figure of setup against hit time
-proc ed::report::picture {path result args} {
-    set options [ed::util::options $args {cell {} pin {} edge {} clock_slew {} data_slew {} load {}} ed::report::picture]
-    set gnuplot [ed::util::program gnuplot]
-    if {$gnuplot eq ""} {
-        ed::util::fail "ed::report::picture: gnuplot is not installed (not found on PATH), so $path cannot be drawn"
-    }
-    if {![dict exists $result points]} {
-        ed::util::fail "ed::report::picture: the result has no 'points'"
-    }
-    set points [ed::lut::checked $result ed::report::picture]
-
-    # One cell, pin, edge, slew pair and load for every panel, the first of
-    # each by default
+# One cell, pin, edge, slew pair and load for every panel, the first of
+# each by default; the points kept and the values chosen come back
+proc ed::report::narrow {points options} {
     foreach key {cell pin edge clock_slew data_slew load} {
         set number [expr {$key in $::ed::lut::numbers}]
         set present [lsort -unique [lmap point $points {dict get $point $key}]]
@@ -783,8 +771,11 @@ proc ed::report::picture {path result args} {
         set points $kept
         dict set chosen $key $want
     }
-    set arcs [lmap arc {setup hold} {expr {$arc in [lmap point $points {dict get $point arc}] ? $arc : [continue]}}]
-    set diffs [lmap diff {n p} {expr {$diff in [lmap point $points {dict get $point diff}] ? $diff : [continue]}}]
+    dict create points $points chosen $chosen
+}
+
+# Zone entries of the result, each checked for its curve and bounds
+proc ed::report::zones {result} {
     set zones [expr {[dict exists $result zones] ? [dict get $result zones] : {}}]
     set index 0
     foreach zone $zones {
@@ -795,6 +786,136 @@ proc ed::report::picture {path result args} {
             }
         }
     }
+    return $zones
+}
+
+# One block for each charge, with NaN to break the line where there is no
+# value; found tells whether the panel holds any value
+proc ed::report::blocks {panel charges} {
+    set blocks {}
+    set found 0
+    foreach charge $charges {
+        set block {}
+        foreach point $panel {
+            if {[dict get $point charge] != $charge} {
+                continue
+            }
+            set value NaN
+            if {[dict get $point status] eq "ok"} {
+                set value [format %.4f [expr {[dict get $point value] * 1e12}]]
+                set found 1
+            }
+            lappend block [format "%.4f %s" [expr {[dict get $point tskew] * 1e12}] $value]
+        }
+        lappend blocks [join $block \n]
+    }
+    dict create blocks $blocks found $found
+}
+
+# Zones 1 to 3 from the zone entry of the panel's curve, as shaded spans
+# with their numbers
+proc ed::report::shading {panel zones left right} {
+    set shades {1 "#4477aa" 2 "#ee6677" 3 "#228833"}
+    set lines {}
+    set bounds {}
+    set selector [ed::lut::curveof [lindex $panel 0]]
+    foreach zone $zones {
+        if {[ed::lut::on $zone $selector]} {
+            set bounds [list [expr {[dict get $zone t1] * 1e12}] [expr {[dict get $zone t2] * 1e12}]]
+            break
+        }
+    }
+
+    # Zone 3 lies at and below t2, zone 2 up to t1 and zone 1 above,
+    # as ed::sweep::zoneof places points. Shades and labels are cut to
+    # the panel, because a label outside the x range is still drawn
+    # and would land in the next panel.
+    if {[llength $bounds]} {
+        lassign $bounds t1 t2
+        set spans [list 3 $left $t2 2 $t2 $t1 1 [expr {max($t1, $t2)}] $right]
+        foreach {zone from to} $spans {
+            set from [expr {max($from, $left)}]
+            set to [expr {min($to, $right)}]
+            if {$to <= $from} {
+                continue
+            }
+            lappend lines [format "set object %d rect from first %.4f, graph 0 to first %.4f, graph 1 behind fc rgb \"%s\" fs solid 0.15 noborder" \
+                $zone $from $to [dict get $shades $zone]]
+            lappend lines [format "set label %d \"%d\" at first %.4f, graph 0.06 center" \
+                $zone $zone [expr {($from + $to) / 2}]]
+        }
+    }
+    return $lines
+}
+
+# Script lines of one panel with the name and text of its data file
+proc ed::report::panel {panel arc diff root zones} {
+    set tskews [lsort -real -unique [lmap point $panel {dict get $point tskew}]]
+    set charges [lsort -real -unique [lmap point $panel {dict get $point charge}]]
+
+    # Data
+    set drawn [blocks $panel $charges]
+    set found [dict get $drawn found]
+    set file ${root}_${arc}_$diff.dat
+    set text "[join [dict get $drawn blocks] \n\n\n]\n"
+
+    # Frame and zones
+    set lines {}
+    lappend lines ""
+    lappend lines "# $arc, $diff diffusion"
+    lappend lines "unset object"
+    lappend lines "unset label"
+    lappend lines "set title \"$arc, $diff diffusion\""
+    lappend lines "set ylabel \"$arc (ps)\""
+    set left [expr {[lindex $tskews 0] * 1e12}]
+    set right [expr {[lindex $tskews end] * 1e12}]
+    if {$right <= $left} {
+        set left [expr {$left - 1.0}]
+        set right [expr {$right + 1.0}]
+    }
+    lappend lines [format "set xrange \[%.4f:%.4f\]" $left $right]
+    lappend lines {*}[shading $panel $zones $left $right]
+
+    # A panel with no value at all still draws, with a note
+    if {!$found} {
+        lappend lines "set yrange \[0:1\]"
+        lappend lines "set label 4 \"no value found\" at graph 0.5, graph 0.5 center"
+        lappend lines "plot NaN notitle"
+        lappend lines "set autoscale y"
+        return [dict create lines $lines file $file text $text]
+    }
+    set plots {}
+    set block 0
+    foreach charge $charges {
+        set source [expr {$block ? "''" : [ed::lut::quoted [file normalize $file]]}]
+        lappend plots [format "%s index %d using 1:2 with linespoints pt 7 ps 0.4 title \"%s fC\"" \
+            $source $block [ed::lut::fc $charge]]
+        incr block
+    }
+    lappend lines "plot [join $plots ", \\\n     "]"
+    dict create lines $lines file $file text $text
+}
+
+# Setup and hold against t_skew, one line for each charge, in one panel for
+# each arc and diffusion, after the study's figure of setup against hit time
+proc ed::report::picture {path result args} {
+    set options [ed::util::options $args {cell {} pin {} edge {} clock_slew {} data_slew {} load {}} ed::report::picture]
+    set gnuplot [ed::util::program gnuplot]
+    if {$gnuplot eq ""} {
+        ed::util::fail "ed::report::picture: gnuplot is not installed (not found on PATH), so $path cannot be drawn"
+    }
+    if {![dict exists $result points]} {
+        ed::util::fail "ed::report::picture: the result has no 'points'"
+    }
+    set points [ed::lut::checked $result ed::report::picture]
+
+    # Curves and zones drawn
+    set narrowed [narrow $points $options]
+    set points [dict get $narrowed points]
+    set chosen [dict get $narrowed chosen]
+    set arcs [lmap arc {setup hold} {expr {$arc in [lmap point $points {dict get $point arc}] ? $arc : [continue]}}]
+    set diffs [lmap diff {n p} {expr {$diff in [lmap point $points {dict get $point diff}] ? $diff : [continue]}}]
+    set zones [zones $result]
     set kind [expr {[dict exists $result kind] ? ", [dict get $result kind] netlist" : ""}]
 
     # Script head
@@ -814,7 +935,6 @@ proc ed::report::picture {path result args} {
     lappend lines "set xlabel \"t_skew (ps)\""
 
     # Panels
-    set shades {1 "#4477aa" 2 "#ee6677" 3 "#228833"}
     set data {}
     foreach arc $arcs {
         foreach diff $diffs {
@@ -825,91 +945,9 @@ proc ed::report::picture {path result args} {
                 lappend lines "" "# $arc, $diff diffusion: no points" "set multiplot next"
                 continue
             }
-            set tskews [lsort -real -unique [lmap point $panel {dict get $point tskew}]]
-            set charges [lsort -real -unique [lmap point $panel {dict get $point charge}]]
-
-            # One block for each charge, with NaN to break the line where there is no value
-            set blocks {}
-            set found 0
-            foreach charge $charges {
-                set block {}
-                foreach point $panel {
-                    if {[dict get $point charge] != $charge} {
-                        continue
-                    }
-                    set value NaN
-                    if {[dict get $point status] eq "ok"} {
-                        set value [format %.4f [expr {[dict get $point value] * 1e12}]]
-                        set found 1
-                    }
-                    lappend block [format "%.4f %s" [expr {[dict get $point tskew] * 1e12}] $value]
-                }
-                lappend blocks [join $block \n]
-            }
-            set file ${root}_${arc}_$diff.dat
-            dict set data $file "[join $blocks \n\n\n]\n"
-
-            lappend lines ""
-            lappend lines "# $arc, $diff diffusion"
-            lappend lines "unset object"
-            lappend lines "unset label"
-            lappend lines "set title \"$arc, $diff diffusion\""
-            lappend lines "set ylabel \"$arc (ps)\""
-            set left [expr {[lindex $tskews 0] * 1e12}]
-            set right [expr {[lindex $tskews end] * 1e12}]
-            if {$right <= $left} {
-                set left [expr {$left - 1.0}]
-                set right [expr {$right + 1.0}]
-            }
-            lappend lines [format "set xrange \[%.4f:%.4f\]" $left $right]
-
-            # Zones 1 to 3 from the zone entry of this curve
-            set bounds {}
-            set selector [ed::lut::curveof [lindex $panel 0]]
-            foreach zone $zones {
-                if {[ed::lut::on $zone $selector]} {
-                    set bounds [list [expr {[dict get $zone t1] * 1e12}] [expr {[dict get $zone t2] * 1e12}]]
-                    break
-                }
-            }
-
-            # Zone 3 lies at and below t2, zone 2 up to t1 and zone 1 above,
-            # as ed::sweep::zoneof places points. Shades and labels are cut to
-            # the panel, because a label outside the x range is still drawn
-            # and would land in the next panel.
-            if {[llength $bounds]} {
-                lassign $bounds t1 t2
-                set spans [list 3 $left $t2 2 $t2 $t1 1 [expr {max($t1, $t2)}] $right]
-                foreach {zone from to} $spans {
-                    set from [expr {max($from, $left)}]
-                    set to [expr {min($to, $right)}]
-                    if {$to <= $from} {
-                        continue
-                    }
-                    lappend lines [format "set object %d rect from first %.4f, graph 0 to first %.4f, graph 1 behind fc rgb \"%s\" fs solid 0.15 noborder" \
-                        $zone $from $to [dict get $shades $zone]]
-                    lappend lines [format "set label %d \"%d\" at first %.4f, graph 0.06 center" \
-                        $zone $zone [expr {($from + $to) / 2}]]
-                }
-            }
-
-            # A panel with no value at all still draws, with a note
-            if {!$found} {
-                lappend lines "set yrange \[0:1\]"
-                lappend lines "set label 4 \"no value found\" at graph 0.5, graph 0.5 center"
-                lappend lines "plot NaN notitle"
-                lappend lines "set autoscale y"
-                continue
-            }
-            set plots {}
-            set block 0
-            foreach charge $charges {
-                set source [expr {$block ? "''" : [ed::lut::quoted [file normalize $file]]}]
-                lappend plots [format "%s index %d using 1:2 with linespoints pt 7 ps 0.4 title \"%s fC\"" \
-                    $source $block [ed::lut::fc $charge]]
-                incr block
-            }
-            lappend lines "plot [join $plots ", \\\n     "]"
+            set drawn [panel $panel $arc $diff $root $zones]
+            dict set data [dict get $drawn file] [dict get $drawn text]
+            lappend lines {*}[dict get $drawn lines]
         }
     }
     lappend lines ""
@@ -920,16 +958,22 @@ proc ed::report::picture {path result args} {
         ed::util::writefile $file $text
     }
     ed::util::writefile $script "[join $lines \n]\n"
+    ed::lut::draw $gnuplot $script $path ed::report::picture
+}
+
+# Runs gnuplot on SCRIPT into a temporary file and renames it to PATH, so
+# that a failed run leaves no picture behind; WHO names the caller in errors
+proc ed::lut::draw {gnuplot script path who} {
     set temporary $path.[pid].tmp
     file delete $temporary
     set command [list $gnuplot -e "output = [ed::lut::quoted [file normalize $temporary]]" $script]
     if {[catch {exec {*}$command 2>@1} output]} {
         file delete $temporary
-        ed::util::fail "ed::report::picture: gnuplot failed on $script: $output"
+        ed::util::fail "$who: gnuplot failed on $script: $output"
     }
     if {![file exists $temporary] || [file size $temporary] == 0} {
         file delete $temporary
-        ed::util::fail "ed::report::picture: gnuplot wrote no picture from $script"
+        ed::util::fail "$who: gnuplot wrote no picture from $script"
     }
     file rename -force $temporary $path
     return $path

@@ -16,7 +16,7 @@ namespace eval ed::strike {
 # ----------------------------------------------------------------------------
 
 proc ed::strike {args} {
-    set defaults {shape freeman tau 90p q {0 5f 10f 20f} tskew {-200p 400p 10p} diff n}
+    set defaults {shape freeman tau 90p q {0 5f 10f 20f} tskew {-200p 400p 10p} diff n guard 5p}
     set options [ed::util::options $args $defaults ed::strike]
 
     set shape [ed::util::oneof [dict get $options shape] $ed::strike::shapes shape]
@@ -35,6 +35,7 @@ proc ed::strike {args} {
     set window [ed::strike::window [dict get $options tskew]]
     set points [ed::strike::expand {*}$window]
     set diff   [ed::strike::diffusions [dict get $options diff]]
+    set guard  [ed::strike::guard [dict get $options guard] [expr {"-guard" in $args ? $window : {}}]]
 
     set strike [dict create \
         shape    $shape \
@@ -43,9 +44,29 @@ proc ed::strike {args} {
         tskew    $window \
         points   $points \
         diff     $diff \
+        guard    $guard \
         borrowed [ed::strike::borrowed $tau]]
     ed::util::setstate strike $strike
     return $strike
+}
+
+# Guard width next to an onset: positive, and no wider than the t_skew
+# WINDOW where one is given. The default is not held to a short window.
+proc ed::strike::guard {text window} {
+    set guard [ed::util::value $text "ed::strike -guard"]
+    if {$guard <= 0} {
+        ed::util::fail "ed::strike: -guard '$text' is not positive"
+    }
+    if {![llength $window]} {
+        return $guard
+    }
+    lassign $window start stop
+    set range [expr {$stop - $start}]
+    if {$guard > $range * (1 + 1e-9)} {
+        ed::util::fail [format "ed::strike: -guard '%s' (%g ps) is wider than the t_skew range of %g ps" \
+            $text [expr {$guard * 1e12}] [expr {$range * 1e12}]]
+    }
+    return $guard
 }
 
 # Option words

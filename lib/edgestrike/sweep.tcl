@@ -8,6 +8,7 @@ namespace eval ed::sweep {
     variable finest       1.25e-12
     variable finestCharge 1e-15
     variable budget       {5 2e-12}
+    variable guard        5e-12
 
     # Curves of the sweep in progress and the points their tasks found
     variable curves [dict create]
@@ -58,9 +59,13 @@ proc ed::sweep::ok {point} {
 }
 
 # A new curve: one constrained pin, arc and data edge at one slew pair under
-# a hit {tau diff}, over sorted charges and t_skews
+# a hit {tau diff ?guard?}, over sorted charges and t_skews
 proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
+    variable guard
     sense $arc $edge
+    if {[dict exists $hit guard]} {
+        set guard [dict get $hit guard]
+    }
     set hit [ed::contour::checked_strike [dict merge {charge 0} $hit] {tau diff}]
     if {![llength $charges] || ![llength $tskews]} {
         ed::util::fail "a curve needs at least one charge and one t_skew"
@@ -86,8 +91,10 @@ proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
         charges    [lsort -real -unique $charges] \
         tskews     [lsort -real -unique $tskews] \
         points     [dict create] \
+        guard      $guard \
         bands      {} \
         onsets     {} \
+        guarded    {} \
         refined    [dict create tskew 0 charge 0 band 0]]
 }
 
@@ -219,73 +226,30 @@ proc ed::sweep::unstruck {context id tskews} {
 }
 
 # ----------------------------------------------------------------------------
-# Bands of upset and unbounded t_skew
+# Band edges
 # ----------------------------------------------------------------------------
 
-# Task body: bisect the edge between an ok point and a point that upsets or
-# cannot be bracketed to the resolution, with a count fixed before it starts.
-# Every point searched on the way joins the row.
-proc ed::sweep::edge {context id charge good bad} {
-    variable curves
-    variable found
-    variable resolution
-    set curve [dict get $curves $id]
-    set goodPoint [point $curve $charge $good]
+# The edge between an ok point at GOOD, whose value is VALUE, and a point at
+# BAD that upsets or cannot be bracketed, bisected to RESOLUTION with a count
+# fixed before it starts. PROBE is a command prefix called with a t_skew and
+# the value of the nearest ok point, which narrows its bracket; it returns a
+# point as ed::sweep::search does. The points searched are returned as a
+# list of t_skew and point.
+proc ed::sweep::bisect {probe good value bad resolution} {
     set count [ed::search::halvings [expr {min($good, $bad)}] [expr {max($good, $bad)}] $resolution]
+    set searched {}
     for {set step 0} {$step < $count} {incr step} {
         set middle [canonical [expr {($good + $bad) / 2.0}]]
-        set found($id,[key $charge],[key $middle]) [set middlePoint \
-            [search $context $curve $charge $middle [dict get $goodPoint value]]]
-        if {[ok $middlePoint]} {
+        set point [{*}$probe $middle $value]
+        lappend searched $middle $point
+        if {[ok $point]} {
             set good $middle
-            set goodPoint $middlePoint
+            set value [dict get $point value]
         } else {
             set bad $middle
         }
     }
-}
-
-# Pairs of neighbouring t_skews in a row where an ok point meets one that
-# upsets or is unbounded, as {good bad}
-proc ed::sweep::edges {curve charge} {
-    set edges {}
-    set tskews [dict get $curve tskews]
-    foreach left [lrange $tskews 0 end-1] right [lrange $tskews 1 end] {
-        set a [point $curve $charge $left]
-        set b [point $curve $charge $right]
-        if {[ok $a] && [dict get $b status] in {upset unbounded guard}} {
-            lappend edges [list $left $right]
-        } elseif {[ok $b] && [dict get $a status] in {upset unbounded guard}} {
-            lappend edges [list $right $left]
-        }
-    }
-    return $edges
-}
-
-# Bisect every band edge of every curve, add the t_skews found to the grid and
-# fill the other rows there
-proc ed::sweep::bands {context} {
-    variable curves
-    variable resolution
-    set before [dict map {id curve} $curves {llength [dict get $curve tskews]}]
-    dict for {id curve} $curves {
-        foreach charge [dict get $curve charges] {
-            foreach pair [edges $curve $charge] {
-                planned [ed::search::halvings [tcl::mathfunc::min {*}$pair] [tcl::mathfunc::max {*}$pair] $resolution] \
-                    [list ::ed::sweep::edge $context $id $charge {*}$pair]
-            }
-        }
-    }
-    ed::run::wait
-    collect
-    grow
-    fill $context
-    dict for {id curve} $curves {
-        count $id band [expr {[llength [dict get $curves $id tskews]] - [dict get $before $id]}]
-        dict set curves $id bands {}
-        dict set curves $id onsets {}
-    }
-    onsets $context
+    return $searched
 }
 
 # Every t_skew of any row joins the grid of its curve
@@ -298,108 +262,6 @@ proc ed::sweep::grow {} {
         }
         dict set curves $id tskews [lsort -real -unique [lmap tskew $tskews {expr {double($tskew)}}]]
     }
-}
-
-# Onsets and guard bands. In each row, a run of unbounded points between the
-# last ok point and an upset point is the guard band: its far end is bisected
-# with settled transients, and the onset is the end that does not upset.
-# Runs of upset or unbounded points are listed as bands with their ends.
-proc ed::sweep::onsets {context} {
-    variable curves
-    variable bands {}
-    dict for {id curve} $curves {
-        foreach charge [dict get $curve charges] {
-            foreach run [runs $curve $charge] {
-                planned 0 [list ::ed::sweep::onset $context $id $charge $run] 16
-            }
-        }
-    }
-    ed::run::wait
-    foreach band $bands {
-        lassign $band id entry
-        dict set curves $id bands [linsert [dict get $curves $id bands] end [dict get $entry band]]
-        if {[dict exists $entry onsets]} {
-            dict set curves $id onsets [concat [dict get $curves $id onsets] [dict get $entry onsets]]
-        }
-        foreach tskew [dict get $entry guard] {
-            dict set curves $id points [key [dict get $entry band charge]] [key $tskew] status guard
-        }
-    }
-}
-
-# Runs of neighbouring points that are not ok, with the ok or grid end beside
-# each, as {status {tskews} before after}
-proc ed::sweep::runs {curve charge} {
-    set runs {}
-    set tskews [dict get $curve tskews]
-    set current {}
-    set before ""
-    foreach tskew $tskews {
-        set status [dict get [point $curve $charge $tskew] status]
-        if {$status eq "guard"} {
-            set status unbounded
-        }
-        if {$status in {upset unbounded}} {
-            lappend current [list $tskew $status]
-            continue
-        }
-        if {[llength $current]} {
-            lappend runs [list $current $before $tskew]
-            set current {}
-        }
-        set before [expr {$status eq "ok" ? $tskew : ""}]
-    }
-    if {[llength $current]} {
-        lappend runs [list $current $before ""]
-    }
-    return $runs
-}
-
-# Task body: one run of a row. An unbounded stretch next to an ok point and
-# followed by upset points is a guard band; its edge with the upset points is
-# bisected by ed::contour::onset to the resolution.
-proc ed::sweep::onset {context id charge run} {
-    variable curves
-    variable bands
-    variable resolution
-    set curve [dict get $curves $id]
-    lassign $run members before after
-    set statuses [lmap member $members {lindex $member 1}]
-    set first [lindex $members 0 0]
-    set last [lindex $members end 0]
-    set entry [dict create guard {} band [dict merge [label $curve] [dict create \
-        charge $charge kind [expr {"upset" in $statuses ? "upset" : "unbounded"}] from $first to $last]]]
-
-    # The side of the run next to an ok point, and the order from it
-    foreach {side ordered} [list $after [lreverse $members] $before $members] {
-        if {$side eq ""} {
-            continue
-        }
-        set guard {}
-        set upset ""
-        foreach member $ordered {
-            lassign $member tskew status
-            if {$status eq "upset"} {
-                set upset $tskew
-                break
-            }
-            lappend guard $tskew
-        }
-        if {$upset eq ""} {
-            continue
-        }
-        set clear [expr {[llength $guard] ? [lindex $guard end] : $side}]
-        set new [sense [dict get $curve arc] [dict get $curve edge]]
-        set edge [ed::contour::onset $context [dict get $curve arc] $new \
-            [dict get $curve clock_slew] [dict get $curve data_slew] \
-            [dict create charge $charge tau [dict get $curve tau] diff [dict get $curve diff]] \
-            $clear $upset $resolution]
-        dict lappend entry onsets [dict merge [label $curve] [dict create \
-            charge $charge onset [dict get $edge clear] upset [dict get $edge upset] \
-            ok $side guard [expr {[llength $guard] ? [list [lindex $guard 0] [dict get $edge clear]] : {}}]]]
-        dict set entry guard [concat [dict get $entry guard] $guard]
-    }
-    lappend bands [list $id $entry]
 }
 
 # ----------------------------------------------------------------------------
@@ -738,10 +600,11 @@ proc ed::sweep::dips {curve} {
 # ----------------------------------------------------------------------------
 
 # Every curve of SPECS {arc edge clockSlew dataSlew diff} over the charges and
-# the t_skew grid under a hit {tau}: the grid searched, band edges bisected,
+# the t_skew grid under a hit {tau guard}: the grid searched, onsets and guard
+# bands found,
 # t_skew and charge intervals refined, the bands of the refined rows found
 # again, and the zones. Returns the curves.
-proc ed::sweep::run {context specs charges tskews hit} {
+proc ed::sweep::run {context specs charges tskews hit {seed {}}} {
     variable curves
     set curves [dict create]
     set id 0
@@ -750,17 +613,60 @@ proc ed::sweep::run {context specs charges tskews hit} {
         dict set curves [incr id] [curve $context $arc $edge $clockSlew $dataSlew \
             [dict merge $hit [list diff $diff]] $charges $tskews]
     }
+    sow $seed
     try {
         fill $context
-        bands $context
+        guards $context
         refine_tskew $context
         refine_charge $context
-        bands $context
+        guards $context
         zones $context
     } finally {
         ed::run::shutdown
     }
     return [dict values $curves]
+}
+
+# Guard width of a strike; a strike made before -guard existed takes the default
+proc ed::sweep::strike_guard {strike} {
+    variable guard
+    expr {[dict exists $strike guard] ? [dict get $strike guard] : $guard}
+}
+
+# Points searched before, such as those of the worst_q sweep of the same
+# entry, join the curve they belong to where their charge is one of its rows
+# and their t_skew lies inside its range. A point marked guard there takes
+# back what its search found, because this sweep finds its own bands.
+proc ed::sweep::sow {seed} {
+    variable curves
+    set sown 0
+    foreach point $seed {
+        if {[dict exists $point was]} {
+            set point [dict remove [dict replace $point status [dict get $point was] \
+                value [dict get $point was_value]] was was_value]
+        }
+        dict for {id curve} $curves {
+            if {[dict get $point diff] ne [dict get $curve diff] || ![ed::worst::matches $point $curve]} {
+                continue
+            }
+            set tskews [dict get $curve tskews]
+            set tskew [dict get $point tskew]
+            if {$tskew < [lindex $tskews 0] - 1e-18 || $tskew > [lindex $tskews end] + 1e-18} {
+                continue
+            }
+            foreach charge [dict get $curve charges] {
+                if {[ed::lut::same $charge [dict get $point charge]]} {
+                    dict set curves $id points [key $charge] [key $tskew] [dict merge $point [label $curve] \
+                        [dict create charge $charge]]
+                    incr sown
+                }
+            }
+        }
+    }
+    if {$sown} {
+        grow
+    }
+    return $sown
 }
 
 # Points of a curve as a flat list, charge then t_skew
@@ -785,7 +691,7 @@ proc ed::sweep {name args} {
     set strike [ed::util::state strike]
     set options [ed::util::options $args [dict create \
         slews {{500p 500p}} arcs {setup hold} edges {rise fall} pushout 0.1 start clocked jobs 0 \
-        run ed::sweep] ed::sweep]
+        run ed::sweep seed {}] ed::sweep]
     set context [ed::contour::start $name -pushout [dict get $options pushout] -start [dict get $options start] \
         -jobs [dict get $options jobs] -run [dict get $options run]]
     set specs {}
@@ -806,7 +712,7 @@ proc ed::sweep {name args} {
     }
     ed::progress::around "ed::sweep [dict get $context cell short]" {
         set curves [ed::sweep::run $context $specs [dict get $strike q] [dict get $strike points] \
-            [dict create tau [dict get $strike tau]]]
+            [dict create tau [dict get $strike tau] guard [ed::sweep::strike_guard $strike]] [dict get $options seed]]
     }
 
     # Session state for the table and the report

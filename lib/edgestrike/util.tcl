@@ -226,6 +226,7 @@ namespace eval ed::util {
         strike  ed::strike
         results ed::contour
         setu    ed::sweep
+        worst   ed::worst::sweep
         sweep   ed::sweep_device
         fits    ed::fit
         cnode   ed::node_capacitance

@@ -1,0 +1,92 @@
+/* Made by edgestrike from its own ngspice runs. */
+/* Run: make lib (flows/ci_sample.tcl), written variant of edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib */
+/* Netlist: extracted (sky130_fd_sc_hd__dfxtp_1.spice) */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
+/* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
+/* method hash 3b33ad04d2e6dad6f8afc0a09cf01dbb3da611b0c552f72fa15b4728becb70fb (deck templates, search, criterion, worst and writer code) */
+/* worst_q=10f: each setup and hold entry is the greatest value over both diffusions and every ok t_skew of the strike's range under a 10 fC hit, outside every upset and guard band, its guard edges included, and never less than the value without a hit. Where the greatest lies at a point that is no guard edge, the two intervals beside it are searched for the local maximum down to 1.25 ps. A search that fails at both ends of its bracket is repeated with its passing end at 1.95 ns. Delay, transition, pulse width, capacitance, energy and leakage are measured with no hit. */
+/* Left out: sky130_fd_sc_hd__dfxtp_1, its class Q rising_edge rise_transition misses the 10% bound at 14.6%; see classes_tt_025C_1v80_worst_q=10f_rcx.txt, and its worst_q bench misses at worst_q:dfxtp_1/D/setup/rise/rcx@91.67/666.67; worst_q:dfxtp_1/D/setup/rise/rcx@91.67/91.67; worst_q:dfxtp_1/D/hold/rise/rcx@91.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@91.67/91.67; worst_q:dfxtp_1/D/setup/rise/rcx@91.67/336.67; worst_q:dfxtp_1/D/hold/rise/rcx@336.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@336.67/91.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/91.67; worst_q:dfxtp_1/D/hold/rise/rcx@666.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@666.67/91.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/336.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/666.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/1166.67; worst_q:dfxtp_1/D/hold/rise/rcx@1166.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@1166.67/91.67; worst_q:dfxtp_1/D/setup/rise/rcx@1166.67/666.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/91.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/336.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/666.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/1166.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/91.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/336.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/666.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/1166.67 */
+library ("edgestrike_tt_025C_1v80_worst_q=10f_rcx") {
+    define(driver_model, library, string);
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.8;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+        tree_type : "balanced_tree";
+    }
+    default_operating_conditions : "tt_025C_1v80";
+    voltage_map ("VSS", 0.0);
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("LOWLVPWR", 1.8);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPWRIN", 1.8);
+    driver_model : "ramp";
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666670", \
+            "0.0000000000, 0.0192088180, 0.0384176350", \
+            "0.0000000000, 0.0442774400, 0.0885548810", \
+            "0.0000000000, 0.1020620700, 0.2041241500", \
+            "0.0000000000, 0.2352590100, 0.4705180100", \
+            "0.0000000000, 0.4166666700, 0.8333333300", \
+            "0.0000000000, 0.5422856800, 1.0845714000", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7_7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_5_5") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5");
+        index_2("1, 2, 3, 4, 5");
+    }
+    lu_table_template ("width_4") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4");
+    }
+}

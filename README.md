@@ -11,7 +11,7 @@ make lib
 make test
 ```
 
-`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`, and `flows/ci_sample.tcl`, the hit sweep of extracted dfxtp_1 that writes the SETU table `out/setu/dfxtp_1_tt_025C_1v80_rcx.csv`, its report `out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt` and a picture under `out/pictures/` (section 3.1). `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
+`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`, and `flows/ci_sample.tcl`, the hit sweep of extracted dfxtp_1 that writes the SETU table `out/setu/dfxtp_1_tt_025C_1v80_rcx.csv`, its report `out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt` and a picture under `out/pictures/` (section 3.1), and then the centre entry of the worst_q=10f variant, which it holds to the committed variant of `make worst-q`, and the written variant with its derate files (section 3.3). Before it simulates, `make lib` runs `make method`, which refuses a committed worst_q file whose method hash differs from the sources. `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
 
 The tools listed below must be present.
 
@@ -26,7 +26,7 @@ The tools listed below must be present.
 | signoff | as installed on the machine | the project's sign-off, which also drives OpenSTA and Yosys |
 | PDK | sky130A | `$PDK_ROOT`, default `/opt/pdk` in the Makefile and in the package |
 
-Every target that runs a tool (`lib`, `test`, `bench` and each `signoff-*`) first runs `make tools`, which checks each tool of the table above, the C SHA-256 of tcllib and the files of sky130A under `PDK_ROOT`. It stops before any simulation with one line for each that is missing, naming the package or step that supplies it (for example `make tools: missing gnuplot (apt package gnuplot-nox, for the pictures of the hit sweeps)`). The flows check the programs they call again on entry, so that a flow run by hand also stops before its first simulation, and the package says once when it hashes cache keys without the C SHA-256.
+Every target that runs a tool (`lib`, `test`, `bench`, `resize` and each `signoff-*`) first runs `make tools`, which checks each tool of the table above, the C SHA-256 of tcllib and the files of sky130A under `PDK_ROOT`. It stops before any simulation with one line for each that is missing, naming the package or step that supplies it (for example `make tools: missing gnuplot (apt package gnuplot-nox, for the pictures of the hit sweeps)`). The flows check the programs they call again on entry, so that a flow run by hand also stops before its first simulation, and the package says once when it hashes cache keys without the C SHA-256.
 
 `signoff` is the project's sign-off. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`.
 
@@ -36,40 +36,46 @@ The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool 
 |---|---|
 | `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
 | `test` | `tclsh tests/all.tcl` |
-| `signoff` | `signoff-plain`, `signoff-rcx`, `signoff-hit` and `signoff-device`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml`, `signoff/edgestrike_hit.toml` or `signoff/edgestrike_device.toml` (section 5) |
+| `signoff` | `signoff-plain`, `signoff-rcx`, `signoff-hit`, `signoff-worst-q` and `signoff-device`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml`, `signoff/edgestrike_hit.toml`, `signoff/edgestrike_worst_q.toml` or `signoff/edgestrike_device.toml` (section 5) |
 | `bench` | `bin/edgestrike flows/bench.tcl -jobs '$(BENCH_JOBS)'` |
-| `tools` | `bin/tools`, which checks every tool of the table and the kit, run first by `lib`, `test`, `bench` and each `signoff-*` target |
-| `samples` | copies both written libraries, both class reports, the hit study report and the SETU report to `samples/`, and both measurement libraries to `samples/measure/` |
+| `resize` | `bin/edgestrike flows/resize.tcl -jobs $(JOBS)`, the sizing study of section 3.4, outside CI, then copies its report to `samples/` |
+| `tools` | `bin/tools`, which checks every tool of the table and the kit, run first by `lib`, `test`, `bench`, `resize` and each `signoff-*` target |
+| `worst-q` | `bin/edgestrike flows/worst_q.tcl -jobs $(JOBS)`, the full worst_q measurement variant of section 3.3, outside CI, which copies the variant, its derate files and its report to `samples/` |
+| `worst-q-bench` | `bin/edgestrike flows/worst_bench.tcl -points all -jobs $(JOBS)`, the worst_q bench at the unseen point of every grid cell, outside CI |
+| `method` | `bin/edgestrike flows/method.tcl` on the files of `make worst-q`, which fails when one records another method hash than the sources give; run first by `lib` |
+| `samples` | copies the three written libraries, the three class reports, the hit study report, the SETU report and the report of the worst_q centre entry to `samples/`, and the two no-hit measurement libraries to `samples/measure/` |
 | `clean` | removes `out/` and `build/` |
 
 Every flow run by `bin/edgestrike`, and `ed::contour` and `ed::sweep` when typed, print a progress line on standard error at most once every 5% of the transients planned and once at the end, of the form `flows/nohit.tcl 35%: searches S of S, transients T of T, model loads L, cache answers C, W s`. A search whose count is known only when it ends, such as a pulse width search whose floor already passes, is planned at its greatest count and then counted as what it spent, so the last line gives every count equal to its plan.
 
 ## 2. Commands
 
-The commands are typed at the prompt of `bin/edgestrike` started without a script, or in a plain `tclsh` started in the root of the clone after `lappend auto_path lib` and `package require edgestrike`, or placed in a script run by `bin/edgestrike`. When `PDK_ROOT` is unset the package sets it to `/opt/pdk`, as the Makefile does, for itself and for the programs it starts. Each command reads and extends the session state left by the ones before it, and a command that finds a part of that state missing names the command that makes it (for example `no cells loaded; run ed::cell first`). The commands of this release are listed below.
+The commands are typed at the prompt of `bin/edgestrike` started without a script, or in a plain `tclsh` started in the root of the clone after `lappend auto_path lib` and `package require edgestrike`, or placed in a script run by `bin/edgestrike`. When `PDK_ROOT` is unset the package sets it to `/opt/pdk`, as the Makefile does, for itself and for the programs it starts. Each command reads and extends the session state left by the ones before it, and a command that finds a part of that state missing names the command that makes it (for example `no cells loaded; run ed::cell first`). Typed at the prompt of `bin/edgestrike`, `ed::kit`, `ed::cell`, `ed::strike` and `ed::resize` print a one-line summary of the state they return (for example `sky130_fd_sc_hd__dfxtp_1 plain, 24 devices, struck node a_466_413# (master_storage)`), where the whole dict ran to over 10,000 characters. A script gets the whole dict, and `ed::util::state kit`, `cells`, `strike` or `worst` returns the session state at any time. The commands of this release are listed below.
 
 | Command | Purpose | Output |
 |---|---|---|
 | `ed::kit sky130A -lib combined -corner tt -temp 25 -vdd auto` | Selects the kit, model section, corner and supply. `-vdd auto` needs exactly one shipped header at that corner and temperature. | kit state |
 | `ed::cell dfxtp_1 -node auto` | Loads a cell subcircuit and picks the struck node. `-kind extracted -netlist PATH` loads an extraction and checks its roles and device counts against the plain netlist. | cell state |
 | `ed::nodes dfxtp_1` | Lists the internal nets of a loaded cell with their roles. | list |
-| `ed::strike -shape freeman -tau 90p -q {0 5f 10f 20f} -tskew {-200p 400p 10p} -diff n` | Defines the hit (shape, tau, charges, t_skew sweep and struck diffusion). | strike state |
+| `ed::strike -shape freeman -tau 90p -q {0 5f 10f 20f} -tskew {-200p 400p 10p} -diff n -guard 5p` | Defines the hit (shape, tau, charges, t_skew sweep, struck diffusion and the guard width G next to an onset, 5 ps by default; a G that is not positive or is wider than the t_skew range is refused). | strike state |
 | `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with each grid refined where its midpoints need it. `-start clocked` (the default), `inline` or `op` chooses how each constraint transient starts (section 3). | result set, report |
 | `ed::contour::start dfxtp_1` | Checks the options of `ed::contour` and returns a context for single searches. | context |
 | `ed::contour::struck_search CONTEXT setup 0 10p 10p {charge 10f tau 90p tskew 250p diff n}` | One setup or hold search under a hit on the struck node, with its status (`ok`, `upset`, `unbounded`, `unconstrained`, `inverted`), the value where ok, the struck and no-hit references and their ratio. | dict |
-| `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to 0.5 ps in a fixed count of transients. | dict |
+| `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p 0.01p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to the resolution given (0.5 ps by default, 0.01 ps in the sweeps) in a fixed count of transients. | dict |
 | `ed::contour::interdependent CONTEXT 0 500p 10p {0 10p 20p 50p 100p} ?STRIKE?` | The interdependent contour: S0, H0 and the least hold at each setup S0 + d of the data pulse that captures the given value. | dict |
-| `ed::sweep dfxtp_1 -slews {{500p 500p}}` | Setup and hold of both data edges under the session strike, on each of its diffusions, over its charges and t_skew grid, with band edges, onsets, refinement and zones (section 3.1). | SETU state, curves |
+| `ed::sweep dfxtp_1 -slews {{500p 500p}}` | Setup and hold of both data edges under the session strike, on each of its diffusions, over its charges and t_skew grid, with onsets, guard bands, refinement and zones (section 3.1). `-seed POINTS` takes in points searched before, such as those of `ed::worst::sweep`, where they belong to a curve and row. | SETU state, curves |
+| `ed::worst::sweep dfxtp_1 -charge 10f` | Sweeps every entry of the constraint grid at one charge of the session strike over its whole t_skew range, with onsets, guard bands and the local maximum of each entry, and adds a slew line where a midpoint needs it (section 3.3). `-slews {{500p 500p}}` sweeps the given pairs alone. | worst state |
 | `ed::write_lut out/setu` | Writes the SETU table of each swept cell as CSV, named from the kit state with `_rcx` for the extracted netlist. | CSV per cell |
 | `ed::lut::value POINTS SELECTOR Q TSKEW` | Bilinear interpolation of a table read back by `ed::lut::read`, refused in a grid cell with a corner that has no value. | seconds |
 | `ed::sweep_device nfet_01v8 -from-cell dfxtp_1 -inst master_pd` | DC sweep of a restoring path of the struck node with its netlist lines, over the gate of its data device and the node voltage (section 3.2). | I-V table |
 | `ed::fit shichman -vds linear` | Shichman-Hodges fit of the last sweep in the linear region; `ed::fit::check FIT VDS` compares it with the path inside the full cell. | k, Vth, points, residual |
 | `ed::node_capacitance dfxtp_1` | C_node of the struck node by charge; `ed::node_capacitance::check` adds the ac susceptance at 1 GHz. | farads |
 | `ed::predict dfxtp_1 -tskew 50p -q 10f` | Forward Euler of the KCL model of the struck node up to the clock edge, on the diffusion and with the tau of the session strike unless `-diff` or `-tau` is given. A restoring path without a fit is first swept and fitted with the defaults of `ed::sweep_device` and `ed::fit`, and a cell without C_node has it measured, each said in one line. `ed::predict::simulated` runs the same hit in ngspice. | node voltage, excursion |
-| `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. | `.lib` |
+| `ed::write_liberty out/lib -variant nohit -leave {dfxtp_1 REASON}` | Writes a Liberty library named from the kit state, with `_rcx` for the extracted netlist. A cell given with `-leave` has no cell group, and the header names it with its reason. `-variant worst_q=10f` writes the constraint tables under a hit from the worst state (section 3.3). | `.lib` |
 | `ed::classes::reference CONFIG LIBDIR tt JOBS` | Runs signoff's reference check on an unfiltered library through the netlist's own configuration and returns its `models/reference.tt.csv`. | CSV path |
 | `ed::classes::judge CLASSES HELD BOUND` | Judges the class medians of the CSV (`ed::classes::measure [ed::classes::read CSV]`) against the bound, for every class that the library holds. | written or left out per cell |
 | `ed::extract::run dfxtp_1` | Runs `magic/extract.tcl` on the kit layout and checks the netlist it writes. | netlist path |
+| `ed::resize dfxtp_1 -scale {M1 1.32}` | Multiplies the W of every device of each role or alias (M1 to M4, `master_pd`, `master_pu`) by its factor, with `ad` and `as` by the factor and `pd` and `ps` by 2(f-1)W more, because the kit's models count the gate edge in the perimeter. A W or L outside every bin of the device's model in the kit's model cards is refused with the device, model and limit named. The copy gets a new subcircuit name (`sky130_fd_sc_hd__dfxtp_1_M1x1p32`) and loads with `ed::cell` under it, with the role table of the original. | `out/netlists/NAME.spice` |
 
 Short names (`dfxtp_1`) and full names (`sky130_fd_sc_hd__dfxtp_1`) are both accepted. Times, capacitances and charges take SPICE suffixes (f, p, n, u, m, k, meg), and a number without one is read in SI units (seconds, farads or coulombs). Each quantity has the physical range listed below, and a value outside it stops with the option, its SI reading, the range and the hint that a bare number is SI, so `-slew {0.01 0.5}` stops at 0.01 s instead of running at 10 ms. An unknown kit, corner, cell, net, shape or option is an error that names the bad word and the accepted ones. A kit that is not installed (`nokit`) fails in `ed::kit` before any simulation.
 
@@ -87,7 +93,7 @@ The ranges of the quantities are listed below.
 | Setup margin | `ed::contour::interdependent` | 0 to 10 ns |
 | Onset resolution | `ed::contour::onset` | 0.01 ps to 10 ns |
 
-`ed::resize`, the `worst_q=Q` variant of `ed::write_liberty` and the hit contours that the specification gives `ed::contour` are not built yet. Each stops with an error naming its row of `signoff/pending` (`scope:cmd:resize`, `scope:liberty:worst_q` and `scope:cmd:contour_hit`, the last raised by `ed::write_lut` after `ed::contour` alone), and the SETU table is made by `ed::sweep`. The other five cells stand there as well.
+The hit contours that the specification gives `ed::contour` are not built yet. `ed::write_lut` and `ed::write_liberty -variant worst_q=Q` after `ed::contour` alone stop with an error naming the row `scope:cmd:contour_hit` of `signoff/pending`. The SETU table is made by `ed::sweep`, and the worst_q variant by `ed::worst::sweep`. The other five cells stand there as well.
 
 ## 3. Method in brief
 
@@ -128,24 +134,24 @@ The load on Q and the settling time of the reference were measured against the k
 
 ### 3.1 Hit sweep and SETU table
 
-`ed::sweep` searches setup and hold of both data edges at each (charge, t_skew, diffusion) point of the session strike, against the reference taken with the same hit and the data settled, and records the hit's own delay push-out (that reference over the no-hit one) beside each point. A point whose settled reference does not capture the new value is `upset`, and a search whose bracket ends both fail or both pass is `unbounded` or `unconstrained`. None of these carries a value, and no value is invented for them. Along a row of t_skew the nearest known value narrows the bracket to plus or minus 40 ps, which is widened to the full bracket when it does not bracket. The points of one curve (cell, pin, arc, data edge, slews, load and diffusion) always form a full grid in t_skew and charge, so every row is searched at every t_skew that any row gains.
+`ed::sweep` searches setup and hold of both data edges at each (charge, t_skew, diffusion) point of the session strike, against the reference taken with the same hit and the data settled, and records the hit's own delay push-out (that reference over the no-hit one) beside each point. A point whose settled reference does not capture the new value is `upset`, and a search whose bracket ends both fail or both pass is `unbounded` or `unconstrained`. Under a hit, setup and hold can lie past the full bracket, so a search whose ends both fail is repeated once with its late end at 1.95 ns, just short of the 2 ns at which the data is settled, and only a point that still fails there is `unbounded`. None of these carries a value, and no value is invented for them. Along a row of t_skew the nearest known value narrows the bracket to plus or minus 40 ps, which is widened to the full bracket when it does not bracket. The points of one curve (cell, pin, arc, data edge, slews, load and diffusion) always form a full grid in t_skew and charge, so every row is searched at every t_skew that any row gains.
 
 The sweep then applies the rules listed below, in this order.
 
 | Step | Rule | Floor |
 |---|---|---|
-| Band edges | every edge between an `ok` point and an `upset` or `unbounded` one is bisected with full searches | 0.5 ps |
-| Onset and guard band | unbounded points between the last `ok` point and an upset band form the guard band (status `guard`), and the edge of the upset band is bisected with settled transients; the onset is its end that does not upset | 0.5 ps |
+| Onsets | every edge between a point that upsets and one that does not is bisected with settled transients, 10 halvings of the 10 ps step; the onset is its end that does not upset | 0.01 ps |
+| Guard bands | the point G from each onset on its clear side is searched and joins the grid as the guard edge; where it is not `ok`, the edge between it and the first `ok` point outward is bisected by searches and G is measured from there; the t_skew between the onset and its guard edge, or between two facing onsets closer than 2G, is a guard band, and its points take the status `guard` | 0.01 ps |
 | t_skew refinement | the midpoint of each interval with two `ok` ends is searched directly, and the interval is split while it misses the straight line by more than 5% or 2 ps in any row | 1.25 ps |
 | Charge refinement | the same rule across neighbouring charges, at every t_skew with two `ok` ends | 1 fC |
-| Band edges again | for the rows that charge refinement added | 0.5 ps |
+| Onsets and guard bands again | for the rows that charge refinement added; an onset already found inside a bracket is kept | 0.01 ps |
 | Zones | t1 and t2 per curve from one transient without a hit, with the data at its no-hit setup or hold | |
 
 t1 is t_clock - t_data + tau/2 and t2 is t_clock - t_gate + tau/2, where t_data and t_gate are the times at which the data node of the input stage (between M1 and M2 of the role table) and the first of the clocked gates (of M2 and M3) have moved 10% of the supply away from their rail, taken with `meas` in the deck. A hit peaks tau/2 after it starts, so zone 3 holds the points whose peak falls after the gates move (t_skew at most t2), zone 2 those whose peak falls after the data node moves (up to t1) and zone 1 the rest. A dip is the least local minimum of setup in zone 2 of a row. The report says so where no dip or onset is found.
 
 The table is proven at unseen points, a third of the way into intervals in both t_skew and charge, where no search of the sweep has run. In each curve and interval of charge they lie in the first and in the middle t_skew interval whose four corners hold values, a choice that reads only the grid and its statuses. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. Near the onset of upset, setup and hold grow without bound as the charge rises, so a straight line between rows 1.25 fC apart can miss by several times the bound. A row of charge whose interval misses is therefore left out of the table with every row above it, the smaller table is judged again at its own unseen points, and each curve that lost rows stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx` with the point that missed. The floors and the bound are never changed to keep a row.
 
-The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
+The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC. Its 10 fC rows inside the window are the points of the worst_q centre sweep over the whole range (section 3.3), which `ed::sweep -seed` takes in, so the two are one sweep, and the sample's own onsets, guard bands and refinement then act on both rows. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
 
 `signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at its unseen points with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
 
@@ -166,28 +172,90 @@ The figures of extracted dfxtp_1 at tt are listed below (run `make signoff-devic
 
 C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. These transients hold the data and keep the clock low from the operating point, where the master follows the data and its keeper is off, so the clocked start of section 3 leaves them unchanged. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
 
+### 3.3 worst_q variant
+
+`ed::write_liberty out/lib -variant worst_q=10f` writes the constraint tables of a cell under a hit of one charge. `ed::worst::sweep` sweeps every entry of the constraint grid on both diffusions, for setup and hold of both data edges, over the strike's whole t_skew range of -200 to 400 ps at its 10 ps step, with the onsets and guard bands of section 3.1 and no t_skew refinement. Each entry is the greatest value over both diffusions and every `ok` t_skew outside every upset and guard band, the guard edges included. Where that greatest value lies at a point that is no guard edge, the two intervals beside it are searched for the local maximum down to 1.25 ps, two searches a halving. An entry never falls below the value without a hit at the same slews, because a cycle without a hit must be timed as well, and that value is searched once at each entry with a zero charge. An entry with no `ok` point at the charge, or with an `unbounded` point outside every guard band, leaves the cell out of the written variant.
+
+The grid starts as the kit's 3x3 (10, 500 and 1500 ps on both axes). The direct worst at the midpoint of each kit interval, along each axis at every value of the other, is compared with the straight line between its two entries, and an interval gains a line at its midpoint where any check and data edge misses by more than 5% or 2 ps. The lines are added once, so the grid is at most 5x5, and a new entry where two new lines cross is swept as well. The midpoints that decide the lines are never the points that prove the grid.
+
+The header gives the rule, the t_skew range, G, the slew grid with the kit's axes, the greatest delay push-out of the hit, the method hash, and one line an entry with its value, the greatest value under the hit with its t_skew and diffusion, the value without a hit, and for each diffusion its greatest value with its t_skew and its window of upset, guard and any unbounded bands.
+
+`make worst-q` (`flows/worst_q.tcl`) builds the full measurement variant of extracted dfxtp_1 at 10 fC outside CI and copies it, with its two derate files and its report `samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt`, to `samples/`. Every one of these files records the hash of the method that made it (the deck templates and the search, criterion, worst and writer code, listed in `lib/edgestrike/method.tcl`), and `make lib` first runs `make method`, which refuses any of them whose hash differs from the sources, so a method change cannot leave a stale library passing. CI does not rebuild the full variant. The CI sample rebuilds its centre entry (0.5 ns clock and data slew) on all eight curves by the same rule, writes its short report `out/reports/worst_q_centre_tt_025C_1v80_worst_q=10f_rcx.txt`, which signoff's rebuilt check holds to the committed one, and stops unless its entry lines equal those of the committed variant.
+
+The variant is written twice, as the no-hit libraries are. The measurement variant under `build/measure/lib/` is the committed one and holds every cell. The written variant under `out/lib/` is the measurement variant less the cells left out, made by `ed::liberty::select`: a cell whose no-hit delay classes miss the kit (section 5.1), that has an `unbounded` band outside its guard bands, or that misses the worst_q bench at a point listed in `signoff/pending`. Such a cell is named in the header and in a row `edgestrike_worst_q-written:liberty:CELL/tt/present` of `signoff/pending`. Its cell group in the written variant, where it has one, equals that of the measurement variant.
+
+The variant keeps the no-hit delay and transition tables. The late delay under the hit goes into two OpenSTA derate files, written by `make worst-q` for every cell of the measurement variant and copied to `out/lib/` by CI. Each holds one `set_timing_derate -late -cell_delay` factor per cell, the greatest struck delay over table delay at any swept slew pair and any t_skew outside the upset and guard bands, raised by 1e-5 and rounded up to four places. OpenSTA 3.1 picks a cell derate by the input edge of the arc, so both Q edges take the greater of their two factors. A factor holds only for the library it was taken against (design review, T4), so `edgestrike_tt_025C_1v80_worst_q=10f_late.tcl` is declared for the variant and `..._late_kit.tcl` for the kit's own library of the corner, and each stops when the cell it names is not loaded. `flows/hit_timing.tcl` times a path through dfxtp_1 on each library with and without its file.
+
+The figures of the full variant of extracted dfxtp_1 at 10 fC are listed below (run `make worst-q`, report `samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt`).
+
+| Figure | Value |
+|---|---|
+| Slew grid | 5x5, clock and data slews of 10, 255, 500, 1000 and 1500 ps: 14 of the 48 classes at the 12 midpoints missed the straight line (ratios 1.2 to 11.7), in both kit intervals of both axes |
+| Entries set by the hit | 100 of 100; no entry falls back to its no-hit value |
+| Greatest entry | hold rise at 1500/1500 ps, 1447.58 ps at t_skew -139.443 ps on the n diffusion, -99.37 ps without a hit |
+| Onsets | 140, each with a guard band of exactly 5 ps on its clear side, 10 of them cut short by an end of the range; every entry takes its worst at a guard edge |
+| Unbounded points | none, with the late end of a failing search moved to 1.95 ns |
+| Greatest delay push-out of the hit | 1.615 (hold rise at 1000/255 ps, t_skew -120.811 ps, n diffusion) |
+| Derate factor against the variant | 1.6409 (Q fall, struck 765.95 ps over 466.79 ps; Q rise 1.4136) |
+| Derate factor against the kit | 1.6982 (Q fall, struck 462.69 ps over 272.47 ps; Q rise 1.4305) |
+| Late arrival at Q of the `flows/hit_timing.tcl` path, measurement variant | 0.2945 ns, 0.4832 ns derated |
+| Late arrival at Q of the same path, kit library | 0.2787 ns, 0.4733 ns derated |
+
+dfxtp_1 is left out of the written variant, which holds no cell, for its Q rise_transition class (14.6% against 10%) and for the misses of the worst_q bench below.
+
+The worst_q bench (`flows/worst_bench.tcl`, a `[[bench]]` of `signoff/edgestrike_worst_q.toml`) reads the committed measurement variant with the project's Liberty reader and compares each constraint with a fresh direct worst by the variant's own rule (`ed::worst::sweep -slews`, from an empty cache of its own on signoff's header and netlist) at unseen points, one third into both axes of a cell of the final grid. In CI it takes the cell that holds 250/1000 ps, whose unseen point is 91.67/666.67 ps; `make worst-q-bench` takes every one of the 16 cells outside CI. It prints a line a class and the figure `worst_ratio`, the greatest |Liberty - direct| / max(5% of |direct|, 2 ps) over the classes that stand on no row of `signoff/pending`. A class that misses stands on a row `worst_q:dfxtp_1/D/TYPE/EDGE/rcx@CLOCK/DATA` with its ratio, which leaves the cell out of the written variant. The bench fails when the misses at its own points differ from their rows, or when a derated delay lies below the direct struck delay.
+
+The bench at the unseen points is listed below (runs `make signoff-worst-q`, two jobs, and `make worst-q-bench`, six jobs, each from an empty cache of its own). The ratio is |Liberty - direct| over max(5% of |direct|, 2 ps).
+
+| Points | Classes | Within the bound | Misses | Greatest ratio |
+|---|---|---|---|---|
+| 91.67/666.67 ps (CI) | 4 | 3 (ratios 0.03 to 0.19) | setup rise, 405.19 ps against 373.68 ps direct | 1.686 |
+| every cell of the 5x5 grid (16 points) | 64 | 48 (median ratio 0.22) | 16, twelve with the table above the direct worst | 7.779 (hold rise at 1166.67/91.67 ps) |
+
+The four misses with the table below the direct worst are setup fall at a clock slew of 666.67 ps, by up to 260 ps (1155.73 against 1415.67 ps at a data slew of 1166.67 ps). The onset of that class on the n diffusion moves from -9.8 ps at a 500 ps clock slew to -126.3 ps at 1000 ps, and the worst next to it does not follow a straight line between the two, which the one line allowed in each kit interval cannot mend (design review, W3). At the same clock slew the struck Q fall delay exceeds both derated delays at every data slew, by up to 22.2% (design review, W7). Every miss stands in `signoff/pending` by its point with its ratio, as `worst_q:dfxtp_1/D/...` for a constraint and `worst_q:dfxtp_1/Q/...` for a derated delay, and no bound, grid or entry was changed. CI judges the rows of its own point; the run outside CI judges the others.
+
+`flows/onset_probe.tcl` bisects an onset of the centre entry to 0.01 ps with settled transients and searches the class at set distances from it, outside CI. Setup fall on the n diffusion is 919.4 ps 5 ps from the onset, 1054.9 ps at 1 ps, 1150.4 ps at 0.3 ps, 1262.9 ps at 0.1 ps and 1416.3 ps at 0.02 ps, and the search cannot bracket at the onset itself (run `flows/onset_probe.tcl` with its default cases, 18 searches). This rise is why the t_skew within G of an onset carries no value (design review, W5).
+
+### 3.4 Sizing study
+
+`make resize` runs `flows/resize.tcl`, the study of Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets (section IV.B, Table 2) repeated on extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q). Each sizing is an `ed::resize` copy of the extracted netlist, whose parasitic capacitances are kept as extracted. The reference and each copy are swept with `ed::sweep` under a hit of 5 and 10 fC over t_skew -30 to 40 ps, refined as the CI sample, on the diffusion that the sized path restores (n for M1 and M2, p for M3 and M4). The worst setup and hold over t_skew are taken with the reduction of the worst_q variant (`ed::worst::entry`), with their t_skew and onset. The no-hit setup, hold and clock-to-Q delay, the gate area (the sum of W times L) and the supply energy of one clock cycle with D toggling are given too, each before and after, with the change in percent. The report is copied to `samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt`, and the picture of worst setup against charge for each sizing is `out/pictures/resize_dfxtp_1_tt_025C_1v80_rcx.png`.
+
+The changes against the reference are listed below (run `make resize`, committed report). The worst setup is the greater of both data edges.
+
+| Sizing | Diffusion | Worst setup, 5 fC | Worst setup, 10 fC | Gate area | Energy of a cycle |
+|---|---|---|---|---|---|
+| M1 1.32 | n | -17.6% | -59.7% | +1.1% | +0.2% |
+| M1 1.16, M2 1.16 | n | -14.3% | -59.7% | +1.1% | +0.5% |
+| M2 1.32 | n | -6.9% | -56.8% | +1.1% | +0.9% |
+| M4 1.32 | p | -16.5% | -7.2% | +1.1% | +0.2% |
+| M4 1.16, M3 1.16 | p | -7.9% | +2.4% | +1.0% | +0.6% |
+| M3 1.32 | p | refused: W 0.4752 um of X20 is above wmax 0.42 um of special_nfet_01v8 at L 0.15 um | | | |
+
+At 5 fC the order is that of the source study: M1 alone helps most and M1 with M2 a little less. Two results differ from it and are reported as measured. M2 alone is not without effect: it cuts the worst setup at 5 fC by 6.9%. At 10 fC every n sizing cuts the worst setup by 57 to 60%, because the reference's worst there is setup fall 1265.87 ps at t_skew -9.69 ps, next to an onset of upset, and each sizing moves that onset out of the window, so its worst falls to 509.95 ps (M1 1.32) far from any onset; the 10 fC column measures where the onset lies, not how fast the node is restored. The area grows by about 1.1% against 6% in the source study, because the sized devices are 0.42 um wide in a cell of 1.87 um2 of gate area, and the supply energy of a cycle by 0.2 to 0.9% against about 3%. The no-hit setup fall shortens by 19.9% with M1 1.32 and the no-hit setup rise by 22.6% with M4 1.32, with the hold of the same data edges growing by 26.5% and 31.1% of their size.
+
 ## 4. Outputs
 
 Generated files are placed under `out/` and `build/`, which git ignores. The locations are listed below.
 
 | Path | Contents |
 |---|---|
-| `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`), holding only cells whose classes all pass |
-| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._rcx.txt`) a library, the hit study report, the SETU report and the bench report |
+| `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`, `..._worst_q=10f_rcx.lib`), holding only cells whose classes all pass, and the two late derate files of the worst_q variant (`..._worst_q=10f_late.tcl`, `..._late_kit.tcl`) |
+| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._nohit_rcx.txt`, `..._worst_q=10f_rcx.txt`) a library, the hit study report, the SETU report, the report of the worst_q centre entry, the path report of `flows/hit_timing.tcl`, the bench report, the report of the full worst_q variant (`make worst-q`) and the report of the sizing study (`resize_dfxtp_1_tt_025C_1v80_rcx.txt`, `make resize`) |
 | `out/setu/` | the SETU tables, one CSV a cell and netlist |
-| `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded |
+| `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded, and the worst setup against charge of each sizing of the study (`make resize`) |
 | `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
-| `build/measure/` | `edgestrike.rows`, `edgestrike_rcx.rows` and `setu.rows`, the pending rows of the cells and the SETU rows left out |
+| `build/measure/` | `edgestrike.rows`, `edgestrike_rcx.rows`, `edgestrike_worst_q.rows` and `setu.rows`, the pending rows of the cells and the SETU rows left out |
 | `build/signoff/` | signoff's folders, among them `edgestrike-measure/models/reference.tt.csv` of the measurement run |
+| `out/netlists/` | resized netlist copies written by `ed::resize` |
 | `build/extract/` | the project's Magic extraction of each cell |
 | `build/` | per-cell netlists, run folders, the measure cache and test scratch folders |
-| `samples/` | committed copies of the written libraries, the class reports and the hit study report, and under `samples/measure/` of the measurement libraries, made by `make samples` |
+| `samples/` | committed copies of the written libraries, the class reports, the hit study report, the SETU report and the report of the worst_q centre entry, and under `samples/measure/` of the no-hit measurement libraries, made by `make samples`; the worst_q measurement variant under `samples/measure/`, its derate files and its report, made by `make worst-q`; and the report of the sizing study, made by `make resize` |
 
-Every Liberty header names the run that made it, the netlist kind, the criterion and the borrowed tau. signoff's rebuilt check holds each file in `samples/` equal to the file just built, so a sample is refreshed with `make samples` whenever the library changes.
+Every Liberty header names the run that made it, the netlist kind, the criterion and the borrowed tau. signoff's rebuilt check holds each file that `make samples` copies equal to the file just built, so a sample is refreshed with `make samples` whenever the library changes. The files of `make worst-q` and the report of the sizing study are made outside CI. The worst_q files record the hash of the method that made them, which `make lib` checks before it simulates, and are refreshed with `make worst-q`.
 
 ## 5. Verification
 
-`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. The set-up and the commands are held by tests of their own. `tests/tools.test` runs `make tools` with a PATH of links to every program but gnuplot, with one lacking Magic, Yosys, OpenSTA and signoff, with an ngspice that reports 44.2, a tclsh that reports 8.5 and an empty `PDK_ROOT`, and expects each named. `tests/session.test` types commands in a plain tclsh and at the prompt of `bin/edgestrike` with `PDK_ROOT` and `TCLLIBPATH` unset. `tests/messages.test` holds every `run X first` message, and every `ed::` name in a message, to a command or make target that exists. `tests/units.test` holds each range to values at and just past both of its ends and to garbled and missing input. `tests/commands.test` types the command list of the specification on dfxtp_1, with a contour of the first two slews and loads of the kit's axes and no refinement so that the cache of `make lib` answers most of it, and expects it to stop only at the three rows of section 2. `tests/progress.test` and `tests/run.test` hold the progress lines, the task groups and the choice of the worker that a full pool closes. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, `tests/worst.test` the worst value of an entry over t_skew and diffusion that the worst_q variant will take (its planted fault, the least in place of the greatest, is a `[[fault]]` of `signoff/edgestrike_hit.toml`), and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. The set-up and the commands are held by tests of their own. `tests/tools.test` runs `make tools` with a PATH of links to every program but gnuplot, with one lacking Magic, Yosys, OpenSTA and signoff, with an ngspice that reports 44.2, a tclsh that reports 8.5 and an empty `PDK_ROOT`, and expects each named. `tests/session.test` types commands in a plain tclsh and at the prompt of `bin/edgestrike` with `PDK_ROOT` and `TCLLIBPATH` unset. `tests/messages.test` holds every `run X first` message, and every `ed::` name in a message, to a command or make target that exists. `tests/units.test` holds each range to values at and just past both of its ends and to garbled and missing input. `tests/commands.test` types the command list of the specification on dfxtp_1, with a contour of the first two slews and loads of the kit's axes and no refinement so that the cache of `make lib` answers most of it, and expects it to stop only at the row `scope:cmd:contour_hit` of section 2. `tests/resize.test` reads each resized netlist back against the factor and the original, line by line, on the kit netlist and on the extraction, and resizes just inside and just past both W limits of each model, and simulates the M1 1.32 row of the committed study report again (resize-5): the worst setup at 10 fC on the n diffusion, before and after, from an empty cache of its own on a netlist whose X5 line the test edits itself, is held to the report within 5% or 2 ps, and so is the change. `tests/study.test` holds the gate area to a hand sum, the growth of the cycle energy with the load to C Vdd^2/2, and the worst on one diffusion to synthetic curves. In CI, the hit sample resizes M1 by 1.32 and searches the struck setup at the worst t_skew of 10 fC on the n diffusion on the original and on the copy, and the SETU report ends with both values. The report of the sizing study itself is made outside CI, so signoff's rebuilt check does not hold it. `tests/progress.test` and `tests/run.test` hold the progress lines, the task groups and the choice of the worker that a full pool closes. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, `tests/worst.test` the worst value of an entry over t_skew and diffusion, its no-hit floor, the tables and header of the worst_q variant and the equality of its two cell groups (its planted fault, the least in place of the greatest, is a `[[fault]]` of `signoff/edgestrike_hit.toml`), `tests/guard.test` the onsets, guard bands, local maximum, slew lines and bench points to synthetic curves with stubbed searches (a guard on the wrong side of an onset, a G doubled and a band that runs into an end of the range among them), `tests/worstq.test` the onset, the guard edge and the worst t_skew of the committed centre setup of a falling D simulated again at and next to them, and the hold of a rising D at 10/1500 ps and t_skew 110 ps against a search over the wide bracket, `tests/method.test` the method hash and the refusal of a committed file after a deck template is edited in a copy, `tests/select.test` the written variant cut from the measurement variant, `tests/bench.test` the worst_q bench on a case library and synthetic classes, `tests/derate.test` the derate factors to hand calculations and their files in OpenSTA, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
 
 ### 5.1 Arc classes
 
@@ -213,7 +281,7 @@ dfxtp_1 is therefore left out of both written libraries, which hold no cell. The
 
 ### 5.2 Sign-off
 
-`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells, and of SETU rows left out, that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a part that comes within its bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,rebuilt,faults`, which fails CI when any of those checks fails. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
+`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells, and of SETU rows left out, that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a part that comes within its bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,spec,rebuilt,faults`, which fails CI when any of those checks fails. The `spec` check runs the project's own benches of the configuration, among them the worst_q bench of section 3.3. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`, `edgestrike_worst_q-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
 
 The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed below.
 
@@ -223,7 +291,9 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1386 s at ed88cdd, with the clocked start and the repairs of section 2: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At c40b2e1, the first commit with the clocked start, it took 1704 s on a machine that was running other simulations beside it.
+The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt` and `arcs` (22 of 22, setup and hold checked only for being long enough), and fails `spec` at a worst ratio of 28.05 on the off-grid pair of its bench (section 3.3, run `make signoff-worst-q`).
+
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1386 s at ed88cdd, with the clocked start and the repairs of section 2: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At c40b2e1, the first commit with the clocked start, it took 1704 s on a machine that was running other simulations beside it. At 1463463, with the worst_q variant and its bench, it took 2225 s (run `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, beside other simulations on other cores): 1429 s for `make lib`, of which 539 s for the worst_q variant with its classes, derate files and path report, 359 s for `make test` (866 passed, four listed misses), and 112 s, 6 s, 39 s, 209 s and 68 s for the five sign-off steps. The variant and its bench (206 s) add 12.4 minutes on two cores against the 20 allowed. The job fails at `signoff-worst-q`, whose bench misses its off-grid pair (section 3.3). At cedff92, with the sizing study's CI check in the hit sample, it took 2119 s (same kind of run, beside the sizing study on five other cores): 1358 s for `make lib`, of which 487 s for the worst_q variant with its classes, derate files and path report, 343 s for `make test` (907 passed, four listed misses), and 110 s, 6 s, 41 s, 199 s and 60 s for the five sign-off steps, with the same single failure at `signoff-worst-q` (worst ratio 28.05).
 
 ## 6. Speed
 
@@ -254,3 +324,7 @@ The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from
 The bench at 9dec3c4 does not report the seconds per transient. From the operating point with the present pool (`bin/edgestrike flows/bench.tcl -jobs 2 -start op -sample 0` at 3866686, on two cores beside fewer other runs) the plain and extracted tables took 101 s and 113 s at 0.071 s and 0.080 s a transient, with 14 model loads each, so the clocked start costs its history runs, state loads and model loads and leaves the transients about as fast. Section 14 of the plan rested on 0.17 s a transient, 12 to 16 transients (2 to 3 s) a search and 171 s a netlist for the no-hit tables, and those figures are now 0.08 to 0.13 s, the same counts (1.0 to 2.1 s a search) and 130 to 141 s.
 
 The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Band edges, refinement and the rows that charge refinement adds bring it to 888 searches, with the direct searches at the unseen points and the interdependent contours counted. Section 14 of the plan estimated about 370 searches for a sample of one entry and 4,400 searches a pin for the full library of one netlist; the full library has not been run yet.
+
+The worst_q variant of the CI sample adds the eight outer entries at 10 fC to the hit sample. From the cache of the hit sample it took 1024 searches and 9197 transients (9.0 a search), 64 windowed curves and 36 no-hit searches, and 539 s with its classes, derate files and path report on two jobs from an empty cache (run `.ci/run` at 1463463, above). The windows hold 390 of the 512 grid t_skews of the outer curves, so 23.8% of the grid is left out of the sweep and its refinement. A full sweep of the nine entries was not run, so the share of searches saved is known only as that share of grid points. The worst_q bench took 295 searches and 2789 transients (9.5 a search) in 206 s on two jobs from an empty cache of its own (same run). Section 14 of the plan put the CI variant at 350 searches and its bench at about 500, and a full library at about 4,400 searches a pin. The measured variant needs 128 searches an outer entry at one charge over a 70 ps range, and the full library has not been run.
+
+The sizing study of section 3.4 took 2422 searches with 27192 transients in them (11.2 a search), and 29662 transients in all with the no-hit references, cycle energies and history runs, of which 22744 were simulated and 6918 answered by the cache that the study builds as it goes, in 899 s on five jobs from an empty cache (run `make resize JOBS=5` in a fresh clone at cedff92, beside a CI run on two other cores). Six netlists are swept: the reference on both diffusions and each of the five copies on one.
