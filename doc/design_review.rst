@@ -1034,7 +1034,10 @@ run.
      - high
      - The CI hit sample's 10 fC rows are the points of the centre sweep,
        the worst is taken over step points and guard edges, not refined
-       points, and CI is measured on a clean clone. RESULT_G3
+       points, and CI is measured on a clean clone. A clean clone of
+       0622c24 passed ``.ci/run`` in 2115 s on two cores with an empty
+       HOME: the centre entry took 368 s of ``make lib`` and the bench 367
+       s of ``make signoff-worst-q``, 12.3 minutes together.
      - ``.ci/run`` on a clean clone (README, section 6)
    * - G4
      - Setup of a falling D at 500/1500 ps: the search 0.5 ps from the
@@ -1082,11 +1085,13 @@ found (report ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``).
        study lists the refusal as its row.
      - ``tests/resize.test`` (just past both W limits), the study report
    * - Z3
-     - At 10 fC the reference's worst setup is setup fall 1265.87 ps at
-       t_skew -9.69 ps, next to an onset of upset. Every n sizing moves
-       that onset out of the window of -30 to 40 ps, so the worst falls by
-       57 to 60% even for M2 alone, and the change at 10 fC measures where
-       the onset lies rather than how fast the node is restored.
+     - At 10 fC the reference's worst setup is setup fall 919.43 ps at its
+       guard edge, 5 ps from the onset at -9.78 ps. Every n sizing moves
+       that onset to about -128 ps, where the value 5 ps from it is 546 to
+       585 ps, so the worst falls by 36 to 41% even for M2 alone, and the
+       change at 10 fC measures where the onset lies as much as how fast
+       the node is restored. With the first build's window of -30 to 40 ps
+       and band edges to 0.5 ps the same change read 57 to 60%.
      - medium
      - None; reported as measured. The README gives the 5 fC column, far
        from any onset, beside it, and the report gives the t_skew and the
@@ -1095,7 +1100,7 @@ found (report ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``).
    * - Z4
      - The source study found that M2 alone does not help. On extracted
        dfxtp_1 M2 by 1.32 cuts the worst setup at 5 fC by 6.9%, against
-       17.6% for M1 by 1.32 and 14.3% for M1 and M2 by 1.16.
+       17.6% for M1 by 1.32 and 14.2% for M1 and M2 by 1.16.
      - low
      - None; reported as measured and named in the README. The order of
        the three sizings is that of the source study.

@@ -218,20 +218,20 @@ The four misses with the table below the direct worst are setup fall at a clock 
 
 ### 3.4 Sizing study
 
-`make resize` runs `flows/resize.tcl`, the study of Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets (section IV.B, Table 2) repeated on extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q). Each sizing is an `ed::resize` copy of the extracted netlist, whose parasitic capacitances are kept as extracted. The reference and each copy are swept with `ed::sweep` under a hit of 5 and 10 fC over t_skew -30 to 40 ps, refined as the CI sample, on the diffusion that the sized path restores (n for M1 and M2, p for M3 and M4). The worst setup and hold over t_skew are taken with the reduction of the worst_q variant (`ed::worst::entry`), with their t_skew and onset. The no-hit setup, hold and clock-to-Q delay, the gate area (the sum of W times L) and the supply energy of one clock cycle with D toggling are given too, each before and after, with the change in percent. The report is copied to `samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt`, and the picture of worst setup against charge for each sizing is `out/pictures/resize_dfxtp_1_tt_025C_1v80_rcx.png`.
+`make resize` runs `flows/resize.tcl`, the study of Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets (section IV.B, Table 2) repeated on extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q). Each sizing is an `ed::resize` copy of the extracted netlist, whose parasitic capacitances are kept as extracted. The reference and each copy are swept by `ed::worst::sweep` at 5 and 10 fC over the whole t_skew range of -200 to 400 ps, with the onsets and guard bands of the worst_q variant, and the worst setup and hold are taken on the diffusion that the sized path restores (n for M1 and M2, p for M3 and M4), outside every upset and guard band, with their t_skew, onsets and vulnerability window. The no-hit setup, hold and clock-to-Q delay, the gate area (the sum of W times L) and the supply energy of one clock cycle with D toggling are given too, each before and after, with the change in percent. The report is copied to `samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt`, and the picture of worst setup against charge for each sizing is `out/pictures/resize_dfxtp_1_tt_025C_1v80_rcx.png`.
 
-The changes against the reference are listed below (run `make resize`, committed report). The worst setup is the greater of both data edges.
+The changes against the reference are listed below (run `make resize JOBS=6`, committed report). The worst setup is the greater of both data edges.
 
 | Sizing | Diffusion | Worst setup, 5 fC | Worst setup, 10 fC | Gate area | Energy of a cycle |
 |---|---|---|---|---|---|
-| M1 1.32 | n | -17.6% | -59.7% | +1.1% | +0.2% |
-| M1 1.16, M2 1.16 | n | -14.3% | -59.7% | +1.1% | +0.5% |
-| M2 1.32 | n | -6.9% | -56.8% | +1.1% | +0.9% |
-| M4 1.32 | p | -16.5% | -7.2% | +1.1% | +0.2% |
-| M4 1.16, M3 1.16 | p | -7.9% | +2.4% | +1.0% | +0.6% |
+| M1 1.32 | n | -17.6% | -39.1% | +1.1% | +0.2% |
+| M1 1.16, M2 1.16 | n | -14.2% | -40.6% | +1.1% | +0.5% |
+| M2 1.32 | n | -6.9% | -36.4% | +1.1% | +0.9% |
+| M4 1.32 | p | +4.0% | -6.2% | +1.1% | +0.2% |
+| M4 1.16, M3 1.16 | p | +4.0% | -0.3% | +1.0% | +0.6% |
 | M3 1.32 | p | refused: W 0.4752 um of X20 is above wmax 0.42 um of special_nfet_01v8 at L 0.15 um | | | |
 
-At 5 fC the order is that of the source study: M1 alone helps most and M1 with M2 a little less. Two results differ from it and are reported as measured. M2 alone is not without effect: it cuts the worst setup at 5 fC by 6.9%. At 10 fC every n sizing cuts the worst setup by 57 to 60%, because the reference's worst there is setup fall 1265.87 ps at t_skew -9.69 ps, next to an onset of upset, and each sizing moves that onset out of the window, so its worst falls to 509.95 ps (M1 1.32) far from any onset; the 10 fC column measures where the onset lies, not how fast the node is restored. The area grows by about 1.1% against 6% in the source study, because the sized devices are 0.42 um wide in a cell of 1.87 um2 of gate area, and the supply energy of a cycle by 0.2 to 0.9% against about 3%. The no-hit setup fall shortens by 19.9% with M1 1.32 and the no-hit setup rise by 22.6% with M4 1.32, with the hold of the same data edges growing by 26.5% and 31.1% of their size.
+At 5 fC the order on the n diffusion is that of the source study: M1 alone helps most (-17.6%, the source study's -15%) and M1 with M2 a little less. Three results differ from it and are reported as measured. M2 alone is not without effect: it cuts the worst setup at 5 fC by 6.9%. At 10 fC every n sizing cuts the worst setup by 36 to 41%, because the reference's worst there is setup fall 919.43 ps at its guard edge, 5 ps from the onset at -9.78 ps, and each sizing moves that onset to about -128 ps, where the value 5 ps from it is 546 to 585 ps; the 10 fC column measures where the onset lies as much as how fast the node is restored. On the p diffusion the worst setup over both edges at 5 fC grows by 4.0%, because the setup fall that sets it grows with the sized pull-up while setup rise shrinks by 17.1% (M4 1.32). The area grows by about 1.1% against 6% in the source study, because the sized devices are 0.42 um wide in a cell of 1.87 um2 of gate area, and the supply energy of a cycle by 0.2 to 0.9% against about 3%. The no-hit setup fall shortens by 19.9% with M1 1.32 and the no-hit setup rise by 22.6% with M4 1.32, with the hold of the same data edges growing by 26.5% and 31.1% of their size.
 
 ## 4. Outputs
 
@@ -291,9 +291,9 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
 | Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
 
-The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt` and `arcs` (22 of 22, setup and hold checked only for being long enough), and fails `spec` at a worst ratio of 28.05 on the off-grid pair of its bench (section 3.3, run `make signoff-worst-q`).
+The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt`, `arcs` (22 of 22, setup and hold checked only for being long enough) and `spec`, whose bench gives a worst ratio of 0.191 over the classes that stand on no row, with setup rise at its CI point on the row of its miss (section 3.3, run `make signoff-worst-q`, 374 s for the bench on two jobs).
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run`) the job took 1256 s at 9dec3c4, from the operating-point start, and 1386 s at ed88cdd, with the clocked start and the repairs of section 2: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At c40b2e1, the first commit with the clocked start, it took 1704 s on a machine that was running other simulations beside it. At 1463463, with the worst_q variant and its bench, it took 2225 s (run `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, beside other simulations on other cores): 1429 s for `make lib`, of which 539 s for the worst_q variant with its classes, derate files and path report, 359 s for `make test` (866 passed, four listed misses), and 112 s, 6 s, 39 s, 209 s and 68 s for the five sign-off steps. The variant and its bench (206 s) add 12.4 minutes on two cores against the 20 allowed. The job fails at `signoff-worst-q`, whose bench misses its off-grid pair (section 3.3). At cedff92, with the sizing study's CI check in the hit sample, it took 2119 s (same kind of run, beside the sizing study on five other cores): 1358 s for `make lib`, of which 487 s for the worst_q variant with its classes, derate files and path report, 343 s for `make test` (907 passed, four listed misses), and 110 s, 6 s, 41 s, 199 s and 60 s for the five sign-off steps, with the same single failure at `signoff-worst-q` (worst ratio 28.05).
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run` with the kit's `shared/` folder beside the clone) the job took 1386 s at ed88cdd, before the worst_q variant: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At 0622c24, with the worst_q variant by the guard-band rule, its bench and the sizing study's CI check, it passed in 2115 s, while other simulations ran on the other cores for its first 15 minutes: 1155 s for `make lib`, of which 863 s for the CI hit sample with the worst_q centre entry (368 s) and the variant's classes, derate files and path report, 373 s for `make test` (974 passed, four listed misses), and 106 s, 7 s, 42 s, 367 s and 62 s for the five sign-off steps. The centre entry and the bench add 12.3 minutes on two cores against the 15 allowed, and the whole job stays under 50 minutes.
 
 ## 6. Speed
 
@@ -323,8 +323,8 @@ The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from
 
 The bench at 9dec3c4 does not report the seconds per transient. From the operating point with the present pool (`bin/edgestrike flows/bench.tcl -jobs 2 -start op -sample 0` at 3866686, on two cores beside fewer other runs) the plain and extracted tables took 101 s and 113 s at 0.071 s and 0.080 s a transient, with 14 model loads each, so the clocked start costs its history runs, state loads and model loads and leaves the transients about as fast. Section 14 of the plan rested on 0.17 s a transient, 12 to 16 transients (2 to 3 s) a search and 171 s a netlist for the no-hit tables, and those figures are now 0.08 to 0.13 s, the same counts (1.0 to 2.1 s a search) and 130 to 141 s.
 
-The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Band edges, refinement and the rows that charge refinement adds bring it to 888 searches, with the direct searches at the unseen points and the interdependent contours counted. Section 14 of the plan estimated about 370 searches for a sample of one entry and 4,400 searches a pin for the full library of one netlist; the full library has not been run yet.
+The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Onsets, guard edges, refinement and the rows that charge refinement adds, with the direct searches at the unseen points, the interdependent contours and the worst_q centre entry whose 10 fC points it takes in, bring it to 1070 searches and 12,923 transients, 863 s on two jobs from an empty cache (`.ci/run` at 0622c24, above). Section 14 of the plan estimated about 12,200 transients and 870 s for the centre entry and the bench together on two cores; they took 368 s and 367 s.
 
-The worst_q variant of the CI sample adds the eight outer entries at 10 fC to the hit sample. From the cache of the hit sample it took 1024 searches and 9197 transients (9.0 a search), 64 windowed curves and 36 no-hit searches, and 539 s with its classes, derate files and path report on two jobs from an empty cache (run `.ci/run` at 1463463, above). The windows hold 390 of the 512 grid t_skews of the outer curves, so 23.8% of the grid is left out of the sweep and its refinement. A full sweep of the nine entries was not run, so the share of searches saved is known only as that share of grid points. The worst_q bench took 295 searches and 2789 transients (9.5 a search) in 206 s on two jobs from an empty cache of its own (same run). Section 14 of the plan put the CI variant at 350 searches and its bench at about 500, and a full library at about 4,400 searches a pin. The measured variant needs 128 searches an outer entry at one charge over a 70 ps range, and the full library has not been run.
+The full worst_q variant (`make worst-q JOBS=7`) swept 25 slew pairs, 200 curves over 61 t_skews each, with its onsets, guard edges and no-hit searches. Its first run took 13,130 searches and 144,457 transients, of which 123,746 were simulated and 20,711 answered by the cache of the no-hit tables of `make lib` and of an earlier run of the centre entry, with 28 model loads, in 2982 s on seven jobs. The searches of the sweeps alone hold 129,455 transients (10.0 a search), 5,178 an entry against the plan's estimate of about 6,100. The committed files come from a rerun after a change to the marking of guard bands at the ends of the range, which the cache answered whole (838 s, the report's cost line). The centre entry alone took 514 searches and 5,508 transients, 242 s on four jobs from an empty cache. The bench at one unseen point took 526 searches and 5,789 transients (10.0 a search) in 158 s on seven jobs, and at all 16 points 8,297 searches and 90,594 transients in 2184 s on six jobs, each from an empty cache of its own.
 
-The sizing study of section 3.4 took 2422 searches with 27192 transients in them (11.2 a search), and 29662 transients in all with the no-hit references, cycle energies and history runs, of which 22744 were simulated and 6918 answered by the cache that the study builds as it goes, in 899 s on five jobs from an empty cache (run `make resize JOBS=5` in a fresh clone at cedff92, beside a CI run on two other cores). Six netlists are swept: the reference on both diffusions and each of the five copies on one.
+The sizing study of section 3.4 took 6191 searches with 68691 transients in them (11.1 a search), and 74864 transients in all with the no-hit references, cycle energies and history runs, of which 63106 were simulated and 11758 answered by the cache, in 2069 s on six jobs (run `make resize JOBS=6`, beside other simulations on the two cores left). Six netlists are swept at 5 and 10 fC over the whole range on both diffusions: the reference and each of the five copies.
