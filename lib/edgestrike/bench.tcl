@@ -65,12 +65,6 @@ proc ed::bench::onaxis {axis value} {
     lsearch -exact [lmap item $axis {ed::lut::same $item $value}] 1
 }
 
-# A slew as the axis holds it where it lies on the axis
-proc ed::bench::snap {axis value} {
-    set position [onaxis $axis $value]
-    expr {$position < 0 ? $value : [lindex $axis $position]}
-}
-
 # Value of a table at a slew pair: the entry on the grid, the bilinear
 # interpolation of the table between
 proc ed::bench::liberty {variant check table clock data} {
