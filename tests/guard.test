@@ -543,4 +543,11 @@ test guard-11.3 {a point is known as a guard edge only at the edge of its own ch
         [ed::worst::at_guard $curve 5e-15 -4.775e-12] [dict get [lindex [dict get $curve onsets] 0] edge]
 } -result {1 0 0 fall}
 
+test guard-11.4 {a curve with its own guard width leaves the default for the next curve as it was} -body {
+    set context [dict create cell [dict create name sky130_fd_sc_hd__dfxtp_1] data D options [dict create constraint_load 1.7e-15]]
+    set narrow [ed::sweep::curve $context setup fall 5e-10 5e-10 {tau 90p diff n guard 2e-12} {1e-14} {0 1e-11}]
+    set plain [ed::sweep::curve $context setup fall 5e-10 5e-10 {tau 90p diff n} {1e-14} {0 1e-11}]
+    list [dict get $narrow guard] [dict get $plain guard] $::ed::sweep::guard
+} -result {2e-12 5e-12 5e-12}
+
 cleanupTests

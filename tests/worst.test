@@ -143,12 +143,6 @@ proc worstsession {{unbounded {}}} {
     ed::util::setstate worst [worststate $unbounded]
 }
 
-test worst-8 {runs of points without a value, per diffusion} -body {
-    set points [list [point p 1e-14 0 ok 1e-10] [point n 1e-14 2e-11 upset] [point n 1e-14 1e-11 guard] \
-        [point n 1e-14 3e-11 upset] [point n 1e-14 -1e-11 ok 1e-10] [point p 1e-14 1e-11 unbounded]]
-    ed::worst::bands $points
-} -result {{n guard 1e-11 1e-11} {n upset 2e-11 3e-11} {p unbounded 1e-11 1e-11}}
-
 test worst-9 {each entry of the 3x3 tables is its own greatest value} -body {
     worstsession
     set found [ed::worst::tables $full 1e-14]

@@ -66,7 +66,7 @@ proc ed::sweep::find_onsets {context} {
                 set side [expr {$clear > $upset ? 1 : -1}]
                 set reuse {}
                 foreach item $old {
-                    lassign $item c onset edge s
+                    lassign $item c onset - s
                     if {[ed::lut::same $c $charge] && $s == $side
                             && $onset >= min($clear, $upset) && $onset <= max($clear, $upset)} {
                         set reuse $item

@@ -61,11 +61,8 @@ proc ed::sweep::ok {point} {
 # A new curve: one constrained pin, arc and data edge at one slew pair under
 # a hit {tau diff ?guard?}, over sorted charges and t_skews
 proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
-    variable guard
     sense $arc $edge
-    if {[dict exists $hit guard]} {
-        set guard [dict get $hit guard]
-    }
+    set width [expr {[dict exists $hit guard] ? [dict get $hit guard] : $::ed::sweep::guard}]
     set hit [ed::contour::checked_strike [dict merge {charge 0} $hit] {tau diff}]
     if {![llength $charges] || ![llength $tskews]} {
         ed::util::fail "a curve needs at least one charge and one t_skew"
@@ -91,7 +88,7 @@ proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
         charges    [lsort -real -unique $charges] \
         tskews     [lsort -real -unique $tskews] \
         points     [dict create] \
-        guard      $guard \
+        guard      $width \
         bands      {} \
         onsets     {} \
         guarded    {} \

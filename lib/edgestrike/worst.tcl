@@ -489,34 +489,6 @@ proc ed::worst::sweep {name args} {
 # Worst tables of the variant
 # ----------------------------------------------------------------------------
 
-# Runs of neighbouring points that carry no value, per diffusion, as
-# {diff status from to}. An unconstrained point meets the criterion at the
-# early end of the bracket, so it lies below every ok value and is no band.
-proc ed::worst::bands {points} {
-    set runs {}
-    foreach diff {n p} {
-        set ordered [lsort -real -index 1 [lmap point $points {
-            expr {[dict get $point diff] eq $diff ? [list [dict get $point status] [dict get $point tskew]] : [continue]}
-        }]]
-        set run {}
-        foreach item $ordered {
-            lassign $item status tskew
-            if {[llength $run] && [lindex $run 1] eq $status} {
-                lset run 3 $tskew
-                continue
-            }
-            if {[llength $run]} {
-                lappend runs $run
-            }
-            set run [expr {$status in {ok unconstrained} ? {} : [list $diff $status $tskew $tskew]}]
-        }
-        if {[llength $run]} {
-            lappend runs $run
-        }
-    }
-    return $runs
-}
-
 # Constraint tables of one cell at the variant's charge, and the entry
 # details for the header, from the worst state of ed::worst::sweep
 proc ed::worst::tables {full charge} {
