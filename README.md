@@ -325,6 +325,6 @@ The bench at 9dec3c4 does not report the seconds per transient. From the operati
 
 The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Onsets, guard edges, refinement and the rows that charge refinement adds, with the direct searches at the unseen points, the interdependent contours and the worst_q centre entry whose 10 fC points it takes in, bring it to 1070 searches and 12,923 transients, 863 s on two jobs from an empty cache (`.ci/run` at 0622c24, above). Section 14 of the plan estimated about 12,200 transients and 870 s for the centre entry and the bench together on two cores; they took 368 s and 367 s.
 
-The full worst_q variant (`make worst-q JOBS=7`) swept 25 slew pairs, 200 curves over 61 t_skews each, with its onsets, guard edges and no-hit searches. Its first run took 13,130 searches and 144,457 transients, of which 123,746 were simulated and 20,711 answered by the cache of the no-hit tables of `make lib` and of an earlier run of the centre entry, with 28 model loads, in 2982 s on seven jobs. The searches of the sweeps alone hold 129,455 transients (10.0 a search), 5,178 an entry against the plan's estimate of about 6,100. The committed files come from a rerun after a change to the marking of guard bands at the ends of the range, which the cache answered whole (838 s, the report's cost line). The centre entry alone took 514 searches and 5,508 transients, 242 s on four jobs from an empty cache. The bench at one unseen point took 526 searches and 5,789 transients (10.0 a search) in 158 s on seven jobs, and at all 16 points 8,297 searches and 90,594 transients in 2184 s on six jobs, each from an empty cache of its own.
+The full worst_q variant (`make worst-q JOBS=7`) swept 25 slew pairs, 200 curves over 61 t_skews each, with its onsets, guard edges and no-hit searches. Its first run took 13,130 searches and 144,457 transients, of which 123,746 were simulated and 20,711 answered by the cache of the no-hit tables of `make lib` and of an earlier run of the centre entry, with 28 model loads, in 2982 s on seven jobs. The searches of the sweeps alone hold 129,455 transients (10.0 a search), 5,178 an entry against the plan's estimate of about 6,100. The committed files come from reruns after a change to the marking of guard bands at the ends of the range and later code changes, which the cache answered whole (745 s on two jobs, the report's cost line). The centre entry alone took 514 searches and 5,508 transients, 242 s on four jobs from an empty cache. The bench at one unseen point took 526 searches and 5,789 transients (10.0 a search) in 158 s on seven jobs, and at all 16 points 8,297 searches and 90,594 transients in 2184 s on six jobs, each from an empty cache of its own.
 
 The sizing study of section 3.4 took 6191 searches with 68691 transients in them (11.1 a search), and 74864 transients in all with the no-hit references, cycle energies and history runs, of which 63106 were simulated and 11758 answered by the cache, in 2069 s on six jobs (run `make resize JOBS=6`, beside other simulations on the two cores left). Six netlists are swept at 5 and 10 fC over the whole range on both diffusions: the reference and each of the five copies.
