@@ -19,16 +19,18 @@ CLASSES    := out/reports/classes_tt_025C_1v80_nohit.txt \
 STUDY      := out/reports/hitstudy_tt_025C_1v80.txt
 SETU       := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
 CENTRE     := out/reports/worst_q_centre_tt_025C_1v80_worst_q=10f_rcx.txt
-# Files of make worst-q, built outside CI and committed with the hash of the
-# method that made them, which make lib checks before it simulates
+# Files of make worst-q and make setu-full, built outside CI and committed
+# with the hash of the method that made them, which make lib checks before it
+# simulates
 METHOD     := samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late.tcl \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late_kit.tcl \
               samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt
 RESIZE     := out/reports/resize_dfxtp_1_tt_025C_1v80_rcx.txt
+SETUFULL   := out/reports/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt
 
 .PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-worst-q signoff-device bench resize worst-q \
-        worst-q-bench method samples clean tools
+        worst-q-bench setu-full method samples clean tools
 
 # ----------------------------------------------------------------------------
 # Main targets
@@ -82,6 +84,13 @@ worst-q: tools
 # The worst_q bench at the unseen point of every grid cell, outside CI
 worst-q-bench: tools
 	$(TCLSH) bin/edgestrike flows/worst_bench.tcl -points all -jobs $(JOBS)
+
+# The full SETU table of extracted dfxtp_1 at every kit constraint entry,
+# outside CI; its report, which names the run and the method hash, is
+# copied to samples/ to be committed
+setu-full: tools
+	$(TCLSH) bin/edgestrike flows/setu_full.tcl -jobs $(JOBS)
+	cp $(SETUFULL) samples/
 
 method:
 	$(TCLSH) bin/edgestrike flows/method.tcl $(METHOD)

@@ -62,51 +62,35 @@ if {[lsort $committedLines] ne [lsort $rebuiltLines]} {
 set worstSeconds [expr {([clock milliseconds] - $worstStart) / 1000.0}]
 
 # Hit sample
-# The 10 fC rows inside the window are the points of the centre sweep
-set window {-30p 40p 10p}
+# The 10 fC rows inside the window are the points of the centre sweep. The
+# window holds t2 and both onsets at 10 fC; it was narrowed from -30 to 40 ps
+# when the floors fell to 0.3125 ps and 0.25 fC, to keep CI within 50 minutes.
+set window {-10p 20p 10p}
 set margins {0 10p 20p 50p 100p}
 ed::strike -shape freeman -tau 90p -q {5f 10f} -tskew $window -diff {n p} -guard 5p
 set entry [ed::sweep dfxtp_1 -slews [list $slews] -seed [dict get $centre points] -start [dict get $options start] \
     -jobs [dict get $options jobs] -run $run]
-set sweep $entry
 
 # Unseen points
-# The direct searches at the unseen points judge the rows of each curve. A
-# point that misses leaves out the upper row of its charge interval and the
-# rows above it, and the smaller table is judged again at its own unseen
-# points, at most once a row.
+# The direct search at the unseen point of every grid cell that the table
+# answers judges that cell. A cell that misses is refused with a row at its
+# point, and the rest of the table stays.
 set context [ed::contour::start dfxtp_1 -pushout 0.1 -start [dict get $options start] -jobs [dict get $options jobs] \
     -run $run]
-set points [dict get $entry points]
-set left [dict create]
-set rounds [llength [dict get [lindex [dict get $entry curves] 0] charges]]
-for {set round 0} {$round <= $rounds} {incr round} {
-    set compared [ed::sweep::compare $context $points [dict get $entry tau]]
-    set cuts [ed::sweep::cuts $points $compared]
-    if {![dict size $cuts]} {
-        break
-    }
-    if {$round == $rounds} {
-        ed::util::fail "unseen points still miss the table after $rounds rounds of rows left out"
-    }
-    set points [ed::sweep::without $points $cuts]
-    set left [dict merge $left $cuts]
-}
+set compared [ed::sweep::compare $context [concat [dict get $entry points] [dict get $entry marks]] [dict get $entry tau]]
 ed::run::shutdown
+dict set entry marks [concat [dict get $entry marks] [ed::sweep::refusals $compared]]
 
-# Rows left out, as pending rows that make lib produces
+# Grid cells refused, as pending rows that make lib produces
 set rows {}
-dict for {selector cut} $left {
-    lassign $cut charge worst
-    lappend rows [format "setu:%s/%s/%s/%s/%s/rcx  rows from %g fC up left out of the extracted SETU table (make lib, flows/ci_sample.tcl), because an unseen point misses: %s" \
-        [ed::util::shortname [dict get $selector cell]] [dict get $selector pin] [dict get $selector arc] \
-        [dict get $selector edge] [dict get $selector diff] [expr {$charge * 1e15}] \
-        [regsub -all {\s+} [string trim [ed::sweep::line $worst]] { }]]
+foreach result $compared {
+    if {[ed::sweep::misses $result]} {
+        lappend rows [ed::sweep::refused_row setu rcx $result $run]
+    }
 }
 ed::util::writefile build/measure/setu.rows [expr {[llength $rows] ? "[join $rows \n]\n" : ""}]
 set setu [ed::util::state setu]
-dict set setu [dict get $cell name] points $points
-dict set setu [dict get $cell name] left $rows
+dict set setu [dict get $cell name] $entry
 ed::util::setstate setu $setu
 
 # Interdependent contour of a falling D at the centre clock slew and the
@@ -141,11 +125,11 @@ ed::run::shutdown
 set tables [ed::write_lut [file join $out setu]]
 set report [file join $out reports setu_dfxtp_1_${stem}_rcx.txt]
 ed::report::hit $report $kit [dict get [ed::util::state setu] [dict get $cell name]]
-set lines [list "" "Unseen points, a third into intervals of t_skew and charge, against direct searches:"]
+set lines [list "" "Unseen points, a third into every grid cell in t_skew and charge, against direct searches:"]
 foreach result $compared {
     lappend lines "  [ed::sweep::line $result]"
 }
-lappend lines "" "Rows left out of the table:"
+lappend lines "" "Grid cells refused:"
 if {![llength $rows]} {
     lappend lines "  none"
 }

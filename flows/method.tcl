@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# method.tcl  method hash check of committed worst_q files
+# method.tcl  method hash check of committed worst_q and SETU files
 # ----------------------------------------------------------------------------
 # Run as: bin/edgestrike flows/method.tcl FILE ...
 

@@ -2,7 +2,7 @@
 # edgestrike_tt_025C_1v80_worst_q=10f_late.tcl  late clock-to-q derate under a hit
 # ----------------------------------------------------------------------------
 # Made by edgestrike from its own ngspice runs. Run: make worst-q (flows/worst_q.tcl)
-# method hash 7a48ef68d24c03fec1bd8ec703e32d666f3ce46e469ed153b12afe4fcc2a2850 (deck templates, search, criterion, worst and writer code)
+# method hash 22e4419445bccaf9ad9390dab7e91d54ffd1a8aa33472607b9dfe2a87237d2b9 (deck templates, search, criterion, worst and writer code)
 # Charge 10 fC. Declared for edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib (library edgestrike_tt_025C_1v80_worst_q=10f_rcx).
 # Each factor is a struck delay over this library's table delay, so it
 # holds for this library only. Both Q edges take the greater factor,

@@ -3,7 +3,7 @@
 /* Netlist: extracted (sky130_fd_sc_hd__dfxtp_1.spice) */
 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
-/* method hash 7a48ef68d24c03fec1bd8ec703e32d666f3ce46e469ed153b12afe4fcc2a2850 (deck templates, search, criterion, worst and writer code) */
+/* method hash 22e4419445bccaf9ad9390dab7e91d54ffd1a8aa33472607b9dfe2a87237d2b9 (deck templates, search, criterion, worst and writer code) */
 /* worst_q=10f: each setup and hold entry is the greatest value over both diffusions and every ok t_skew of the strike's range under a 10 fC hit, outside every upset and guard band, its guard edges included, and never less than the value without a hit. Where the greatest lies at a point that is no guard edge, the two intervals beside it are searched for the local maximum down to 1.25 ps. A search that fails at both ends of its bracket is repeated with its passing end at 1.95 ns. Delay, transition, pulse width, capacitance, energy and leakage are measured with no hit. */
 /* Left out: sky130_fd_sc_hd__dfxtp_1, its class Q rising_edge rise_transition misses the 10% bound at 14.6%; see classes_tt_025C_1v80_worst_q=10f_rcx.txt, and its worst_q bench misses at worst_q:dfxtp_1/D/setup/rise/rcx@91.67/666.67; worst_q:dfxtp_1/D/setup/rise/rcx@91.67/91.67; worst_q:dfxtp_1/D/hold/rise/rcx@91.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@91.67/91.67; worst_q:dfxtp_1/D/setup/rise/rcx@91.67/336.67; worst_q:dfxtp_1/D/hold/rise/rcx@336.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@336.67/91.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/91.67; worst_q:dfxtp_1/D/hold/rise/rcx@666.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@666.67/91.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/336.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/666.67; worst_q:dfxtp_1/D/setup/fall/rcx@666.67/1166.67; worst_q:dfxtp_1/D/hold/rise/rcx@1166.67/91.67; worst_q:dfxtp_1/D/hold/fall/rcx@1166.67/91.67; worst_q:dfxtp_1/D/setup/rise/rcx@1166.67/666.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/91.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/336.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/666.67; worst_q:dfxtp_1/Q/late/fall/rcx@666.67/1166.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/91.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/336.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/666.67; worst_q:dfxtp_1/Q/late_kit/fall/rcx@666.67/1166.67 */
 library ("edgestrike_tt_025C_1v80_worst_q=10f_rcx") {

@@ -47,6 +47,12 @@ proc sweep {tskews charges rows args} {
     return $points
 }
 
+# An onset row of the curve, G in ps
+proc onsetrow {charge tskew guard args} {
+    dict merge $::curvekeys $args [dict create charge $charge tskew $tskew status onset \
+        value [expr {$guard * 1e-12}] zone "" reference "" pushout ""]
+}
+
 # Interpolation table
 # No two corners are equal and no cell is a plane (200 + 260 differs from
 # 230 + 210), so a swapped axis or a one-axis rule gives another number.
@@ -149,7 +155,7 @@ test lut-2.1 {a point missing a key} -body {
 
 test lut-2.2 {a status outside the five words} -body {
     refused 2.2 [lreplace $table 0 0 [dict merge [lindex $table 0] {status flipped value {}}]]
-} -result {{ed::lut::write: point 1: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard} 1}
+} -result {{ed::lut::write: point 1: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard, onset, refused} 1}
 
 test lut-2.3 {a value where the status is not ok} -body {
     refused 2.3 [lreplace $table 2 2 [dict merge [lindex $table 2] {status upset}]]
@@ -228,7 +234,7 @@ test lut-3.6 {a missing file} -body {
 test lut-3.7 {an unknown status} -body {
     set path [variant 3.7 {lset lines 10 [string map {,upset, ,flipped,} [lindex $lines 10]]}]
     errorof {ed::lut::read $path}
-} -match glob -result {SETU table */lut-3.7/table.csv, line 11: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard}
+} -match glob -result {SETU table */lut-3.7/table.csv, line 11: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard, onset, refused}
 
 test lut-3.8 {a file with no points} -body {
     set path [variant 3.8 {set lines [lrange $lines 0 6]}]
@@ -296,11 +302,13 @@ test lut-4.5 {the same lookup on a table read back} -body {
 
 test lut-4.6 {a grid cell with an upset corner is refused} -body {
     set holed [sweep $tskews $charges {{200 230 290} {210 260 350} {220 280 upset}}]
+    lappend holed [onsetrow 10e-15 290e-12 5]
     errorof {ed::lut::value $holed $curvekeys 7e-15 250e-12}
 } -result "ed::lut::value on $curvename: no value at corner (2, 2) (index_1 3e-10, index_2 1e-14): 'upset' stands there (index_1 is t_skew, index_2 is charge)"
 
 test lut-4.7 {an upset point outside the cell does not stop the lookup} -body {
     set holed [sweep $tskews $charges {{200 230 290} {210 260 350} {220 280 upset}}]
+    lappend holed [onsetrow 10e-15 290e-12 5]
     near [ed::lut::value $holed $curvekeys 1e-15 40e-12] 213.5e-12
 } -result 1
 
@@ -369,7 +377,9 @@ test lut-5.1 {one table for each cell, named from the kit and the netlist} -setu
 test lut-5.2 {header lines of an extracted table} -setup session -body {
     headlines [lindex [ed::write_lut [scratch lut-5.2] -cells dfxtp_1] 0]
 } -result [list {# kit: sky130A} {# corner: tt, 25 C, 1.8 V} {# netlist: extracted} \
-    "# criterion: [dict get $entry criterion]" "# tau: [ed::strike::borrowed 90e-12]" {# run: tests/lut.test}]
+    "# criterion: [dict get $entry criterion]" "# tau: [ed::strike::borrowed 90e-12]" {# run: tests/lut.test} \
+    {# reading: between charge rows that both have an onset on the same side of the point, t_skew is read as the distance from the onset, which is interpolated linearly in Q; bilinear in (t_skew, Q) elsewhere} \
+    {# marks: a row of status onset gives the onset of upset of its charge row as t_skew and G as value; a row of status refused gives the unseen point of a refused grid cell and its direct value}]
 
 test lut-5.3 {a tau other than 90 ps is stated as not calibrated} -setup session -body {
     set path [lindex [ed::write_lut [scratch lut-5.3] -cells sky130_fd_sc_hd__dfrtp_1] 0]
@@ -399,7 +409,7 @@ test lut-5.7 {a refused point writes no table} -setup session -body {
     ed::util::setstate setu $setu
     set folder [scratch lut-5.7]
     list [errorof {ed::write_lut $folder}] [glob -nocomplain -directory $folder *]
-} -result {{ed::write_lut: dfxtp_1: point 1: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard} {}}
+} -result {{ed::write_lut: dfxtp_1: point 1: status 'flipped' is not one of ok, upset, unbounded, unconstrained, guard, onset, refused} {}}
 
 test lut-5.8 {an unknown netlist kind} -setup session -body {
     set setu [ed::util::state setu]
@@ -508,5 +518,76 @@ test lut-7.3 {a missing gnuplot is an error naming it} -setup {
 test lut-7.4 {an edge that the points lack} -body {
     errorof {ed::report::picture [file join [picturefolder lut-7.4] setu.png] [result] -edge rise}
 } -result {ed::report::picture: no points at data edge rise; present: fall}
+
+# A band of the curve in curvekeys, changed by ARGS, t_skew in ps
+proc band {kind charge from to args} {
+    dict merge $::curvekeys [dict create charge $charge kind $kind \
+        from [expr {$from * 1e-12}] to [expr {$to * 1e-12}]] $args
+}
+
+# The script of a picture drawn into a fresh folder NAME
+proc picturescript {name result args} {
+    set folder [picturefolder $name]
+    ed::report::picture [file join $folder setu.png] $result {*}$args
+    ed::util::readfile [file join $folder setu.gp]
+}
+
+# The shading lines of a script under each panel's title, the key entries
+# of the bands without the spaces and the continuation around them
+proc shades {script} {
+    lmap line [regexp -all -inline -line {^(?:# .*|set object .*|.* title "\w+ band".*)$} $script] {
+        string trim $line " ,\\"
+    }
+}
+
+test lut-7.5 {-arc and -diff keep one curve in one panel} -body {
+    set script [picturescript lut-7.5 [result] -arc setup -diff p]
+    list [regexp -inline -line {^set multiplot layout \S+} $script] [regexp -all -inline -line {^# .*$} $script] \
+        [lsort [lmap file [glob -directory [file join $::testroot out tests lut-7.5] *] {file tail $file}]]
+} -result {{{set multiplot layout 1,1}} {{# setup, p diffusion}} {setu.gp setu.png setu_setup_p.dat}}
+
+test lut-7.6 {-diff alone keeps every arc of that diffusion} -body {
+    set script [picturescript lut-7.6 [result] -diff n]
+    list [regexp -inline -line {^set multiplot layout \S+} $script] [regexp -all -inline -line {^# .*$} $script]
+} -result {{{set multiplot layout 2,1}} {{# setup, n diffusion} {# hold, n diffusion}}}
+
+test lut-7.7 {a diffusion that the narrowed points lack} -body {
+    errorof {picturescript lut-7.7 [result] -arc hold -diff p}
+} -result {ed::report::picture: no points at diffusion p; present: n}
+
+test lut-7.8 {-shade bands shades every band of a panel's curve and no other} -body {
+    set bands [list [band upset 10e-15 0 42.5] [band guard 4e-15 30 120] \
+        [band unbounded 4e-15 100 200 load 5e-15] [band upset 10e-15 100 200 clock_slew 20e-12 diff p]]
+    shades [picturescript lut-7.8 [result bands $bands] -shade bands]
+} -result {{# setup, n diffusion} {set object 1 rect from first 0.0000, graph 0 to first 42.5000, graph 1 behind fc rgb "#ee6677" fs transparent solid 0.2 noborder} {set object 2 rect from first 30.0000, graph 0 to first 120.0000, graph 1 behind fc rgb "#ccbb44" fs transparent solid 0.2 noborder} {NaN with boxes fs transparent solid 0.2 noborder fc rgb "#ee6677" title "upset band"} {NaN with boxes fs transparent solid 0.2 noborder fc rgb "#ccbb44" title "guard band"} {# setup, p diffusion} {# hold, n diffusion} {# hold, p diffusion: no points}}
+
+test lut-7.9 {a band outside the x range is not drawn and one across its edge is cut} -body {
+    set bands [list [band upset 10e-15 400 500] [band guard 4e-15 -50 -10] \
+        [band unbounded 4e-15 250 400] [band upset 0 300 300]]
+    shades [picturescript lut-7.9 [result bands $bands] -shade bands -arc setup -diff n]
+} -result {{# setup, n diffusion} {set object 1 rect from first 250.0000, graph 0 to first 300.0000, graph 1 behind fc rgb "#4477aa" fs transparent solid 0.2 noborder} {set object 2 rect from first 298.5000, graph 0 to first 300.0000, graph 1 behind fc rgb "#ee6677" fs transparent solid 0.2 noborder} {NaN with boxes fs transparent solid 0.2 noborder fc rgb "#ee6677" title "upset band"} {NaN with boxes fs transparent solid 0.2 noborder fc rgb "#4477aa" title "unbounded band"}}
+
+test lut-7.10 {a band entry missing a key} -body {
+    errorof {picturescript lut-7.10 [result bands [list [band upset 0 0 10] [dict remove [band guard 0 0 10] to]]] -shade bands}
+} -result {ed::report::picture: band entry 2 has no 'to'}
+
+test lut-7.11 {an unknown band kind} -body {
+    errorof {picturescript lut-7.11 [result bands [list [band glitch 0 0 10]]] -shade bands}
+} -result {unknown kind of band entry 1 'glitch'; accepted: upset, unbounded, guard}
+
+test lut-7.12 {-shade bands on a result without bands} -body {
+    errorof {picturescript lut-7.12 [dict remove [result] bands] -shade bands}
+} -result {ed::report::picture: the result has no 'bands', which -shade bands draws}
+
+test lut-7.13 {an unknown -shade value} -body {
+    errorof {picturescript lut-7.13 [result] -shade colours}
+} -result {unknown ed::report::picture -shade 'colours'; accepted: zones, bands}
+
+test lut-7.14 {zones are shaded by default and the bands are not} -body {
+    set default [picturescript lut-7.14 [result]]
+    set zones [picturescript lut-7.14 [result] -shade zones]
+    list [expr {$default eq $zones}] [regexp -all {set object \d rect from first [^\n]* fs solid 0\.15 noborder} $default] \
+        [regexp -all {transparent|band} $default]
+} -result {1 3 0}
 
 cleanupTests

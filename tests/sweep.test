@@ -30,12 +30,6 @@ proc table {charges tskews rows {changes {}}} {
     return $points
 }
 
-# A compared point as ed::sweep::compare returns it
-proc compared {charge tskew ratio {changes {}}} {
-    set direct [spot $charge $tskew [expr {$ratio eq "" ? "unbounded" : 100.0}]]
-    dict merge $::selector $changes [dict create charge $charge tskew $tskew table 1e-10 direct $direct ratio $ratio]
-}
-
 proc near {value expected} {
     expr {abs($value - $expected) <= 1e-9 * max(1e-15, abs($expected))}
 }
@@ -115,21 +109,47 @@ test sweep-3.3 {hold curves have no dip} -body {
 # ----------------------------------------------------------------------------
 # Unseen points and their ratio
 # ----------------------------------------------------------------------------
-# Corners all differ; the point at (0 ps, 10 fC) upsets, so the two cells
-# beside it give no unseen point
-set grid [table {5e-15 1e-14} {-30e-12 -15e-12 0 30e-12 60e-12} \
-    {{100 200} {110 230} {120 upset} {150 300} {160 320}}]
+# A mark row of the test curve: an onset with G, or the unseen point of a
+# refused cell with its direct value, in ps or empty
+proc mark {status charge tskew value {changes {}}} {
+    set seconds [expr {$value eq "" ? "" : $value * 1e-12}]
+    dict merge $::selector [dict create charge $charge tskew $tskew status $status value $seconds \
+        zone "" reference "" pushout ""] $changes
+}
 
-test sweep-4.1 {a third into the first and the middle intervals with values} -body {
-    lmap item [ed::sweep::unseen $grid] {
-        lassign $item chosen charge tskew
-        format "%.4f fC %.3f ps" [expr {$charge * 1e15}] [expr {$tskew * 1e12}]
+# Unseen points as curve, Q, t_skew, the table value and the bilinear one
+proc picks {points} {
+    lmap item [ed::sweep::unseen $points] {
+        set bilinear none
+        if {[dict get $item bilinear] ne ""} {
+            set bilinear [format %.3f [expr {[dict get $item bilinear] * 1e12}]]
+        }
+        format "%s %.4f fC %.3f ps %.3f %s" [dict get $item selector diff] [expr {[dict get $item charge] * 1e15}] \
+            [expr {[dict get $item tskew] * 1e12}] [expr {[dict get $item table] * 1e12}] $bilinear
     }
-} -result {{6.6667 fC -25.000 ps} {6.6667 fC 40.000 ps}}
+}
 
-test sweep-4.2 {no interval with four values gives no point} -body {
-    ed::sweep::unseen [table {5e-15 1e-14} {-30e-12 0} {{100 upset} {120 300}}]
-} -result {}
+# Test curve
+# Charge 0 never upsets. 4 fC upsets at 0 ps with its onset at 50 ps, and
+# 10 fC to 200 ps with its onset at 210 ps, both clear at greater t_skew.
+# Up to 200 ps every cell at 4 to 10 fC holds an upset corner and its
+# unseen point faces no onset at 10 fC, so bilinear refuses it. From 200 to
+# 300 ps the onset at 6 fC lies at 103.333 ps, and 233.333 ps is read 130 ps
+# past it, at 180 ps of 4 fC (260) and 340 ps of 10 fC (348): 289.333 ps,
+# where bilinear meets the upset corner. From 300 to 400 ps 10 fC would be
+# read at 440 ps, past the axis, so the table refuses that cell too.
+set grid [concat [table {0 4e-15 1e-14} {0 100e-12 200e-12 300e-12 400e-12} \
+    {{200 upset upset} {210 300 upset} {220 250 upset} {225 240 380} {228 235 300}}] \
+    [list [mark onset 4e-15 50e-12 5] [mark onset 1e-14 210e-12 5]]]
+set other [table {0 5e-15} {0 100e-12} {{100 110} {120 150}} {diff p}]
+
+test sweep-4.1 {one point a third into both axes of every cell that answers, in every curve} -body {
+    picks [concat $grid $other]
+} -result {{n 1.3333 fC 133.333 ps 236.667 236.667} {n 1.3333 fC 233.333 ps 230.000 230.000} {n 1.3333 fC 333.333 ps 230.111 230.111} {n 6.0000 fC 233.333 ps 289.333 none} {p 1.6667 fC 33.333 ps 112.222 112.222}}
+
+test sweep-4.2 {a refused row takes its cell out} -body {
+    picks [concat $grid [list [mark refused 6e-15 233.333e-12 280]]]
+} -result {{n 1.3333 fC 133.333 ps 236.667 236.667} {n 1.3333 fC 233.333 ps 230.000 230.000} {n 1.3333 fC 333.333 ps 230.111 230.111}}
 
 test sweep-4.3 {ratio just inside and just past 5%, and the 2 ps floor} -body {
     list [expr {[ed::sweep::ratio 104.99e-12 100e-12] <= 1}] [expr {[ed::sweep::ratio 105.01e-12 100e-12] > 1}] \
@@ -137,52 +157,68 @@ test sweep-4.3 {ratio just inside and just past 5%, and the 2 ps floor} -body {
         [expr {[ed::sweep::ratio -105.01e-12 -100e-12] > 1}]
 } -result {1 1 1 1 1}
 
+test sweep-4.4 {each point carries its curve and its cell} -body {
+    set item [lindex [ed::sweep::unseen $grid] 3]
+    list [expr {[dict get $item selector] eq $selector}] [lmap edge [dict get $item box] {format %g $edge}]
+} -result {1 {4e-15 1e-14 2e-10 3e-10}}
+
+test sweep-4.5 {a single cell with an upset corner gives no point} -body {
+    ed::sweep::unseen [concat [table {5e-15 1e-14} {-30e-12 0} {{100 upset} {120 300}}] \
+        [list [mark onset 1e-14 -15e-12 5]]]
+} -result {}
+
+# A curve without the onset row of a band edge is a bad table, not one whose
+# cells all refuse, so the choice must stop rather than find no point
+test sweep-4.6 {a missing onset row stops the choice with its cause} -body {
+    errorof {ed::sweep::unseen [lrange $grid 0 end-1]}
+} -result "ed::lut::onsets on $full D setup fall, clock slew 500 ps, data slew 500 ps, load 1.7 fF, n diffusion: the band edge between t_skew 200.000 and 300.000 ps at Q 10 fC has no onset row"
+
 # ----------------------------------------------------------------------------
-# Rows left out
+# Refused grid cells
 # ----------------------------------------------------------------------------
-set rows4 [table {5e-15 7.5e-15 1e-14 2e-14} {-30e-12 0} {{100 150 300 900} {110 170 320 950}}]
+# A compared point as ed::sweep::compare returns it, the direct value in ps
+# or a status word; by default the unseen point of 4 to 10 fC, 200 to 300 ps
+proc compared {charge tskew ratio direct {box {4e-15 1e-14 2e-10 3e-10}}} {
+    dict merge $::selector [dict create charge $charge tskew $tskew table 289.333e-12 bilinear "" box $box \
+        direct [spot $charge $tskew $direct] ratio $ratio bilinear_ratio ""]
+}
 
-test sweep-5.1 {a miss leaves out the upper row of its interval and the rows above} -body {
-    set cuts [ed::sweep::cuts $rows4 [list [compared 8.3e-15 -20e-12 1.7] [compared 6e-15 -20e-12 0.4]]]
-    set kept [ed::sweep::without $rows4 $cuts]
-    list [format %g [lindex [dict get $cuts $selector] 0]] [lsort -real -unique [lmap point $kept {dict get $point charge}]]
-} -result {1e-14 {5e-15 7.5e-15}}
+# Refused rows as status, Q, t_skew and the direct value
+proc refusedrows {compared} {
+    lmap row [ed::sweep::refusals $compared] {
+        set value empty
+        if {[dict get $row value] ne ""} {
+            set value [format %.3f [expr {[dict get $row value] * 1e12}]]
+        }
+        format "%s %.3f fC %.3f ps %s" [dict get $row status] [expr {[dict get $row charge] * 1e15}] \
+            [expr {[dict get $row tskew] * 1e12}] $value
+    }
+}
 
-test sweep-5.2 {of two misses the lower interval sets the cut, in either order} -body {
-    set a [compared 1.5e-14 -20e-12 3.0]
-    set b [compared 6e-15 -20e-12 1.2]
-    list [format %g [lindex [dict get [ed::sweep::cuts $rows4 [list $a $b]] $selector] 0]] \
-         [format %g [lindex [dict get [ed::sweep::cuts $rows4 [list $b $a]] $selector] 0]]
-} -result {7.5e-15 7.5e-15}
+test sweep-5.1 {a miss is a ratio past 1 or no direct value} -body {
+    lmap ratio {1.0001 1.0 0.4 ""} {ed::sweep::misses [compared 6e-15 233.333e-12 $ratio 330]}
+} -result {1 0 0 1}
 
-test sweep-5.3 {at one cut the greater ratio is named, in either order} -body {
-    set a [compared 6e-15 -20e-12 1.2]
-    set b [compared 6.5e-15 -10e-12 2.5]
-    list [dict get [lindex [dict get [ed::sweep::cuts $rows4 [list $a $b]] $selector] 1] ratio] \
-         [dict get [lindex [dict get [ed::sweep::cuts $rows4 [list $b $a]] $selector] 1] ratio]
-} -result {2.5 2.5}
+test sweep-5.2 {refused rows keep the direct value or leave it empty, in either order} -body {
+    set a [compared 6e-15 233.333e-12 1.7 330]
+    set b [compared 1.333e-15 133.333e-12 0.4 231 {0 4e-15 1e-10 2e-10}]
+    set c [compared 1.333e-15 333.333e-12 "" unbounded {0 4e-15 3e-10 4e-10}]
+    list [refusedrows [list $a $b $c]] [refusedrows [list $c $b $a]]
+} -result {{{refused 6.000 fC 233.333 ps 330.000} {refused 1.333 fC 333.333 ps empty}} {{refused 1.333 fC 333.333 ps empty} {refused 6.000 fC 233.333 ps 330.000}}}
 
-test sweep-5.4 {a direct search without a value is a miss and the worst one} -body {
-    set a [compared 6e-15 -20e-12 ""]
-    set b [compared 6.5e-15 -10e-12 2.5]
-    set cuts [ed::sweep::cuts $rows4 [list $b $a]]
-    list [format %g [lindex [dict get $cuts $selector] 0]] [dict get [lindex [dict get $cuts $selector] 1] ratio]
-} -result {7.5e-15 {}}
+test sweep-5.3 {a refused row is a table row that refuses its cell} -body {
+    set rows [ed::sweep::refusals [list [compared 6e-15 233.333e-12 "" unbounded]]]
+    list [lsort [dict keys [lindex $rows 0]]] [errorof {ed::lut::value [concat $grid $rows] $selector 5e-15 250e-12}]
+} -result [list [lsort {cell pin arc edge clock_slew data_slew load diff charge tskew value zone status reference pushout}] \
+    "ed::lut::value on $full D setup fall, clock slew 500 ps, data slew 500 ps, load 1.7 fF, n diffusion: the grid cell of Q 4 to 10 fC and t_skew 200.0 to 300.0 ps is refused, because its unseen point at Q 6 fC, t_skew 233.333 ps misses its direct search (no value)"]
 
-test sweep-5.5 {a ratio of exactly 1 passes, just past it misses} -body {
-    list [dict size [ed::sweep::cuts $rows4 [list [compared 6e-15 -20e-12 1.0]]]] \
-         [dict size [ed::sweep::cuts $rows4 [list [compared 6e-15 -20e-12 1.0001]]]]
-} -result {0 1}
+test sweep-5.4 {the pending row of a refused cell, its key and reason} -body {
+    ed::sweep::refused_row setu_full rcx/500/500 [compared 6e-15 233.333e-12 2.5 330] tests/sweep.test
+} -result {setu_full:dfxtp_1/D/setup/fall/n/rcx/500/500@6.000/233.333  grid cell Q 4 to 10 fC, t_skew 200.000 to 300.000 ps at clock and data slew 500/500 ps refused in the extracted SETU table of tests/sweep.test, because its unseen point misses: dfxtp_1 D setup fall n 6.000 fC 233.333 ps table 289.33 ps direct 330.00 ps ratio 2.500}
 
-test sweep-5.6 {other curves keep their rows} -body {
-    set other [table {5e-15 1e-14} {-30e-12 0} {{1 2} {3 4}} {diff p}]
-    set cuts [ed::sweep::cuts $rows4 [list [compared 6e-15 -20e-12 2.0]]]
-    llength [ed::sweep::without [concat $rows4 $other] $cuts]
-} -result 6
-
-test sweep-5.7 {a point outside every charge interval is refused} -body {
-    errorof {ed::sweep::cuts $rows4 [list [compared 2.5e-14 -20e-12 2.0]]}
-} -result {unseen point at 25 fC lies in no charge interval of its curve}
+test sweep-5.5 {the pending row of a cell whose search found no value} -body {
+    ed::sweep::refused_row setu_full rcx/500/500 [compared 6e-15 233.333e-12 "" unbounded] tests/sweep.test
+} -match glob -result {setu_full:dfxtp_1/D/setup/fall/n/rcx/500/500@6.000/233.333  grid cell Q 4 to 10 fC, t_skew 200.000 to 300.000 ps * because its unseen point misses: dfxtp_1 D setup fall n 6.000 fC 233.333 ps table 289.33 ps direct unbounded * ratio none}
 
 # ----------------------------------------------------------------------------
 # Figures simulated again

@@ -639,9 +639,18 @@ proc ed::contour::upset {measures new vdd} {
     return [expr {[dict get $measures delay] eq "failed" || [ed::search::level $end $vdd] ne $new}]
 }
 
-# Criterion at one data offset from the clock edge
+# Criterion at one data offset from the clock edge. A transient that ngspice
+# stops for want of convergence is run once more with the offset 0.01 ps
+# larger, well inside the 0.25 ps of a search, because such a stop comes from
+# where the data edge falls against the other breakpoints. A second stop
+# fails the search.
 proc ed::contour::judge {context bench offset} {
-    set measures [point_delay $context $bench $offset]
+    if {[catch {point_delay $context $bench $offset} measures options]} {
+        if {![string match "ngspice did not converge*" $measures]} {
+            return -options $options $measures
+        }
+        set measures [point_delay $context $bench [expr {$offset + 0.01e-12}]]
+    }
     set new [dict get $bench new]
     set pushout [dict get $context options pushout]
     return [ed::search::passes $measures [dict get $bench reference] $pushout [expr {!$new}] $new [dict get $context vdd]]

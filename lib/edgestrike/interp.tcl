@@ -145,3 +145,74 @@ proc ed::interp::midpoints {axis} {
     }
     return $result
 }
+
+# Onset alignment
+# ONSETS holds, for each index_2 value, a list of {onset side} with SIDE +1
+# where the side that does not upset lies at greater index_1. The onset of
+# each of the two columns around X2 that lies nearest to X1 on the side X1
+# stands on is taken; where both lie on the same side of X1, the pair is
+# returned as {column onset0 onset1 side}, and an empty list otherwise.
+proc ed::interp::alignment {index2 onsets x1 x2} {
+    set axis2 [axis $index2 index_2]
+    if {[llength $onsets] != [llength $axis2]} {
+        ed::util::fail "onsets are given for [llength $onsets] of [llength $axis2] index_2 values"
+    }
+    set column [locate $axis2 $x2]
+    set x1 [number $x1 "point"]
+    set pair {}
+    foreach c [list $column [expr {$column + 1}]] {
+        set best {}
+        foreach item [lindex $onsets $c] {
+            lassign $item onset side
+            set onset [number $onset "onset"]
+            if {$side ni {1 -1}} {
+                ed::util::fail "onset side '$side' is not 1 or -1"
+            }
+            set distance [expr {$side * ($x1 - $onset)}]
+            if {$distance > 0 && (![llength $best] || $distance < [lindex $best 2])} {
+                set best [list $onset $side $distance]
+            }
+        }
+        if {![llength $best]} {
+            return {}
+        }
+        lappend pair $best
+    }
+    lassign $pair first second
+    if {[lindex $first 1] != [lindex $second 1]} {
+        return {}
+    }
+    list $column [lindex $first 0] [lindex $second 0] [lindex $first 1]
+}
+
+# Two axes, with index_1 read as the distance from the onset of each column
+# where ed::interp::alignment finds a pair, and bilinear elsewhere. The onset
+# at X2 is interpolated linearly between the two columns, and each column is
+# read along index_1 at the same distance from its own onset.
+proc ed::interp::aligned {index1 index2 rows onsets x1 x2} {
+    set pair [alignment $index2 $onsets $x1 $x2]
+    if {![llength $pair]} {
+        return [bilinear $index1 $index2 $rows $x1 $x2]
+    }
+    lassign $pair column onset0 onset1
+    set axis1 [axis $index1 index_1]
+    set axis2 [axis $index2 index_2]
+    if {[llength $rows] != [llength $axis1]} {
+        ed::util::fail "table has [llength $rows] rows for [llength $axis1] index_1 values"
+    }
+    set x1 [expr {double($x1)}]
+    set x2 [expr {double($x2)}]
+    set u [expr {($x2 - [lindex $axis2 $column]) / ([lindex $axis2 $column+1] - [lindex $axis2 $column])}]
+    set distance [expr {$x1 - ($onset0 + $u * ($onset1 - $onset0))}]
+    set values {}
+    foreach c [list $column [expr {$column + 1}]] onset [list $onset0 $onset1] {
+        set column_values [lmap row $rows {lindex $row $c}]
+        set at [expr {$onset + $distance}]
+        if {[catch {linear $axis1 $column_values $at} value]} {
+            ed::util::fail "index_2 [lindex $axis2 $c] read at [format %.6g $at], [format %.6g $distance] from its onset [format %.6g $onset]: $value"
+        }
+        lappend values $value
+    }
+    lassign $values v0 v1
+    return [expr {(1 - $u) * $v0 + $u * $v1}]
+}

@@ -16,6 +16,9 @@ namespace eval ed::lut {
     variable numbers   {clock_slew data_slew load charge tskew}
     variable optional  {value reference pushout}
     variable statuses  {ok upset unbounded unconstrained guard}
+    # Rows that mark a table rather than give a point: the onset of a band
+    # edge with G as its value, and an unseen point whose grid cell is refused
+    variable marks     {onset refused}
     variable words     {arc {setup hold} edge {rise fall} diff {n p}}
     variable bands     {upset unbounded guard}
     variable tolerance 1e-9
@@ -60,6 +63,7 @@ proc ed::lut::point {point where} {
     variable optional
     variable statuses
     variable words
+    variable marks
 
     set result [dict create]
     foreach key $keys {
@@ -75,7 +79,7 @@ proc ed::lut::point {point where} {
             ed::util::fail "$where: [label $key] is empty"
         }
     }
-    dict for {key accepted} [dict merge $words [list status $statuses]] {
+    dict for {key accepted} [dict merge $words [list status [concat $statuses $marks]]] {
         set word [dict get $result $key]
         if {$word ni $accepted} {
             ed::util::fail "$where: [label $key] '$word' is not one of [join $accepted {, }]"
@@ -111,10 +115,13 @@ proc ed::lut::point {point where} {
     # Value against status
     set status [dict get $result status]
     set value [dict get $result value]
-    if {$status eq "ok" && $value eq ""} {
-        ed::util::fail "$where: status ok with no value"
+    if {$status in {ok onset} && $value eq ""} {
+        ed::util::fail "$where: status $status with no value"
     }
-    if {$status ne "ok" && $value ne ""} {
+    if {$status eq "onset" && $value <= 0} {
+        ed::util::fail "$where: the guard width G of an onset row must be positive, got $value"
+    }
+    if {$status ni {ok onset refused} && $value ne ""} {
         ed::util::fail "$where: value $value given where the status is $status"
     }
     return $result
@@ -125,7 +132,9 @@ proc ed::lut::point {point where} {
 proc ed::lut::key {point} {
     variable curve
     variable numbers
-    set key {}
+    variable marks
+    set status [dict get $point status]
+    set key [list [expr {$status in $marks ? $status : "point"}]]
     foreach name [concat $curve charge tskew] {
         set item [dict get $point $name]
         if {$name in $numbers} {
@@ -310,10 +319,16 @@ proc ed::write_lut {dir args} {
             netlist   $kind \
             criterion [dict get $entry criterion] \
             tau       [ed::strike::borrowed [dict get $entry tau]] \
-            run       [dict get $entry run]]
+            run       [dict get $entry run] \
+            reading   "between charge rows that both have an onset on the same side of the point, t_skew is read as the distance from the onset, which is interpolated linearly in Q; bilinear in (t_skew, Q) elsewhere" \
+            marks     "a row of status onset gives the onset of upset of its charge row as t_skew and G as value; a row of status refused gives the unseen point of a refused grid cell and its direct value"]
+        set rows [dict get $entry points]
+        if {[dict exists $entry marks]} {
+            lappend rows {*}[dict get $entry marks]
+        }
         set suffix [expr {$kind eq "extracted" ? "_rcx" : ""}]
         set path [file join $dir ${short}_[dict get $kit stem]$suffix.csv]
-        dict set files $path [ed::lut::text [dict get $entry points] $header "ed::write_lut: $short"]
+        dict set files $path [ed::lut::text $rows $header "ed::write_lut: $short"]
     }
 
     dict for {path text} $files {
@@ -459,22 +474,36 @@ proc ed::lut::slot {axis value} {
 
 # Rows follow t_skew (index_1) and columns follow charge (index_2), each entry
 # the value or the status word where there is none
-proc ed::lut::grid {points selector} {
-    set selector [selector $selector ed::lut::grid]
-    set name [curvename $selector]
-
+# Points of one curve as {points marks}, the rows of status onset and
+# refused apart
+proc ed::lut::pick {points selector caller} {
+    variable marks
+    set selector [selector $selector $caller]
     set chosen {}
+    set marked {}
     set index 0
     foreach point $points {
         incr index
-        set point [point $point "ed::lut::grid: point $index"]
-        if {[on $point $selector]} {
+        set point [point $point "$caller: point $index"]
+        if {![on $point $selector]} {
+            continue
+        }
+        if {[dict get $point status] in $marks} {
+            lappend marked $point
+        } else {
             lappend chosen $point
         }
     }
     if {![llength $chosen]} {
-        ed::util::fail "ed::lut::grid: no points on the curve $name"
+        ed::util::fail "$caller: no points on the curve [curvename $selector]"
     }
+    list $chosen $marked
+}
+
+proc ed::lut::grid {points selector} {
+    set selector [selector $selector ed::lut::grid]
+    set name [curvename $selector]
+    set chosen [lindex [pick $points $selector ed::lut::grid] 0]
 
     set tskews [axis [lmap point $chosen {dict get $point tskew}]]
     set charges [axis [lmap point $chosen {dict get $point charge}]]
@@ -507,10 +536,89 @@ proc ed::lut::grid {points selector} {
     return [list $tskews $charges $rows]
 }
 
-proc ed::lut::value {points selector charge tskew} {
+# Onsets of a curve for each charge of its grid, as {onset side}. An onset
+# row lies between a point that upsets and one that does not, and SIDE, +1
+# where the point that does not upset lies at greater t_skew, is read from
+# them. Every such pair of neighbours in a row needs its onset row.
+proc ed::lut::onsets {points selector} {
+    set name [curvename [selector $selector ed::lut::onsets]]
+    lassign [grid $points $selector] tskews charges rows
+    set marked [lindex [pick $points $selector ed::lut::onsets] 1]
+    set result [lrepeat [llength $charges] {}]
+    set used {}
+    foreach mark $marked {
+        if {[dict get $mark status] ne "onset"} {
+            continue
+        }
+        set onset [dict get $mark tskew]
+        set column [slot $charges [dict get $mark charge]]
+        set where "ed::lut::onsets on $name: the onset row at Q [fc [dict get $mark charge]] fC, t_skew [format %.3f [expr {$onset * 1e12}]] ps"
+        if {$column < 0} {
+            ed::util::fail "$where lies outside the charge rows [join [lmap charge $charges {fc $charge}] {, }] fC"
+        }
+        set below [expr {[lsearch -real -bisect $tskews $onset]}]
+        set side ""
+        if {$below >= 0 && $below < [llength $tskews] - 1 && ![same [lindex $tskews $below] $onset]} {
+            set low [expr {[lindex $rows $below $column] eq "upset"}]
+            set high [expr {[lindex $rows $below+1 $column] eq "upset"}]
+            if {$low != $high} {
+                set side [expr {$low ? 1 : -1}]
+            }
+        }
+        if {$side eq ""} {
+            ed::util::fail "$where lies outside its band: its neighbours in the row are not an upset point and one that does not upset"
+        }
+        lappend used $column,$below
+        lset result $column [concat [lindex $result $column] [list [list $onset $side]]]
+    }
+
+    # Band edges without their onset row
+    for {set column 0} {$column < [llength $charges]} {incr column} {
+        for {set row 0} {$row < [llength $tskews] - 1} {incr row} {
+            set low [expr {[lindex $rows $row $column] eq "upset"}]
+            set high [expr {[lindex $rows $row+1 $column] eq "upset"}]
+            if {$low != $high && "$column,$row" ni $used} {
+                ed::util::fail [format "ed::lut::onsets on %s: the band edge between t_skew %.3f and %.3f ps at Q %s fC has no onset row" \
+                    $name [expr {[lindex $tskews $row] * 1e12}] [expr {[lindex $tskews $row+1] * 1e12}] [fc [lindex $charges $column]]]
+            }
+        }
+    }
+    return $result
+}
+
+# The value of a curve at (charge, tskew), read as the distance from the
+# onsets where both charge rows around it have one on the same side of the
+# point (-mode aligned) or bilinear in (t_skew, Q) (-mode bilinear). A point
+# in a grid cell that a refused row marks is refused with that row.
+proc ed::lut::value {points selector charge tskew args} {
+    set options [ed::util::options $args {mode aligned} ed::lut::value]
+    set mode [ed::util::oneof [dict get $options mode] {aligned bilinear} "ed::lut::value -mode"]
     set name [curvename [selector $selector ed::lut::value]]
     lassign [grid $points $selector] tskews charges rows
-    if {[catch {ed::interp::bilinear $tskews $charges $rows $tskew $charge} result]} {
+    set marked [lindex [pick $points $selector ed::lut::value] 1]
+    foreach mark $marked {
+        if {[dict get $mark status] ne "refused"} {
+            continue
+        }
+        if {[catch {list [ed::interp::locate $tskews $tskew] [ed::interp::locate $charges $charge]} here]} {
+            break
+        }
+        set there [list [ed::interp::locate $tskews [dict get $mark tskew]] [ed::interp::locate $charges [dict get $mark charge]]]
+        if {$here eq $there} {
+            lassign $here row column
+            set direct [expr {[dict get $mark value] eq "" ? "no value" : "[ps [dict get $mark value]] ps"}]
+            ed::util::fail [format "ed::lut::value on %s: the grid cell of Q %s to %s fC and t_skew %s to %s ps is refused, because its unseen point at Q %s fC, t_skew %s ps misses its direct search (%s)" \
+                $name [fc [lindex $charges $column]] [fc [lindex $charges $column+1]] [ps [lindex $tskews $row]] \
+                [ps [lindex $tskews $row+1]] [fc [dict get $mark charge]] [format %.3f [expr {[dict get $mark tskew] * 1e12}]] $direct]
+        }
+    }
+    if {$mode eq "aligned"} {
+        set onsets [onsets $points $selector]
+        set failed [catch {ed::interp::aligned $tskews $charges $rows $onsets $tskew $charge} result]
+    } else {
+        set failed [catch {ed::interp::bilinear $tskews $charges $rows $tskew $charge} result]
+    }
+    if {$failed} {
         ed::util::fail "ed::lut::value on $name: $result (index_1 is t_skew, index_2 is charge)"
     }
     return $result
@@ -742,16 +850,19 @@ proc ed::report::hit {path kit result} {
 # ============================================================================
 
 # One cell, pin, edge, slew pair and load for every panel, the first of
-# each by default; the points kept and the values chosen come back
+# each by default, and the arcs and diffusions asked for, all present by
+# default; the points kept and the values chosen come back
 proc ed::report::narrow {points options} {
-    foreach key {cell pin edge clock_slew data_slew load} {
+    foreach key {cell pin arc edge clock_slew data_slew load diff} {
         set number [expr {$key in $::ed::lut::numbers}]
         set present [lsort -unique [lmap point $points {dict get $point $key}]]
         if {$number} {
             set present [lsort -real -unique $present]
         }
         set want [dict get $options $key]
-        if {$want eq ""} {
+        if {$want eq "" && $key in {arc diff}} {
+            continue
+        } elseif {$want eq ""} {
             set want [lindex $present 0]
         } elseif {$number} {
             set want [ed::util::value $want [ed::lut::label $key]]
@@ -787,6 +898,31 @@ proc ed::report::zones {result} {
         }
     }
     return $zones
+}
+
+# Band entries of the result, each checked for its curve, charge, kind and
+# bounds; a result without them has nothing for -shade bands to draw
+proc ed::report::bands {result} {
+    if {![dict exists $result bands]} {
+        ed::util::fail "ed::report::picture: the result has no 'bands', which -shade bands draws"
+    }
+    set bands [dict get $result bands]
+    set index 0
+    foreach band $bands {
+        incr index
+        foreach key [concat $::ed::lut::curve charge kind from to] {
+            if {![dict exists $band $key]} {
+                ed::util::fail "ed::report::picture: band entry $index has no '$key'"
+            }
+        }
+        ed::util::oneof [dict get $band kind] $::ed::lut::bands "kind of band entry $index"
+        foreach key {from to} {
+            if {![string is double -strict [dict get $band $key]]} {
+                ed::util::fail "ed::report::picture: band entry $index has '$key' [dict get $band $key], not a number"
+            }
+        }
+    }
+    return $bands
 }
 
 # One block for each charge, with NaN to break the line where there is no
@@ -848,8 +984,54 @@ proc ed::report::shading {panel zones left right} {
     return $lines
 }
 
-# Script lines of one panel with the name and text of its data file
-proc ed::report::panel {panel arc diff root zones} {
+namespace eval ed::report {
+    # Colour of each band kind under -shade bands
+    variable bandshades {upset "#ee6677" unbounded "#4477aa" guard "#ccbb44"}
+}
+
+# The bands of the panel's curve, of every charge, as shaded spans, one
+# for each band; the kinds drawn come back for the key. A band that lies
+# wholly outside the x range is left out and the rest are cut to it.
+proc ed::report::banding {panel bands left right} {
+    variable bandshades
+    set lines {}
+    set kinds {}
+    set object 0
+    set selector [ed::lut::curveof [lindex $panel 0]]
+
+    # A band of one point has from equal to to, so every band is drawn at
+    # least a hundredth of the panel wide about its middle, to be seen
+    set least [expr {($right - $left) / 100.0}]
+    foreach band $bands {
+        if {![ed::lut::on $band $selector]} {
+            continue
+        }
+        set from [expr {min([dict get $band from], [dict get $band to]) * 1e12}]
+        set to [expr {max([dict get $band from], [dict get $band to]) * 1e12}]
+        if {$to < $left || $from > $right} {
+            continue
+        }
+        if {$to - $from < $least} {
+            set middle [expr {($from + $to) / 2}]
+            set from [expr {$middle - $least / 2}]
+            set to [expr {$middle + $least / 2}]
+        }
+        set from [expr {max($from, $left)}]
+        set to [expr {min($to, $right)}]
+        set kind [dict get $band kind]
+        incr object
+        lappend lines [format "set object %d rect from first %.4f, graph 0 to first %.4f, graph 1 behind fc rgb \"%s\" fs transparent solid 0.2 noborder" \
+            $object $from $to [dict get $bandshades $kind]]
+        lappend kinds $kind
+    }
+    set kinds [lmap kind $::ed::lut::bands {expr {$kind in $kinds ? $kind : [continue]}}]
+    dict create lines $lines kinds $kinds
+}
+
+# Script lines of one panel with the name and text of its data file, shaded
+# with the zones or the bands of its curve as SHADE says, from ENTRIES
+proc ed::report::panel {panel arc diff root shade entries} {
+    variable bandshades
     set tskews [lsort -real -unique [lmap point $panel {dict get $point tskew}]]
     set charges [lsort -real -unique [lmap point $panel {dict get $point charge}]]
 
@@ -859,7 +1041,7 @@ proc ed::report::panel {panel arc diff root zones} {
     set file ${root}_${arc}_$diff.dat
     set text "[join [dict get $drawn blocks] \n\n\n]\n"
 
-    # Frame and zones
+    # Frame and shading
     set lines {}
     lappend lines ""
     lappend lines "# $arc, $diff diffusion"
@@ -874,13 +1056,23 @@ proc ed::report::panel {panel arc diff root zones} {
         set right [expr {$right + 1.0}]
     }
     lappend lines [format "set xrange \[%.4f:%.4f\]" $left $right]
-    lappend lines {*}[shading $panel $zones $left $right]
+    set keys {}
+    if {$shade eq "zones"} {
+        lappend lines {*}[shading $panel $entries $left $right]
+    } else {
+        set banded [banding $panel $entries $left $right]
+        lappend lines {*}[dict get $banded lines]
+        foreach kind [dict get $banded kinds] {
+            lappend keys [format "NaN with boxes fs transparent solid 0.2 noborder fc rgb \"%s\" title \"%s band\"" \
+                [dict get $bandshades $kind] $kind]
+        }
+    }
 
     # A panel with no value at all still draws, with a note
     if {!$found} {
         lappend lines "set yrange \[0:1\]"
         lappend lines "set label 4 \"no value found\" at graph 0.5, graph 0.5 center"
-        lappend lines "plot NaN notitle"
+        lappend lines "plot [join [concat {{NaN notitle}} $keys] ", \\\n     "]"
         lappend lines "set autoscale y"
         return [dict create lines $lines file $file text $text]
     }
@@ -892,14 +1084,18 @@ proc ed::report::panel {panel arc diff root zones} {
             $source $block [ed::lut::fc $charge]]
         incr block
     }
-    lappend lines "plot [join $plots ", \\\n     "]"
+    lappend lines "plot [join [concat $plots $keys] ", \\\n     "]"
     dict create lines $lines file $file text $text
 }
 
 # Setup and hold against t_skew, one line for each charge, in one panel for
-# each arc and diffusion, after the study's figure of setup against hit time
+# each arc and diffusion, after the study's figure of setup against hit time;
+# -arc and -diff keep one of each, and -shade shades the zones 1 to 3 of
+# each curve (zones) or its upset, unbounded and guard bands (bands)
 proc ed::report::picture {path result args} {
-    set options [ed::util::options $args {cell {} pin {} edge {} clock_slew {} data_slew {} load {}} ed::report::picture]
+    set options [ed::util::options $args \
+        {cell {} pin {} arc {} edge {} clock_slew {} data_slew {} load {} diff {} shade zones} ed::report::picture]
+    set shade [ed::util::oneof [dict get $options shade] {zones bands} "ed::report::picture -shade"]
     set gnuplot [ed::util::program gnuplot]
     if {$gnuplot eq ""} {
         ed::util::fail "ed::report::picture: gnuplot is not installed (not found on PATH), so $path cannot be drawn"
@@ -915,7 +1111,7 @@ proc ed::report::picture {path result args} {
     set chosen [dict get $narrowed chosen]
     set arcs [lmap arc {setup hold} {expr {$arc in [lmap point $points {dict get $point arc}] ? $arc : [continue]}}]
     set diffs [lmap diff {n p} {expr {$diff in [lmap point $points {dict get $point diff}] ? $diff : [continue]}}]
-    set zones [zones $result]
+    set entries [expr {$shade eq "zones" ? [zones $result] : [bands $result]}]
     set kind [expr {[dict exists $result kind] ? ", [dict get $result kind] netlist" : ""}]
 
     # Script head
@@ -945,7 +1141,7 @@ proc ed::report::picture {path result args} {
                 lappend lines "" "# $arc, $diff diffusion: no points" "set multiplot next"
                 continue
             }
-            set drawn [panel $panel $arc $diff $root $zones]
+            set drawn [panel $panel $arc $diff $root $shade $entries]
             dict set data [dict get $drawn file] [dict get $drawn text]
             lappend lines {*}[dict get $drawn lines]
         }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# method.tcl  method hash of worst_q libraries and reports
+# method.tcl  method hash of worst_q and full SETU files
 # ----------------------------------------------------------------------------
 package require sha256
 
@@ -111,6 +111,12 @@ proc ed::method::recorded {path} {
 # ----------------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------------
+# The full SETU report comes from make setu-full, every other file from
+# make worst-q
+proc ed::method::target {path} {
+    expr {[string match setu_full_* [file tail $path]] ? "make setu-full" : "make worst-q"}
+}
+
 proc ed::method::check {paths {root ""}} {
     if {![llength $paths]} {
         ed::util::fail "method check: no file given"
@@ -120,9 +126,9 @@ proc ed::method::check {paths {root ""}} {
     set problems {}
     foreach path $paths {
         if {[catch {recorded $path} hash]} {
-            lappend problems "$hash; rebuild it with make worst-q"
+            lappend problems "$hash; rebuild it with [target $path]"
         } elseif {$hash ne $current} {
-            lappend problems "$path records method hash $hash, but the current method hash is $current; rebuild it with make worst-q"
+            lappend problems "$path records method hash $hash, but the current method hash is $current; rebuild it with [target $path]"
         }
     }
     if {[llength $problems]} {

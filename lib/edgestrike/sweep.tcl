@@ -5,10 +5,15 @@ namespace eval ed::sweep {
     # Along a row the previous value narrows the next bracket to +-40 ps
     variable narrow       40e-12
     variable resolution   0.5e-12
-    variable finest       1.25e-12
-    variable finestCharge 1e-15
     variable budget       {5 2e-12}
     variable guard        5e-12
+
+    # Refinement floors: five halvings of the 10 ps step, and 0.25 fC
+    variable finest       0.3125e-12
+    variable finestCharge 0.25e-15
+
+    # Searches that each rule of the refinement may add to one curve
+    variable allowance    {tskew 60 charge 100}
 
     # Curves of the sweep in progress and the points their tasks found
     variable curves [dict create]
@@ -92,7 +97,9 @@ proc ed::sweep::curve {context arc edge clockSlew dataSlew hit charges tskews} {
         bands      {} \
         onsets     {} \
         guarded    {} \
-        refined    [dict create tskew 0 charge 0 band 0]]
+        refined    [dict create tskew 0 charge 0 band 0] \
+        spent      [dict create tskew 0 charge 0] \
+        stopped    {}]
 }
 
 # Points added to a curve by one rule
@@ -190,6 +197,7 @@ proc ed::sweep::collect {} {
 # A row of zero charge is the no-hit search, so one search serves the row.
 proc ed::sweep::fill {context} {
     variable curves
+    set planned [dict create]
     dict for {id curve} $curves {
         foreach charge [dict get $curve charges] {
             set missing {}
@@ -203,13 +211,32 @@ proc ed::sweep::fill {context} {
             }
             if {$charge == 0} {
                 planned 1 [list ::ed::sweep::unstruck $context $id $missing]
+                dict incr planned $id
             } else {
                 planned [llength $missing] [list ::ed::sweep::row $context $id $charge $missing]
+                dict incr planned $id [llength $missing]
             }
         }
     }
     ed::run::wait
     collect
+    return $planned
+}
+
+# Searches that a rule of the refinement added to the curves
+proc ed::sweep::spend {rule searches} {
+    variable curves
+    dict for {id count} $searches {
+        dict set curves $id spent $rule [expr {[dict get $curves $id spent $rule] + $count}]
+    }
+}
+
+# A curve whose rule has no allowance left for the work it still asks for
+proc ed::sweep::stop {id rule} {
+    variable curves
+    if {$rule ni [dict get $curves $id stopped]} {
+        dict lappend curves $id stopped $rule
+    }
 }
 
 proc ed::sweep::unstruck {context id tskews} {
@@ -282,47 +309,77 @@ proc ed::sweep::midpoints {context id charge pairs} {
 
 # Split t_skew intervals of every curve while the direct search at the
 # midpoint misses the straight line between its ends by more than the budget
-# in any row, down to the finest interval. Rounds are bounded by the floor.
+# in any row, down to the finest interval. A check costs at most one search a
+# row, and a curve takes its intervals steepest first (the greatest change
+# between the ends in any row) while its allowance holds them.
 proc ed::sweep::refine_tskew {context} {
     variable curves
     variable finest
     variable budget
+    variable allowance
+    variable found
+    set judged [dict create]
     while 1 {
         set asked [dict create]
+        set issued [dict create]
         dict for {id curve} $curves {
             set tskews [dict get $curve tskews]
-            foreach charge [dict get $curve charges] {
-                if {$charge == 0} {
+            set charges [lmap charge [dict get $curve charges] {expr {$charge == 0 ? [continue] : $charge}}]
+            set left [expr {[dict get $allowance tskew] - [dict get $curve spent tskew]}]
+            set taken 0
+            set rows [dict create]
+            set candidates {}
+            foreach low [lrange $tskews 0 end-1] high [lrange $tskews 1 end] {
+                if {($high - $low) / 2.0 < $finest - 1e-18 || [dict exists $judged $id,$low,$high]} {
                     continue
                 }
-                set pairs {}
-                foreach left [lrange $tskews 0 end-1] right [lrange $tskews 1 end] {
-                    if {($right - $left) / 2.0 >= $finest - 1e-18
-                            && [ok [point $curve $charge $left]] && [ok [point $curve $charge $right]]} {
-                        lappend pairs [list $left $right]
+                set wanted {}
+                set change 0.0
+                foreach charge $charges {
+                    set a [point $curve $charge $low]
+                    set b [point $curve $charge $high]
+                    if {[ok $a] && [ok $b]} {
+                        lappend wanted $charge
+                        set change [expr {max($change, abs([dict get $b value] - [dict get $a value]))}]
                     }
                 }
-                if {[llength $pairs]} {
-                    dict set asked $id $charge $pairs
-                    planned [llength $pairs] [list ::ed::sweep::midpoints $context $id $charge $pairs]
+                if {[llength $wanted]} {
+                    lappend candidates [list $change $low $high $wanted]
                 }
+            }
+            foreach candidate [lsort -real -decreasing -index 0 [lsort -real -index 1 $candidates]] {
+                lassign $candidate - low high wanted
+                if {($taken + 1) * [llength [dict get $curve charges]] > $left} {
+                    stop $id tskew
+                    break
+                }
+                incr taken
+                dict set judged $id,$low,$high 1
+                foreach charge $wanted {
+                    dict lappend rows $charge [list $low $high]
+                }
+            }
+            dict for {charge pairs} $rows {
+                dict set asked $id $charge $pairs
+                planned [llength $pairs] [list ::ed::sweep::midpoints $context $id $charge $pairs]
+                dict incr issued $id [llength $pairs]
             }
         }
         if {![dict size $asked]} {
             return
         }
         ed::run::wait
-        variable found
+        spend tskew $issued
         set split 0
         dict for {id rows} $asked {
             set curve [dict get $curves $id]
             set added {}
             dict for {charge pairs} $rows {
                 foreach pair $pairs {
-                    lassign $pair left right
-                    set middle [canonical [expr {($left + $right) / 2.0}]]
+                    lassign $pair low high
+                    set middle [canonical [expr {($low + $high) / 2.0}]]
                     set direct $found($id,[key $charge],[key $middle])
-                    set line [expr {([dict get [point $curve $charge $left] value] + [dict get [point $curve $charge $right] value]) / 2.0}]
+                    set line [expr {([dict get [point $curve $charge $low] value] + [dict get [point $curve $charge $high] value]) / 2.0}]
                     if {![ok $direct] || [ed::interp::exceeds [dict get $direct value] $line {*}$budget]} {
                         lappend added $middle
                     }
@@ -341,64 +398,119 @@ proc ed::sweep::refine_tskew {context} {
             }
         }
         array unset found
-        fill $context
+        spend tskew [fill $context]
         if {!$split} {
             return
         }
     }
 }
 
+# The value that the rows LOW and HIGH of a curve give at (charge, tskew),
+# read as the written table reads it: as the distance from the onsets where
+# both rows have one on the same side, bilinear elsewhere. Empty where the
+# table refuses the point.
+proc ed::sweep::between {curve low high charge tskew} {
+    set tskews [dict get $curve tskews]
+    set rows [lmap t $tskews {
+        lmap q [list $low $high] {
+            set point [point $curve $q $t]
+            expr {[ok $point] ? [dict get $point value] : [dict get $point status]}
+        }
+    }]
+    set onsets [lmap q [list $low $high] {
+        set items [expr {[dict exists $curve found_onsets] ? [dict get $curve found_onsets] : {}}]
+        lmap item $items {
+            lassign $item c onset - side
+            expr {[ed::lut::same $c $q] ? [list $onset $side] : [continue]}
+        }
+    }]
+    if {[catch {ed::interp::aligned $tskews [list $low $high] $rows $onsets $tskew $charge} value]} {
+        return ""
+    }
+    return $value
+}
+
 # The same rule across charges: an interval of charge is split where the
-# direct search at its middle charge misses the straight line between the two
-# rows at any t_skew, down to the finest charge interval
+# direct search at its middle charge misses the value that the two rows give
+# there, read as the table reads it, at any t_skew where the table answers,
+# down to the finest charge interval. A checked row is searched in full, so
+# it costs one search a t_skew of the curve; intervals are taken steepest
+# first (the greatest change between the rows at any t_skew), and the onsets
+# and guard bands of the new rows are found before the next round.
 proc ed::sweep::refine_charge {context} {
     variable curves
     variable finestCharge
     variable budget
+    variable allowance
     variable found
+    set judged [dict create]
     while 1 {
         set asked [dict create]
+        set issued [dict create]
         dict for {id curve} $curves {
             set charges [dict get $curve charges]
+            set cost [llength [dict get $curve tskews]]
+            set left [expr {[dict get $allowance charge] - [dict get $curve spent charge]}]
+            set taken 0
+            set candidates {}
             foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
-                if {($high - $low) / 2.0 < $finestCharge - 1e-21} {
+                if {($high - $low) / 2.0 < $finestCharge - 1e-21 || [dict exists $judged $id,$low,$high]} {
                     continue
                 }
                 set middle [canonical [expr {($low + $high) / 2.0}]]
                 set tskews {}
+                set change 0.0
                 foreach tskew [dict get $curve tskews] {
-                    if {[ok [point $curve $low $tskew]] && [ok [point $curve $high $tskew]]} {
-                        lappend tskews $tskew
+                    set value [between $curve $low $high $middle $tskew]
+                    if {$value ne ""} {
+                        lappend tskews [list $tskew $value]
+                    }
+                    set a [point $curve $low $tskew]
+                    set b [point $curve $high $tskew]
+                    if {[ok $a] && [ok $b]} {
+                        set change [expr {max($change, abs([dict get $b value] - [dict get $a value]))}]
                     }
                 }
                 if {[llength $tskews]} {
-                    dict set asked $id [list $low $high] $tskews
-                    planned [llength $tskews] [list ::ed::sweep::across $context $id $low $high $tskews]
+                    lappend candidates [list $change $low $high $middle $tskews]
                 }
+            }
+            foreach candidate [lsort -real -decreasing -index 0 [lsort -real -index 1 $candidates]] {
+                lassign $candidate - low high middle tskews
+                if {($taken + 1) * $cost > $left} {
+                    stop $id charge
+                    break
+                }
+                incr taken
+                dict set judged $id,$low,$high 1
+                dict set asked $id [list $low $high] $tskews
+                planned [llength $tskews] [list ::ed::sweep::across $context $id $middle $tskews]
+                dict incr issued $id [llength $tskews]
             }
         }
         if {![dict size $asked]} {
             return
         }
         ed::run::wait
+        spend charge $issued
         set split 0
         dict for {id intervals} $asked {
-            set curve [dict get $curves $id]
             dict for {interval tskews} $intervals {
                 lassign $interval low high
                 set middle [canonical [expr {($low + $high) / 2.0}]]
                 set misses 0
-                foreach tskew $tskews {
+                foreach item $tskews {
+                    lassign $item tskew table
                     set direct $found($id,[key $middle],[key $tskew])
-                    set line [expr {([dict get [point $curve $low $tskew] value] + [dict get [point $curve $high $tskew] value]) / 2.0}]
-                    if {![ok $direct] || [ed::interp::exceeds [dict get $direct value] $line {*}$budget]} {
+                    if {![ok $direct] || [ed::interp::exceeds [dict get $direct value] $table {*}$budget]} {
                         incr misses
                     }
                 }
                 if {$misses} {
                     dict set curves $id charges [lsort -real [concat [dict get $curves $id charges] $middle]]
                     count $id charge 1
-                    foreach tskew $tskews {
+                    foreach item $tskews {
+                        set tskew [lindex $item 0]
                         dict set curves $id points [key $middle] [key $tskew] $found($id,[key $middle],[key $tskew])
                     }
                     incr split
@@ -406,21 +518,22 @@ proc ed::sweep::refine_charge {context} {
             }
         }
         array unset found
-        fill $context
+        spend charge [fill $context]
         if {!$split} {
             return
         }
+        guards $context
     }
 }
 
-# Task body: direct searches at the middle charge of an interval
-proc ed::sweep::across {context id low high tskews} {
+# Task body: direct searches at the middle charge of an interval, each
+# bracket narrowed around the value the two rows give, as {tskew value}
+proc ed::sweep::across {context id middle tskews} {
     variable curves
     variable found
     set curve [dict get $curves $id]
-    set middle [canonical [expr {($low + $high) / 2.0}]]
-    foreach tskew $tskews {
-        set guess [expr {([dict get [point $curve $low $tskew] value] + [dict get [point $curve $high $tskew] value]) / 2.0}]
+    foreach item $tskews {
+        lassign $item tskew guess
         set found($id,[key $middle],[key $tskew]) [search $context $curve $middle $tskew $guess]
     }
 }
@@ -666,6 +779,14 @@ proc ed::sweep::sow {seed} {
     return $sown
 }
 
+# Onset rows of a curve for the table, each with G as its value
+proc ed::sweep::onset_rows {curve} {
+    lmap onset [dict get $curve onsets] {
+        dict merge [label $curve] [dict create charge [dict get $onset charge] tskew [dict get $onset onset] \
+            value [dict get $curve guard] zone "" status onset reference "" pushout ""]
+    }
+}
+
 # Points of a curve as a flat list, charge then t_skew
 proc ed::sweep::points {curve} {
     set points {}
@@ -718,9 +839,10 @@ proc ed::sweep {name args} {
         criterion [ed::search::criterion [dict get $options pushout] [dict get $context options settled] \
             [dict get $context options constraint_load] [dict get $context start] [dict get $context cycles]] \
         tau [dict get $strike tau] \
-        points {} bands {} onsets {} zones {} dips {} refined {tskew 0 charge 0 band 0} curves $curves]
+        points {} marks {} bands {} onsets {} zones {} dips {} refined {tskew 0 charge 0 band 0} curves $curves]
     foreach curve $curves {
         dict set entry points [concat [dict get $entry points] [ed::sweep::points $curve]]
+        dict set entry marks [concat [dict get $entry marks] [ed::sweep::onset_rows $curve]]
         foreach key {bands onsets dips} {
             dict set entry $key [concat [dict get $entry $key] [dict get $curve $key]]
         }
@@ -733,164 +855,4 @@ proc ed::sweep {name args} {
     dict set setu [dict get $cell name] $entry
     ed::util::setstate setu $setu
     return $entry
-}
-
-# ----------------------------------------------------------------------------
-# Unseen points
-# ----------------------------------------------------------------------------
-
-# The curves of a table's points, as selectors
-proc ed::sweep::selectors {points} {
-    set selectors {}
-    foreach point $points {
-        set selector [dict filter $point key cell pin arc edge clock_slew data_slew load diff]
-        if {$selector ni $selectors} {
-            lappend selectors $selector
-        }
-    }
-    return $selectors
-}
-
-# Points a third of the way into intervals of a written table, in t_skew and
-# in charge, where no search of the sweep has run. In each curve and charge
-# interval they lie in the first and the middle t_skew interval whose four
-# corners hold values. The choice reads only the grid and its statuses.
-proc ed::sweep::unseen {points} {
-    set chosen {}
-    foreach selector [selectors $points] {
-        lassign [ed::lut::grid $points $selector] tskews charges rows
-        for {set column 0} {$column < [llength $charges] - 1} {incr column} {
-            set candidates {}
-            for {set row 0} {$row < [llength $tskews] - 1} {incr row} {
-                set corners [list [lindex $rows $row $column] [lindex $rows $row $column+1] \
-                    [lindex $rows $row+1 $column] [lindex $rows $row+1 $column+1]]
-                if {[llength [lsearch -all -not -regexp $corners {^[-+0-9.eE]+$}]] == 0} {
-                    lappend candidates $row
-                }
-            }
-            if {![llength $candidates]} {
-                continue
-            }
-            set low [lindex $charges $column]
-            set charge [expr {$low + ([lindex $charges $column+1] - $low) / 3.0}]
-            foreach row [lsort -integer -unique [list [lindex $candidates 0] [lindex $candidates [expr {[llength $candidates] / 2}]]]] {
-                set left [lindex $tskews $row]
-                set tskew [expr {$left + ([lindex $tskews $row+1] - $left) / 3.0}]
-                lappend chosen [list $selector $charge $tskew]
-            }
-        }
-    }
-    return $chosen
-}
-
-# Error of the table at a point against a direct search, over the larger of
-# 5% of the direct value and 2 ps
-proc ed::sweep::ratio {table direct} {
-    set limit [expr {max(0.05 * abs($direct), 2e-12)}]
-    return [expr {abs($table - $direct) / $limit}]
-}
-
-# Task body: the direct search at one unseen point, with the full bracket
-proc ed::sweep::direct {context tau key selector charge tskew} {
-    variable found
-    if {abs([dict get $selector load] - [dict get $context options constraint_load]) > 1e-21} {
-        ed::util::fail "the table's load [dict get $selector load] F is not the load of the searches"
-    }
-    set found($key) [search $context [dict merge $selector [dict create tau $tau]] $charge $tskew]
-}
-
-# The table against direct searches at its unseen points. Returns one dict a
-# point with the table value, the direct point and the ratio; a direct search
-# without a value has no ratio.
-proc ed::sweep::compare {context points tau} {
-    variable found
-    array unset found
-    set chosen [unseen $points]
-    set index 0
-    foreach item $chosen {
-        lassign $item selector charge tskew
-        planned 1 [list ::ed::sweep::direct $context $tau $index $selector $charge $tskew]
-        incr index
-    }
-    ed::run::wait
-    set results {}
-    set index 0
-    foreach item $chosen {
-        lassign $item selector charge tskew
-        set table [ed::lut::value $points $selector $charge $tskew]
-        set direct $found($index)
-        set ratio ""
-        if {[ok $direct]} {
-            set ratio [ratio $table [dict get $direct value]]
-        }
-        lappend results [dict merge $selector [dict create charge $charge tskew $tskew \
-            table $table direct $direct ratio $ratio]]
-        incr index
-    }
-    array unset found
-    return $results
-}
-
-# One line a compared point
-proc ed::sweep::line {result} {
-    set direct [dict get $result direct]
-    set value [expr {[ok $direct] ? [format %9.2f [expr {[dict get $direct value] * 1e12}]] : [format %9s [dict get $direct status]]}]
-    set ratio [expr {[dict get $result ratio] eq "" ? "none" : [format %.3f [dict get $result ratio]]}]
-    format "%s %s %-5s %-4s %s %6.3f fC %8.3f ps  table %9.2f ps  direct %s ps  ratio %s" \
-        [ed::util::shortname [dict get $result cell]] [dict get $result pin] [dict get $result arc] \
-        [dict get $result edge] [dict get $result diff] [expr {[dict get $result charge] * 1e15}] \
-        [expr {[dict get $result tskew] * 1e12}] [expr {[dict get $result table] * 1e12}] $value $ratio
-}
-
-# ----------------------------------------------------------------------------
-# Rows left out
-# ----------------------------------------------------------------------------
-
-# Rows of charge that unseen points prove wrong. A point that misses, or whose
-# direct search has no value, condemns the upper row of its charge interval
-# and every row above it in its curve, so that what stays is one range of
-# charge from the lowest row. Returns {selector {cut point}}, with CUT the
-# lowest charge left out and POINT the compared point that set it, the one of
-# the greatest ratio where several did.
-proc ed::sweep::cuts {points compared} {
-    set cuts [dict create]
-    foreach result $compared {
-        set ratio [dict get $result ratio]
-        if {$ratio ne "" && $ratio <= 1.0} {
-            continue
-        }
-        set selector [dict filter $result key cell pin arc edge clock_slew data_slew load diff]
-        lassign [ed::lut::grid $points $selector] tskews charges rows
-        set cut ""
-        foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
-            if {[dict get $result charge] > $low && [dict get $result charge] < $high} {
-                set cut $high
-            }
-        }
-        if {$cut eq ""} {
-            ed::util::fail "unseen point at [format %g [expr {[dict get $result charge] * 1e15}]] fC lies in no charge interval of its curve"
-        }
-        if {[dict exists $cuts $selector]} {
-            lassign [dict get $cuts $selector] known worst
-            set other [dict get $worst ratio]
-            if {$known < $cut || ($known == $cut && ($other eq "" || ($ratio ne "" && $ratio <= $other)))} {
-                continue
-            }
-        }
-        dict set cuts $selector [list $cut $result]
-    }
-    return $cuts
-}
-
-# The points without the rows that CUTS leaves out
-proc ed::sweep::without {points cuts} {
-    set kept {}
-    foreach point $points {
-        set selector [dict filter $point key cell pin arc edge clock_slew data_slew load diff]
-        if {[dict exists $cuts $selector] && [dict get $point charge] >= [lindex [dict get $cuts $selector] 0] * (1 - 1e-9)} {
-            continue
-        }
-        lappend kept $point
-    }
-    return $kept
 }

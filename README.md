@@ -42,7 +42,8 @@ The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool 
 | `tools` | `bin/tools`, which checks every tool of the table and the kit, run first by `lib`, `test`, `bench`, `resize` and each `signoff-*` target |
 | `worst-q` | `bin/edgestrike flows/worst_q.tcl -jobs $(JOBS)`, the full worst_q measurement variant of section 3.3, outside CI, which copies the variant, its derate files and its report to `samples/` |
 | `worst-q-bench` | `bin/edgestrike flows/worst_bench.tcl -points all -jobs $(JOBS)`, the worst_q bench at the unseen point of every grid cell, outside CI |
-| `method` | `bin/edgestrike flows/method.tcl` on the files of `make worst-q`, which fails when one records another method hash than the sources give; run first by `lib` |
+| `setu-full` | `bin/edgestrike flows/setu_full.tcl -jobs $(JOBS)`, the full SETU table of section 3.1.3, outside CI, then copies its report to `samples/` |
+| `method` | `bin/edgestrike flows/method.tcl` on the files of `make worst-q` and the report of `make setu-full`, which fails when one records another method hash than the sources give; run first by `lib` |
 | `samples` | copies the three written libraries, the three class reports, the hit study report, the SETU report and the report of the worst_q centre entry to `samples/`, and the two no-hit measurement libraries to `samples/measure/` |
 | `clean` | removes `out/` and `build/` |
 
@@ -142,18 +143,30 @@ The sweep then applies the rules listed below, in this order.
 |---|---|---|
 | Onsets | every edge between a point that upsets and one that does not is bisected with settled transients, 10 halvings of the 10 ps step; the onset is its end that does not upset | 0.01 ps |
 | Guard bands | the point G from each onset on its clear side is searched and joins the grid as the guard edge; where it is not `ok`, the edge between it and the first `ok` point outward is bisected by searches and G is measured from there; the t_skew between the onset and its guard edge, or between two facing onsets closer than 2G, is a guard band, and its points take the status `guard` | 0.01 ps |
-| t_skew refinement | the midpoint of each interval with two `ok` ends is searched directly, and the interval is split while it misses the straight line by more than 5% or 2 ps in any row | 1.25 ps |
-| Charge refinement | the same rule across neighbouring charges, at every t_skew with two `ok` ends | 1 fC |
+| t_skew refinement | the midpoint of each interval with two `ok` ends is searched directly, and the interval is split while it misses the straight line by more than 5% or 2 ps in any row | 0.3125 ps, five halvings of the step |
+| Charge refinement | the same rule across neighbouring charges, at every t_skew where the table reads a value between the two rows, against that value (read as in section 3.1.1); a split row is searched in full, and its onsets and guard bands are found before the next round | 0.25 fC |
 | Onsets and guard bands again | for the rows that charge refinement added; an onset already found inside a bracket is kept | 0.01 ps |
 | Zones | t1 and t2 per curve from one transient without a hit, with the data at its no-hit setup or hold | |
 
+Each curve may add 60 searches by t_skew refinement and 100 by charge refinement, counts fixed before the run. A curve checks its t_skew intervals, and then its charge intervals, steepest first (the greatest change of value between the two ends in any row), while the count allows. A t_skew check costs at most one search a row, and a charge check one search a t_skew of the curve, so a curve of the full range (about 90 t_skews) can add one row of charge. A curve that stops on its allowance says so in the report, and what its table still misses is refused cell by cell at the unseen points below.
+
+A transient that ngspice stops for want of convergence ("Timestep too small") is run once more with the data offset 0.01 ps larger, well inside the 0.25 ps of a search, and a second stop fails the run. The stop comes from where the data edge falls against the breakpoints of the hit, and the CI sample met one at 7.5 fC.
+
 t1 is t_clock - t_data + tau/2 and t2 is t_clock - t_gate + tau/2, where t_data and t_gate are the times at which the data node of the input stage (between M1 and M2 of the role table) and the first of the clocked gates (of M2 and M3) have moved 10% of the supply away from their rail, taken with `meas` in the deck. A hit peaks tau/2 after it starts, so zone 3 holds the points whose peak falls after the gates move (t_skew at most t2), zone 2 those whose peak falls after the data node moves (up to t1) and zone 1 the rest. A dip is the least local minimum of setup in zone 2 of a row. The report says so where no dip or onset is found.
 
-The table is proven at unseen points, a third of the way into intervals in both t_skew and charge, where no search of the sweep has run. In each curve and interval of charge they lie in the first and in the middle t_skew interval whose four corners hold values, a choice that reads only the grid and its statuses. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. Near the onset of upset, setup and hold grow without bound as the charge rises, so a straight line between rows 1.25 fC apart can miss by several times the bound. A row of charge whose interval misses is therefore left out of the table with every row above it, the smaller table is judged again at its own unseen points, and each curve that lost rows stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx` with the point that missed. The floors and the bound are never changed to keep a row.
+#### 3.1.1 Reading the table
 
-The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -30 to 40 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC. Its 10 fC rows inside the window are the points of the worst_q centre sweep over the whole range (section 3.3), which `ed::sweep -seed` takes in, so the two are one sweep, and the sample's own onsets, guard bands and refinement then act on both rows. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
+Near the onset of upset, setup and hold grow without bound, and the onset moves with the charge, so a straight line between two rows of charge at the same t_skew mixes values at different distances from their onsets. Between two rows that both have an onset on the same side of the point, t_skew is therefore read as the distance from the onset. The onset at the wanted charge is interpolated linearly between the rows, each row is read along t_skew at that distance from its own onset, and the two readings are interpolated linearly in charge. For each row the onset taken is the nearest one whose side that does not upset holds the point. Elsewhere the reading is bilinear in (t_skew, Q). A reading that needs a point with no value (upset, unbounded or in a guard band), or one past the end of a row, is refused with an error, never filled. `ed::lut::value` reads a table this way, and `-mode bilinear` reads it bilinear.
 
-`signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at its unseen points with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
+The CSV holds, beside the points, one row a charge and band edge with status `onset`, the onset as t_skew and G as value. The side that upsets is that of the neighbouring point that upsets, so a table whose onset row does not lie between a point that upsets and one that does not, whose band edge has no onset row, or whose onset row names a charge that is no row, stops with an error that names the row.
+
+#### 3.1.2 Unseen points
+
+The table is proven at the unseen point of every grid cell, a third of the way into the cell in both t_skew and charge, where no search of the sweep has run and where the table reads a value. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. The direct search starts from a bracket of plus or minus 40 ps around the table's value and widens it to the full bracket where it does not bracket. A cell whose point misses is refused: the table gains a row of status `refused` at that point with the direct value, `ed::lut::value` refuses every reading inside that cell with the point and value, and the rest of the table stays. Each refused cell of the CI sample stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx@Q/TSKEW` with its point and ratio, and each of the full table as `setu_full:...`. The floors, the allowance and the bound are never changed to keep a cell.
+
+The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -10 to 20 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC (-9.8 ps on the n diffusion and 7.8 ps on the p diffusion). It was -30 to 40 ps until the floors fell to 0.3125 ps and 0.25 fC and every grid cell gained its unseen point, and it was narrowed, as the plan requires before any floor is raised, to keep CI within 50 minutes. Its 10 fC rows inside the window are the points of the worst_q centre sweep over the whole range (section 3.3), which `ed::sweep -seed` takes in, so the two are one sweep, and the sample's own onsets, guard bands and refinement then act on both rows. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
+
+`signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at the unseen points of its cells that are not refused, with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
 
 ### 3.2 Restoring devices and prediction
 
@@ -241,7 +254,8 @@ Generated files are placed under `out/` and `build/`, which git ignores. The loc
 |---|---|
 | `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`, `..._worst_q=10f_rcx.lib`), holding only cells whose classes all pass, and the two late derate files of the worst_q variant (`..._worst_q=10f_late.tcl`, `..._late_kit.tcl`) |
 | `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._nohit_rcx.txt`, `..._worst_q=10f_rcx.txt`) a library, the hit study report, the SETU report, the report of the worst_q centre entry, the path report of `flows/hit_timing.tcl`, the bench report, the report of the full worst_q variant (`make worst-q`) and the report of the sizing study (`resize_dfxtp_1_tt_025C_1v80_rcx.txt`, `make resize`) |
-| `out/setu/` | the SETU tables, one CSV a cell and netlist |
+| `out/setu/` | the SETU tables of the CI sample, one CSV a cell and netlist |
+| `out/setu_full/` | the full SETU table of `make setu-full`, with its report and pending rows under `out/reports/` (`setu_full_dfxtp_1_tt_025C_1v80_rcx.txt` and `.rows`) and one picture a curve of the centre entry under `out/pictures/` |
 | `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded, and the worst setup against charge of each sizing of the study (`make resize`) |
 | `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
 | `build/measure/` | `edgestrike.rows`, `edgestrike_rcx.rows`, `edgestrike_worst_q.rows` and `setu.rows`, the pending rows of the cells and the SETU rows left out |
