@@ -1114,3 +1114,89 @@ found (report ``samples/resize_dfxtp_1_tt_025C_1v80_rcx.txt``).
        missing halving would double and the ground current would turn in
        sign, within 5% on the kit netlist of dfxtp_1.
      - ``tests/study.test`` study-4
+
+10. Findings of the full SETU table
+===================================
+
+The floors of 0.3125 ps and 0.25 fC, the reading from the onsets and the
+unseen point in every grid cell were built first on the CI sample's entry,
+then run over the kit's constraint grid by ``make setu-full``
+(``flows/setu_full.tcl``). The rows below name the run that showed each
+case.
+
+.. list-table:: Findings of the full SETU table
+   :header-rows: 1
+   :widths: 5 32 8 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Near an onset a straight line in charge between two rows mixes
+       values at different distances from their onsets. At the centre
+       entry over -30 to 40 ps, read bilinear, 5 of 332 unseen points
+       missed, the worst by 1.845, where the reading from the onsets
+       missed at 2 of 336 with 0.92 the worst kept (``flows/setu_full.tcl
+       -slews '{500p 500p}' -tskew '-30p 40p 10p' -q '5f 10f'``).
+     - high
+     - Between two rows that both have an onset on the same side of the
+       point, t_skew is read as the distance from the onset, with the
+       onset interpolated in charge; bilinear elsewhere. Charge
+       refinement judges its midpoints by the same reading.
+     - ``tests/interp.test`` interp-6 and 7, ``tests/aligned.test``,
+       ``tests/setu.test`` setu-1.3 (a doubled distance and swapped
+       onsets miss the second simulation or are refused)
+   * - F2
+     - ngspice stopped one transient of a charge midpoint search at
+       7.5 fC with "Timestep too small", which failed the whole sample.
+     - high
+     - The transient is run once more with the data offset 0.01 ps
+       larger, inside the 0.25 ps of a search; a second stop fails the
+       run. No value is given to a transient that did not run.
+     - ``tests/allowance.test`` allowance-3.1 to 3.3
+   * - F3
+     - At the floors a charge split costs a whole row, about 90 searches
+       over the full t_skew range, and every check of a t_skew interval
+       one search a row, so the refinement had no bound on its cost.
+     - high
+     - Each curve may add 60 searches by t_skew and 100 by charge, fixed
+       before the run, checked steepest interval first. A curve that
+       stops on its allowance says so in the report, and what still
+       misses is refused cell by cell.
+     - ``tests/allowance.test`` allowance-1 and 2 (just within and one
+       search past the allowance, steepest first in both orders)
+   * - F4
+     - The choice of unseen points caught every error of a lookup, so a
+       table with a band edge and no onset row left every cell of its
+       curve unanswered and the unseen check passed without comparing.
+     - high
+     - The onsets of each curve are read before the cells, and a table
+       that does not read stops with the cause.
+     - ``tests/sweep.test`` sweep-4.6
+   * - F5
+     - The line of a compared point printed "direct 330.0 ps ratio 2.5",
+       because a formatted number returned through ``expr`` loses its
+       format.
+     - low
+     - Formatted outside ``expr``.
+     - ``tests/sweep.test`` sweep-5.4
+   * - F6
+     - Where the onsets of two rows lie apart, a reading from the onsets
+       near an end of the t_skew range falls past the end of one row, and
+       the table gives no value there although bilinear would.
+     - low
+     - None; no value is extrapolated. The report's share counts only the
+       cells that answer.
+     - ``tests/interp.test`` interp-6.10
+   * - F7
+     - With every grid cell judged at its unseen point, in the sample and
+       again in signoff's bench, the CI sample over -30 to 40 ps would
+       have taken CI past 50 minutes on two cores.
+     - medium
+     - The sample's window narrows to -10 to 20 ps, which still holds t2
+       and both onsets at 10 fC; no floor, bound or allowance changed.
+       The sample judges 149 cells and refuses 5, the worst kept at
+       0.979 (``make lib``).
+     - ``.ci/run`` on a clean clone (README, section 6)

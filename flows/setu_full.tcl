@@ -88,13 +88,8 @@ set transients [::tcl::mathop::+ 0 {*}$::ed::contour::searches]
 set lines {}
 lappend lines "edgestrike full SETU report: $full"
 lappend lines ""
-lappend lines "Run:        $run"
-lappend lines "Method:     [ed::method::line]"
-lappend lines [format "Kit:        %s %s, %g C, %g V (%s)" [dict get $kit name] [dict get $kit corner] \
-    [dict get $kit temp] [dict get $kit vdd] [dict get $kit stem]]
-lappend lines "Netlist:    extracted"
-lappend lines "Criterion:  [dict get $entry criterion]"
-lappend lines "Hit:        [ed::strike::borrowed [dict get $entry tau]]"
+lappend lines {*}[ed::report::heading $kit $run extracted [dict get $entry criterion] [dict get $entry tau] \
+    [list "Method:     [ed::method::line]"]]
 lappend lines [format "Sweep:      Q %s fC, t_skew %s to %s ps at %s ps, guard width G %s ps, both diffusions" \
     [join [lmap charge $base {ed::lut::fc $charge}] {, }] [ps [ed::util::value [lindex $range 0]]] \
     [ps [ed::util::value [lindex $range 1]]] [ps [ed::util::value [lindex $range 2]]] [ps [ed::sweep::strike_guard [ed::util::state strike]]]]

@@ -700,6 +700,17 @@ proc ed::lut::checked {result caller} {
     return [ed::lut::order $points]
 }
 
+# Heading lines of a SETU report, with the lines of EXTRA after the run
+proc ed::report::heading {kit run kind criterion tau {extra {}}} {
+    set lines [list "Run:        $run" {*}$extra]
+    lappend lines [format "Kit:        %s %s, %g C, %g V (%s)" [dict get $kit name] [dict get $kit corner] \
+        [dict get $kit temp] [dict get $kit vdd] [dict get $kit stem]]
+    lappend lines "Netlist:    $kind"
+    lappend lines "Criterion:  $criterion"
+    lappend lines "Hit:        [ed::strike::borrowed $tau]"
+    return $lines
+}
+
 proc ed::report::hit {path kit result} {
     foreach key {kind run criterion tau points} {
         if {![dict exists $result $key]} {
@@ -741,12 +752,7 @@ proc ed::report::hit {path kit result} {
     set lines {}
     lappend lines "edgestrike SETU report: [lindex $cells 0]"
     lappend lines ""
-    lappend lines "Run:        [dict get $result run]"
-    lappend lines [format "Kit:        %s %s, %g C, %g V (%s)" [dict get $kit name] [dict get $kit corner] \
-        [dict get $kit temp] [dict get $kit vdd] [dict get $kit stem]]
-    lappend lines "Netlist:    $kind"
-    lappend lines "Criterion:  [dict get $result criterion]"
-    lappend lines "Hit:        [ed::strike::borrowed [dict get $result tau]]"
+    lappend lines {*}[heading $kit [dict get $result run] $kind [dict get $result criterion] [dict get $result tau]]
     lappend lines "Points:     [llength $points] on [llength $curves] curves"
     lappend lines "Refined:    $refined"
     lappend lines ""

@@ -307,7 +307,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 
 The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt`, `arcs` (22 of 22, setup and hold checked only for being long enough) and `spec`, whose bench gives a worst ratio of 0.191 over the classes that stand on no row, with setup rise at its CI point on the row of its miss (section 3.3, run `make signoff-worst-q`, 374 s for the bench on two jobs).
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run` with the kit's `shared/` folder beside the clone) the job took 1386 s at ed88cdd, before the worst_q variant: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At 0622c24, with the worst_q variant by the guard-band rule, its bench and the sizing study's CI check, it passed in 2115 s, while other simulations ran on the other cores for its first 15 minutes: 1155 s for `make lib`, of which 863 s for the CI hit sample with the worst_q centre entry (368 s) and the variant's classes, derate files and path report, 373 s for `make test` (974 passed, four listed misses), and 106 s, 7 s, 42 s, 367 s and 62 s for the five sign-off steps. The centre entry and the bench add 12.3 minutes on two cores against the 15 allowed, and the whole job stays under 50 minutes.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run` with the kit's `shared/` folder beside the clone) the job took 1386 s at ed88cdd, before the worst_q variant: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At 0622c24, with the worst_q variant by the guard-band rule, its bench and the sizing study's CI check, it passed in 2115 s, while other simulations ran on the other cores for its first 15 minutes: 1155 s for `make lib`, of which 863 s for the CI hit sample with the worst_q centre entry (368 s) and the variant's classes, derate files and path report, 373 s for `make test` (974 passed, four listed misses), and 106 s, 7 s, 42 s, 367 s and 62 s for the five sign-off steps. The centre entry and the bench add 12.3 minutes on two cores against the 15 allowed, and the whole job stays under 50 minutes. At 23cc810, with the floors of 0.3125 ps and 0.25 fC, every grid cell of the hit sample judged at its unseen point in the sample and again in signoff's bench, and the sample's window narrowed to -10 to 20 ps, it passed in 2769 s while `make setu-full` ran on the other six cores: 1415 s for `make lib`, of which 1087 s for the CI hit sample with the worst_q centre entry (414 s), 503 s for `make test` (1040 passed, four listed misses), and 142 s, 7 s, 172 s, 452 s and 75 s for the five sign-off steps. signoff's bench judged 144 unseen points of the sample with `worst_ratio` 0.979.
 
 ## 6. Speed
 
@@ -337,8 +337,8 @@ The run cost of the no-hit tables of dfxtp_1 and of the CI hit sample, each from
 
 The bench at 9dec3c4 does not report the seconds per transient. From the operating point with the present pool (`bin/edgestrike flows/bench.tcl -jobs 2 -start op -sample 0` at 3866686, on two cores beside fewer other runs) the plain and extracted tables took 101 s and 113 s at 0.071 s and 0.080 s a transient, with 14 model loads each, so the clocked start costs its history runs, state loads and model loads and leaves the transients about as fast. Section 14 of the plan rested on 0.17 s a transient, 12 to 16 transients (2 to 3 s) a search and 171 s a netlist for the no-hit tables, and those figures are now 0.08 to 0.13 s, the same counts (1.0 to 2.1 s a search) and 130 to 141 s.
 
-The hit sample holds 8 curves of 2 charges over 8 t_skew values at first. Onsets, guard edges, refinement and the rows that charge refinement adds, with the direct searches at the unseen points, the interdependent contours and the worst_q centre entry whose 10 fC points it takes in, bring it to 1070 searches and 12,923 transients, 863 s on two jobs from an empty cache (`.ci/run` at 0622c24, above). Section 14 of the plan estimated about 12,200 transients and 870 s for the centre entry and the bench together on two cores; they took 368 s and 367 s.
+The hit sample holds 8 curves of 2 charges over 4 t_skew values at first. Onsets, guard edges, refinement and the rows that charge refinement adds, with the direct searches at the unseen points, the interdependent contours and the worst_q centre entry whose 10 fC points it takes in, bring it to 1134 searches and 13,448 transients, 1087 s on two jobs from an empty cache (`.ci/run` at 23cc810, above). Over -30 to 40 ps and with rows dropped instead of cells refused it took 1070 searches and 863 s (`.ci/run` at 0622c24). Section 14 of the plan estimated about 12,200 transients and 870 s for the centre entry and the bench together on two cores; they took 368 s and 367 s.
 
-The full worst_q variant (`make worst-q JOBS=7`) swept 25 slew pairs, 200 curves over 61 t_skews each, with its onsets, guard edges and no-hit searches. Its first run took 13,130 searches and 144,457 transients, of which 123,746 were simulated and 20,711 answered by the cache of the no-hit tables of `make lib` and of an earlier run of the centre entry, with 28 model loads, in 2982 s on seven jobs. The searches of the sweeps alone hold 129,455 transients (10.0 a search), 5,178 an entry against the plan's estimate of about 6,100. The committed files come from reruns after a change to the marking of guard bands at the ends of the range and later code changes, which the cache answered whole (745 s on two jobs, the report's cost line). The centre entry alone took 514 searches and 5,508 transients, 242 s on four jobs from an empty cache. The bench at one unseen point took 526 searches and 5,789 transients (10.0 a search) in 158 s on seven jobs, and at all 16 points 8,297 searches and 90,594 transients in 2184 s on six jobs, each from an empty cache of its own.
+The full worst_q variant (`make worst-q JOBS=7`) swept 25 slew pairs, 200 curves over 61 t_skews each, with its onsets, guard edges and no-hit searches. Its first run took 13,130 searches and 144,457 transients, of which 123,746 were simulated and 20,711 answered by the cache of the no-hit tables of `make lib` and of an earlier run of the centre entry, with 28 model loads, in 2982 s on seven jobs. The searches of the sweeps alone hold 129,455 transients (10.0 a search), 5,178 an entry against the plan's estimate of about 6,100. The committed files come from reruns after a change to the marking of guard bands at the ends of the range and later code changes, which the cache answered whole (1014 s on two jobs at the last, the report's cost line). The centre entry alone took 514 searches and 5,508 transients, 242 s on four jobs from an empty cache. The bench at one unseen point took 526 searches and 5,789 transients (10.0 a search) in 158 s on seven jobs, and at all 16 points 8,297 searches and 90,594 transients in 2184 s on six jobs, each from an empty cache of its own.
 
 The sizing study of section 3.4 took 6191 searches with 68691 transients in them (11.1 a search), and 74864 transients in all with the no-hit references, cycle energies and history runs, of which 63106 were simulated and 11758 answered by the cache, in 2069 s on six jobs (run `make resize JOBS=6`, beside other simulations on the two cores left). Six netlists are swept at 5 and 10 fC over the whole range on both diffusions: the reference and each of the five copies.
