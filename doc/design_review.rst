@@ -1200,3 +1200,19 @@ case.
        The sample judges 149 cells and refuses 5, the worst kept at
        0.979 (``make lib``).
      - ``.ci/run`` on a clean clone (README, section 6)
+   * - F8
+     - The choice of unseen points read and checked every row of the whole
+       table at every grid cell, so on the full table of 72 curves it ran
+       for over ten minutes without a simulation before it was stopped,
+       and the sweep before it had to be answered again from the cache.
+     - medium
+     - Each curve is read once into its grid, onsets and refused rows
+       (``ed::lut::curve_table``), and every cell of it is read from that.
+       The direct searches at the unseen points were then one task each,
+       and the pool scanned its whole queue of about 9,500 requests at
+       every dispatch, so its Tcl process ran flat out while the seven
+       ngspice workers sat at 10%. They are now one task a curve. The
+       flow keeps its sweep and unseen points in
+       ``out/setu_full/state.tcl``, from which ``-state`` writes the table
+       and report again without a search.
+     - ``tests/sweep.test`` sweep-4, ``make setu-full``

@@ -3,13 +3,16 @@
 # ----------------------------------------------------------------------------
 # Run as: bin/edgestrike flows/setu_full.tcl ?-jobs N? ?-out out?
 #         ?-slews {{clock data} ...}? ?-tskew {from to step}? ?-q charges?
+#         ?-state PATH?
 #
 # The D pin of extracted dfxtp_1 at every entry of the kit's constraint grid,
 # setup and hold of both data edges on both diffusions, at 5, 10 and 20 fC
 # over the whole t_skew range, refined to the floors of ed::sweep. Every grid
-# cell is judged at its unseen point, read as written and bilinear.
+# cell is judged at its unseen point, read as written and bilinear. The
+# sweep and its unseen points are kept in out/setu_full/state.tcl, from which
+# -state writes the table and report again without a search.
 
-set options [ed::util::options $argv [dict create jobs 0 out out slews "" tskew {-200p 400p 10p} q {5f 10f 20f}] \
+set options [ed::util::options $argv [dict create jobs 0 out out slews "" tskew {-200p 400p 10p} q {5f 10f 20f} state ""] \
     flows/setu_full.tcl]
 ed::util::require {magic gnuplot} flows/setu_full.tcl
 set started [clock milliseconds]
@@ -38,19 +41,36 @@ foreach clock $clocks {
 set charges [dict get $options q]
 set range [dict get $options tskew]
 ed::strike -shape freeman -tau 90p -q $charges -tskew $range -diff {n p} -guard 5p
-set entry [ed::sweep dfxtp_1 -slews $pairs -jobs $jobs -run $run]
-set sweepSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set statePath [file join $out setu_full state.tcl]
+if {[dict get $options state] eq ""} {
+    set entry [ed::sweep dfxtp_1 -slews $pairs -jobs $jobs -run $run]
+    set sweepSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-# Unseen points
-set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs $jobs -run $run]
-set compared [ed::sweep::compare $context [concat [dict get $entry points] [dict get $entry marks]] [dict get $entry tau]]
-ed::run::shutdown
+    # Unseen points
+    set context [ed::contour::start dfxtp_1 -pushout 0.1 -jobs $jobs -run $run]
+    set compared [ed::sweep::compare $context [concat [dict get $entry points] [dict get $entry marks]] [dict get $entry tau]]
+    ed::run::shutdown
+    set statistics [ed::run::statistics]
+    set cost [dict create searches [llength $::ed::contour::searches] \
+        transients [::tcl::mathop::+ 0 {*}$::ed::contour::searches] simulated [dict get $statistics points] \
+        cached [dict get $statistics hits] loads [dict get $statistics loads] \
+        seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs [ed::run::size] sweep $sweepSeconds]
+    file mkdir [file dirname $statePath]
+    ed::util::writefile $statePath [list entry $entry compared $compared cost $cost]
+} else {
+    set state [ed::util::readfile [dict get $options state]]
+    foreach key {entry compared cost} {
+        set $key [dict get $state $key]
+    }
+    set setu [expr {[catch {ed::util::state setu} known] ? {} : $known}]
+    dict set setu $full $entry
+    ed::util::setstate setu $setu
+}
 set refused [ed::sweep::refusals $compared]
 dict set entry marks [concat [dict get $entry marks] $refused]
 set setu [ed::util::state setu]
 dict set setu $full $entry
 ed::util::setstate setu $setu
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Table and pending rows
 set tables [ed::write_lut [file join $out setu_full]]
@@ -82,9 +102,6 @@ proc worst {values} {
 
 set base [lmap charge $charges {ed::util::value $charge}]
 set plane [expr {([ed::util::value [lindex $range 1]] - [ed::util::value [lindex $range 0]]) * ([lindex $base end] - [lindex $base 0])}]
-set statistics [ed::run::statistics]
-set searches [llength $::ed::contour::searches]
-set transients [::tcl::mathop::+ 0 {*}$::ed::contour::searches]
 set lines {}
 lappend lines "edgestrike full SETU report: $full"
 lappend lines ""
@@ -97,8 +114,8 @@ lappend lines [format "Floors:     t_skew %s ps (five halvings of the step), cha
     [format %.4f [expr {$ed::sweep::finest * 1e12}]] [format %.2f [expr {$ed::sweep::finestCharge * 1e15}]] \
     [dict get $ed::sweep::allowance tskew] [dict get $ed::sweep::allowance charge]]
 lappend lines [format "Cost:       %d searches and %d transients, %d simulated and %d from the cache, %d model loads, %.0f s on %d jobs (sweep %.0f s)" \
-    $searches $transients [dict get $statistics points] [dict get $statistics hits] [dict get $statistics loads] \
-    $seconds [ed::run::size] $sweepSeconds]
+    [dict get $cost searches] [dict get $cost transients] [dict get $cost simulated] [dict get $cost cached] \
+    [dict get $cost loads] [dict get $cost seconds] [dict get $cost jobs] [dict get $cost sweep]]
 lappend lines ""
 
 # Entries

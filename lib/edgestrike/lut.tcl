@@ -586,20 +586,25 @@ proc ed::lut::onsets {points selector} {
     return $result
 }
 
-# The value of a curve at (charge, tskew), read as the distance from the
-# onsets where both charge rows around it have one on the same side of the
-# point (-mode aligned) or bilinear in (t_skew, Q) (-mode bilinear). A point
-# in a grid cell that a refused row marks is refused with that row.
-proc ed::lut::value {points selector charge tskew args} {
-    set options [ed::util::options $args {mode aligned} ed::lut::value]
-    set mode [ed::util::oneof [dict get $options mode] {aligned bilinear} "ed::lut::value -mode"]
-    set name [curvename [selector $selector ed::lut::value]]
+# One curve of a table made ready for many readings: its grid, its refused
+# rows and, with ALIGNED, its onsets, each read once
+proc ed::lut::curve_table {points selector {aligned 1}} {
+    set selector [selector $selector ed::lut::value]
     lassign [grid $points $selector] tskews charges rows
     set marked [lindex [pick $points $selector ed::lut::value] 1]
-    foreach mark $marked {
-        if {[dict get $mark status] ne "refused"} {
-            continue
-        }
+    set refused [lmap mark $marked {expr {[dict get $mark status] eq "refused" ? $mark : [continue]}}]
+    set onsets [expr {$aligned ? [onsets $points $selector] : ""}]
+    dict create name [curvename $selector] tskews $tskews charges $charges rows $rows onsets $onsets refused $refused
+}
+
+# The value of a curve made by ed::lut::curve_table at (charge, tskew), read
+# as the distance from the onsets where both charge rows around it have one
+# on the same side of the point (aligned) or bilinear in (t_skew, Q)
+# (bilinear). A point in a grid cell that a refused row marks is refused with
+# that row.
+proc ed::lut::reading {table charge tskew mode} {
+    dict with table {}
+    foreach mark $refused {
         if {[catch {list [ed::interp::locate $tskews $tskew] [ed::interp::locate $charges $charge]} here]} {
             break
         }
@@ -613,7 +618,6 @@ proc ed::lut::value {points selector charge tskew args} {
         }
     }
     if {$mode eq "aligned"} {
-        set onsets [onsets $points $selector]
         set failed [catch {ed::interp::aligned $tskews $charges $rows $onsets $tskew $charge} result]
     } else {
         set failed [catch {ed::interp::bilinear $tskews $charges $rows $tskew $charge} result]
@@ -622,6 +626,14 @@ proc ed::lut::value {points selector charge tskew args} {
         ed::util::fail "ed::lut::value on $name: $result (index_1 is t_skew, index_2 is charge)"
     }
     return $result
+}
+
+# The value of a curve at (charge, tskew) by ed::lut::reading, -mode aligned
+# by default
+proc ed::lut::value {points selector charge tskew args} {
+    set options [ed::util::options $args {mode aligned} ed::lut::value]
+    set mode [ed::util::oneof [dict get $options mode] {aligned bilinear} "ed::lut::value -mode"]
+    reading [curve_table $points $selector [expr {$mode eq "aligned"}]] $charge $tskew $mode
 }
 
 # ============================================================================

@@ -20,24 +20,28 @@ proc ed::sweep::selectors {points} {
 # and bilinear, the second empty where bilinear refuses. The choice reads
 # only the grid, its onsets and its refused rows.
 proc ed::sweep::unseen {points} {
+    set byCurve [dict create]
+    foreach point $points {
+        dict lappend byCurve [dict filter $point key cell pin arc edge clock_slew data_slew load diff] $point
+    }
     set chosen {}
-    foreach selector [selectors $points] {
-        lassign [ed::lut::grid $points $selector] tskews charges
-
+    dict for {selector own} $byCurve {
         # A table whose onset rows do not read stops here, rather than
         # leaving every cell of its curve unanswered
-        ed::lut::onsets $points $selector
+        set table [ed::lut::curve_table $own $selector]
+        set tskews [dict get $table tskews]
+        set charges [dict get $table charges]
         foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] {
             set charge [expr {$low + ($high - $low) / 3.0}]
             foreach left [lrange $tskews 0 end-1] right [lrange $tskews 1 end] {
                 set tskew [expr {$left + ($right - $left) / 3.0}]
-                if {[catch {ed::lut::value $points $selector $charge $tskew} table]} {
+                if {[catch {ed::lut::reading $table $charge $tskew aligned} value]} {
                     continue
                 }
-                if {[catch {ed::lut::value $points $selector $charge $tskew -mode bilinear} bilinear]} {
+                if {[catch {ed::lut::reading $table $charge $tskew bilinear} bilinear]} {
                     set bilinear ""
                 }
-                lappend chosen [dict create selector $selector charge $charge tskew $tskew table $table \
+                lappend chosen [dict create selector $selector charge $charge tskew $tskew table $value \
                     bilinear $bilinear box [list $low $high $left $right]]
             }
         }
@@ -52,29 +56,37 @@ proc ed::sweep::ratio {table direct} {
     return [expr {abs($table - $direct) / $limit}]
 }
 
-# Task body: the direct search at one unseen point, its bracket narrowed
-# around the table's value and widened to the full one where that does not
-# bracket
-proc ed::sweep::direct {context tau key selector charge tskew guess} {
+# Task body: the direct searches at the unseen points of one curve, as
+# {index item}, each bracket narrowed around the table's value and widened to
+# the full one where that does not bracket
+proc ed::sweep::direct {context tau items} {
     variable found
-    if {abs([dict get $selector load] - [dict get $context options constraint_load]) > 1e-21} {
-        ed::util::fail "the table's load [dict get $selector load] F is not the load of the searches"
+    foreach {index item} $items {
+        set selector [dict get $item selector]
+        if {abs([dict get $selector load] - [dict get $context options constraint_load]) > 1e-21} {
+            ed::util::fail "the table's load [dict get $selector load] F is not the load of the searches"
+        }
+        set found($index) [search $context [dict merge $selector [dict create tau $tau]] \
+            [dict get $item charge] [dict get $item tskew] [dict get $item table]]
     }
-    set found($key) [search $context [dict merge $selector [dict create tau $tau]] $charge $tskew $guess]
 }
 
-# The table against direct searches at its unseen points. Returns one dict a
-# point with the table value, the bilinear value, the direct point and both
-# ratios; a direct search without a value has no ratio.
+# The table against direct searches at its unseen points, one task a curve
+# so that the pool's queue stays short. Returns one dict a point with the
+# table value, the bilinear value, the direct point and both ratios; a
+# direct search without a value has no ratio.
 proc ed::sweep::compare {context points tau} {
     variable found
     array unset found
     set chosen [unseen $points]
+    set byCurve [dict create]
     set index 0
     foreach item $chosen {
-        planned 1 [list ::ed::sweep::direct $context $tau $index [dict get $item selector] \
-            [dict get $item charge] [dict get $item tskew] [dict get $item table]]
+        dict lappend byCurve [dict get $item selector] $index $item
         incr index
+    }
+    dict for {selector items} $byCurve {
+        planned [expr {[llength $items] / 2}] [list ::ed::sweep::direct $context $tau $items]
     }
     ed::run::wait
     set results {}
