@@ -25,7 +25,8 @@ CENTRE     := out/reports/worst_q_centre_tt_025C_1v80_worst_q=10f_rcx.txt
 METHOD     := samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late.tcl \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late_kit.tcl \
-              samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt
+              samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt \
+              samples/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt
 RESIZE     := out/reports/resize_dfxtp_1_tt_025C_1v80_rcx.txt
 SETUFULL   := out/reports/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt
 

@@ -1216,3 +1216,17 @@ case.
        ``out/setu_full/state.tcl``, from which ``-state`` writes the table
        and report again without a search.
      - ``tests/sweep.test`` sweep-4, ``make setu-full``
+   * - F9
+     - Over the full t_skew range of the nine kit entries, 1935 of 8430
+       unseen points miss, and the same table read bilinear misses at
+       1863 of the 8392 points it answers. Every curve spent its charge
+       allowance on one row, so most rows lie 5 or 10 fC apart where the
+       onset moves by up to 240 ps between them (-9.8 ps at 10 fC and
+       236.8 ps at 20 fC on the n diffusion at 500/500 ps).
+     - high
+     - None in this landing; no floor, bound or allowance was changed to
+       keep a cell. Each refused cell stands in ``signoff/pending`` as a
+       row ``setu_full:`` with its point and ratio, and the table answers
+       33.5 to 53.1% of the plane by entry.
+     - ``make setu-full``, report
+       ``samples/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt``

@@ -164,6 +164,28 @@ The CSV holds, beside the points, one row a charge and band edge with status `on
 
 The table is proven at the unseen point of every grid cell, a third of the way into the cell in both t_skew and charge, where no search of the sweep has run and where the table reads a value. A point misses when the table differs from a fresh direct search by more than 5% of the direct value or 2 ps, whichever is larger, or when the direct search has no value. The direct search starts from a bracket of plus or minus 40 ps around the table's value and widens it to the full bracket where it does not bracket. A cell whose point misses is refused: the table gains a row of status `refused` at that point with the direct value, `ed::lut::value` refuses every reading inside that cell with the point and value, and the rest of the table stays. Each refused cell of the CI sample stands in `signoff/pending` as `setu:CELL/PIN/ARC/EDGE/DIFFUSION/rcx@Q/TSKEW` with its point and ratio, and each of the full table as `setu_full:...`. The floors, the allowance and the bound are never changed to keep a cell.
 
+#### 3.1.3 Full table
+
+`make setu-full` (`flows/setu_full.tcl`) sweeps the D pin of extracted dfxtp_1 at the nine entries of the kit's constraint grid (10, 500 and 1500 ps on both axes, 1.7 fF on Q), setup and hold of both data edges on both diffusions, at 5, 10 and 20 fC over t_skew from -200 to 400 ps in 10 ps steps with the guard edges, and refines it by the rules above. Every grid cell that the table answers is judged at its unseen point. The table goes to `out/setu_full/`, and the report, which names the run and the method hash, to `samples/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt`. The 16 entries that the worst_q variant adds on its slew lines at 255 and 1000 ps are not swept at 5 and 20 fC, which the row `scope:hit:full_lines` of `signoff/pending` says.
+
+The figures of the run are listed below (run `make setu-full` with seven jobs, committed report). The share is the area of the plane of t_skew from -200 to 400 ps and charge from 5 to 20 fC in the cells kept, averaged over the eight curves of the entry. The bilinear columns read the same table bilinear at the same unseen points.
+
+| Entry, clock/data ps | Cells | Refused | Share answered | Worst kept | Bilinear misses | Bilinear worst |
+|---|---|---|---|---|---|---|
+| 10/10 | 1023 | 150 | 53.1% | 0.994 | 152 of 1017 | 22.84 |
+| 10/500 | 1058 | 207 | 47.4% | 0.989 | 185 of 1052 | 32.06 |
+| 10/1500 | 919 | 230 | 38.9% | 0.981 | 203 of 913 | 37.59 |
+| 500/10 | 893 | 208 | 40.2% | 0.997 | 210 of 888 | 47.40 |
+| 500/500 | 975 | 236 | 37.9% | 0.996 | 216 of 971 | 22.86 |
+| 500/1500 | 893 | 275 | 35.0% | 1.000 | 273 of 889 | 17.34 |
+| 1500/10 | 858 | 197 | 38.1% | 0.992 | 193 of 855 | 50.56 |
+| 1500/500 | 955 | 195 | 36.5% | 0.998 | 176 of 953 | 7.91 |
+| 1500/1500 | 856 | 237 | 33.5% | 0.971 | 255 of 854 | 17.34 |
+
+The table answers a third to a half of the plane at each entry. The rest lies in upset and guard bands (at 20 fC on the n diffusion the upset band reaches from -200 to 230 ps at the centre entry) or in the 1935 of 8430 cells that are refused, each of which stands in `signoff/pending` as a row `setu_full:` with its point and ratio. Over the whole range the reading from the onsets misses at about as many cells as the bilinear one (1935 against 1863 of the points that both answer), though the cells it keeps are within the bound and the bilinear misses reach a ratio of 50.6. Every curve used its charge allowance on one row (7.5 or 15 fC, none on 5 curves), so the intervals of 5 and 10 fC between 5 and 20 fC are where most cells are refused (design review, F9).
+
+The run took 32,550 searches with 339,396 transients in them, 3906 s on seven jobs. Its sweep (1471 s) was answered from the cache of an earlier run that was stopped before its unseen points (design review, F8) and of `make worst-q`, and the 95,750 transients simulated are mostly the direct searches at the unseen points, 2435 s on seven jobs (4.7 core-hours). Section 14 of the plan estimated 2.2 core-hours a charge for the nine entries before refinement, without the unseen points.
+
 The CI sample (`flows/ci_sample.tcl`) sweeps the D pin of extracted dfxtp_1 at the centre constraint entry (0.5 ns clock and data slew, 1.7 fF on Q) at 5 and 10 fC on both diffusions, over t_skew from -10 to 20 ps in 10 ps steps. That window holds the zone 3 boundary t2 (2.4 ps for a falling D) and the onsets of upset at 10 fC (-9.8 ps on the n diffusion and 7.8 ps on the p diffusion). It was -30 to 40 ps until the floors fell to 0.3125 ps and 0.25 fC and every grid cell gained its unseen point, and it was narrowed, as the plan requires before any floor is raised, to keep CI within 50 minutes. Its 10 fC rows inside the window are the points of the worst_q centre sweep over the whole range (section 3.3), which `ed::sweep -seed` takes in, so the two are one sweep, and the sample's own onsets, guard bands and refinement then act on both rows. The sample also reports the interdependent contour of a falling D at 0.5 ns clock and 10 ps data slew, without a hit and under 10 fC on the n diffusion at the t_skew of its worst setup, with setup margins of 0, 10, 20, 50 and 100 ps. At 0.5 ns data slew a data pulse cannot be narrower than its two ramps (0.83 ns), so every hold there passes and the contour has no value.
 
 `signoff/edgestrike_hit.toml` judges the written table. Its bench `unseen` (`flows/unseen.tcl`) reads the table, runs the direct searches at the unseen points of its cells that are not refused, with an empty cache on signoff's own header and netlist, prints one line a point and the figure `worst_ratio`, which the locked spec row holds at most 1. Fewer than 12 points, or a direct search without a value, fails the bench.
