@@ -62,13 +62,10 @@ if {[dict get $options state] eq ""} {
     foreach key {entry compared cost} {
         set $key [dict get $state $key]
     }
-    set setu [expr {[catch {ed::util::state setu} known] ? {} : $known}]
-    dict set setu $full $entry
-    ed::util::setstate setu $setu
 }
 set refused [ed::sweep::refusals $compared]
 dict set entry marks [concat [dict get $entry marks] $refused]
-set setu [ed::util::state setu]
+set setu [expr {[catch {ed::util::state setu} known] ? {} : $known}]
 dict set setu $full $entry
 ed::util::setstate setu $setu
 
