@@ -543,7 +543,11 @@ proc ed::lut::grid {points selector} {
 proc ed::lut::onsets {points selector} {
     set name [curvename [selector $selector ed::lut::onsets]]
     lassign [grid $points $selector] tskews charges rows
-    set marked [lindex [pick $points $selector ed::lut::onsets] 1]
+    onsets_of $name $tskews $charges $rows [lindex [pick $points $selector ed::lut::onsets] 1]
+}
+
+# The onsets of a curve already split into its grid and its mark rows
+proc ed::lut::onsets_of {name tskews charges rows marked} {
     set result [lrepeat [llength $charges] {}]
     set used {}
     foreach mark $marked {
@@ -590,11 +594,12 @@ proc ed::lut::onsets {points selector} {
 # rows and, with ALIGNED, its onsets, each read once
 proc ed::lut::curve_table {points selector {aligned 1}} {
     set selector [selector $selector ed::lut::value]
+    set name [curvename $selector]
     lassign [grid $points $selector] tskews charges rows
     set marked [lindex [pick $points $selector ed::lut::value] 1]
     set refused [lmap mark $marked {expr {[dict get $mark status] eq "refused" ? $mark : [continue]}}]
-    set onsets [expr {$aligned ? [onsets $points $selector] : ""}]
-    dict create name [curvename $selector] tskews $tskews charges $charges rows $rows onsets $onsets refused $refused
+    set onsets [expr {$aligned ? [onsets_of $name $tskews $charges $rows $marked] : ""}]
+    dict create name $name tskews $tskews charges $charges rows $rows onsets $onsets refused $refused
 }
 
 # The value of a curve made by ed::lut::curve_table at (charge, tskew), read
