@@ -11,18 +11,18 @@ NGSPICE    ?= ngspice
 NOHIT      := out/lib/edgestrike_tt_025C_1v80_nohit.lib
 RCX        := out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
 WORSTQ     := out/lib/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib
-MEASURE    := build/measure/lib/edgestrike_tt_025C_1v80_nohit.lib \
-              build/measure/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib
 CLASSES    := out/reports/classes_tt_025C_1v80_nohit.txt \
               out/reports/classes_tt_025C_1v80_nohit_rcx.txt \
               out/reports/classes_tt_025C_1v80_worst_q=10f_rcx.txt
 STUDY      := out/reports/hitstudy_tt_025C_1v80.txt
 SETU       := out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt
 CENTRE     := out/reports/worst_q_centre_tt_025C_1v80_worst_q=10f_rcx.txt
-# Files of make worst-q and make setu-full, built outside CI and committed
-# with the hash of the method that made them, which make lib checks before it
-# simulates
-METHOD     := samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
+# Files of make nohit, make worst-q and make setu-full, built outside CI and
+# committed with the hash of the method that made them, which make lib checks
+# before it simulates
+METHOD     := samples/measure/edgestrike_tt_025C_1v80_nohit.lib \
+              samples/measure/edgestrike_tt_025C_1v80_nohit_rcx.lib \
+              samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late.tcl \
               samples/edgestrike_tt_025C_1v80_worst_q=10f_late_kit.tcl \
               samples/worst_q_tt_025C_1v80_worst_q=10f_rcx.txt \
@@ -30,15 +30,15 @@ METHOD     := samples/measure/edgestrike_tt_025C_1v80_worst_q=10f_rcx.lib \
 RESIZE     := out/reports/resize_dfxtp_1_tt_025C_1v80_rcx.txt
 SETUFULL   := out/reports/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt
 
-.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-worst-q signoff-device bench resize worst-q \
-        worst-q-bench setu-full method samples clean tools
+.PHONY: lib test signoff signoff-plain signoff-rcx signoff-hit signoff-worst-q signoff-device bench resize nohit \
+        worst-q worst-q-bench setu-full method samples clean tools
 
 # ----------------------------------------------------------------------------
 # Main targets
 # ----------------------------------------------------------------------------
 lib: tools method
-	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -jobs $(JOBS)
-	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -from samples/measure -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -from samples/measure -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/hitstudy.tcl -jobs $(JOBS)
 	$(TCLSH) bin/edgestrike flows/ci_sample.tcl -jobs $(JOBS)
 
@@ -77,6 +77,12 @@ resize: tools
 	$(TCLSH) bin/edgestrike flows/resize.tcl -jobs $(JOBS)
 	cp $(RESIZE) samples/
 
+# The no-hit measurement libraries of both netlists, outside CI; the flow
+# copies them to samples/measure to be committed
+nohit: tools
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind plain -jobs $(JOBS)
+	$(TCLSH) bin/edgestrike flows/nohit.tcl -kind extracted -jobs $(JOBS)
+
 # The full worst_q measurement variant, its derate files and its report,
 # outside CI; the flow copies them to samples/ to be committed
 worst-q: tools
@@ -97,12 +103,10 @@ method:
 	$(TCLSH) bin/edgestrike flows/method.tcl $(METHOD)
 
 samples:
-	@for file in $(NOHIT) $(RCX) $(WORSTQ) $(MEASURE) $(CLASSES) $(STUDY) $(SETU) $(CENTRE); do \
+	@for file in $(NOHIT) $(RCX) $(WORSTQ) $(CLASSES) $(STUDY) $(SETU) $(CENTRE); do \
 	    test -f $$file || { echo "make: $$file does not exist, run 'make lib' first" >&2; exit 1; }; \
 	done
-	mkdir -p samples/measure
 	cp $(NOHIT) $(RCX) $(WORSTQ) $(CLASSES) $(STUDY) $(SETU) $(CENTRE) samples/
-	cp $(MEASURE) samples/measure/
 
 clean:
 	rm -rf out build

@@ -1230,3 +1230,25 @@ case.
        33.5 to 53.1% of the plane by entry.
      - ``make setu-full``, report
        ``samples/setu_full_dfxtp_1_tt_025C_1v80_rcx.txt``
+
+11. Findings of the no-hit constraint grids
+===========================================
+
+The finding below came from the constraint_unseen bench of the two no-hit
+configurations.
+
+.. list-table:: Findings of the no-hit constraint grids
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - After one refinement round, no-hit setup, hold and pulse width
+       missed direct searches between entries, worst ratio 9.76.
+     - high
+     - Refined until settled, midpoints judged, built by ``make nohit``.
+     - constraint_unseen bench

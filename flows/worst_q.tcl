@@ -16,9 +16,10 @@ set out [dict get $options out]
 set jobs [dict get $options jobs]
 
 # No-hit tables
-# The variant keeps the no-hit delay, transition, pulse width, capacitance,
-# energy and leakage tables of the no-hit flow, which make lib left in the
-# cache.
+# The variant keeps the no-hit delay, transition, capacitance, energy and
+# leakage tables of the no-hit flow, which make nohit left in the cache. Its
+# pulse width line takes the one refinement round of ed::contour, where make
+# nohit takes eight.
 ed::contour dfxtp_1 -edge rise -pushout 0.1 -jobs $jobs \
     -run "make lib (flows/nohit.tcl -cell dfxtp_1 -kind extracted)"
 

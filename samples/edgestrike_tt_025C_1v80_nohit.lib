@@ -1,9 +1,10 @@
 /* Made by edgestrike from its own ngspice runs. */
-/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind plain) */
-/* Netlist: plain */
+/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind plain -from samples/measure), written library of edgestrike_tt_025C_1v80_nohit.lib */
+/* Netlist: plain (sky130_fd_sc_hd.spice) */
+/* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
 /* Delay and constraint tables are measured with no hit. */
-/* Left out: sky130_fd_sc_hd__dfxtp_1, its class D hold_rising rise_constraint misses the 25% bound at 41.9%; see classes_tt_025C_1v80_nohit.txt */
+/* Left out: sky130_fd_sc_hd__dfxtp_1, its class D hold_rising rise_constraint misses the 25% bound at 48.0%; see classes_tt_025C_1v80_nohit.txt */
 library ("edgestrike_tt_025C_1v80_nohit") {
     define(driver_model, library, string);
     technology ("cmos");
@@ -60,5 +61,37 @@ library ("edgestrike_tt_025C_1v80_nohit") {
             "0.0000000000, 0.4166666700, 0.8333333300", \
             "0.0000000000, 0.5422856800, 1.0845714000", \
             "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_7_7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_8_7") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_10_8") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("width_9") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
 }

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-# The default cache is kept, so that the cache of make lib answers most of
-# the contour, whose slews and loads are on the kit's axes
+# The default cache is kept, so that a run of make nohit on this machine
+# answers most of the contour, whose slews and loads are on the kit's axes
 set out [scratch commands]
 ed::kit sky130A
 set axes [ed::kit::axes [ed::util::state kit] dfxtp_1]

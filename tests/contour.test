@@ -48,6 +48,82 @@ test contour-refine-7 {a failing job fails the refinement} -body {
 } -match glob -result {* task(s) failed; first: no value here*}
 
 # ----------------------------------------------------------------------------
+# Judged midpoints
+# ----------------------------------------------------------------------------
+
+# The same fake measure under another name, whose midpoints are judged by
+# the fake judge below, which counts its calls
+proc judged {function context x1 x2} {
+    fake $function $context $x1 $x2
+}
+
+proc judge {function context table x1 x2 estimate budget} {
+    incr ::judgements
+    set value [apply [list {x1 x2} [list expr $function]] $x1 $x2]
+    lassign [ed::contour::band $estimate {*}$budget] low high
+    expr {$value > $low && $value <= $high}
+}
+dict set ed::contour::judges judged ::judge
+
+# A kink across the first axis and a bend along the second
+set surface {10.0 * abs($x1 - 1.3) + $x2 * $x2 + 0.5 * $x1 * $x2}
+
+test contour-judged-1 {judged midpoints give the grid and values of searched ones} -body {
+    set searched [ed::contour::refine {} [list fake $surface] {0.0 4.0} {0.0 3.0} value {5 0.05} 4]
+    set ::judgements 0
+    set judged [ed::contour::refine {} [list judged $surface] {0.0 4.0} {0.0 3.0} value {5 0.05} 4]
+    list [expr {[dict get $searched index_1] eq [dict get $judged index_1]}] \
+        [expr {[dict get $searched index_2] eq [dict get $judged index_2]}] \
+        [expr {[dict get $searched tables] eq [dict get $judged tables]}] \
+        [expr {[llength [dict get $judged index_1]] > 3 && [llength [dict get $judged index_2]] > 2}] \
+        [expr {$::judgements > 0}]
+} -result {1 1 1 1 1}
+
+test contour-judged-2 {a judged grid searches no midpoint that stays off the grid} -body {
+    set judged [ed::contour::refine {} [list judged $surface] {0.0 4.0} {0.0 3.0} value {5 0.05} 4]
+    set off 0
+    dict for {point tables} [dict get $judged values] {
+        lassign $point x1 x2
+        if {$x1 ni [dict get $judged index_1] || $x2 ni [dict get $judged index_2]} {
+            incr off
+        }
+    }
+    set off
+} -result 0
+
+test contour-judged-3 {a miss of the last round judged carries the value of its new entry} -body {
+    set judged [ed::contour::refine {} [list judged {$x1 * $x1}] {0.0 1.0} {0.0 1.0} value {0 0.01} 1]
+    set miss [lindex [dict get $judged misses] 0]
+    list [dict get $judged index_1] [lrange $miss 0 1] [format %.3f [lindex $miss 3]] [format %.3f [lindex $miss 4]]
+} -result {{0.0 0.5 1.0} {value 0.5} 0.250 0.500}
+
+test contour-captured-1 {rise_constraint captures a 1 for setup and keeps a 0 for hold} -body {
+    list [ed::contour::captured setup rise_constraint] [ed::contour::captured setup fall_constraint] \
+        [ed::contour::captured hold rise_constraint] [ed::contour::captured hold fall_constraint] \
+        [errorof {ed::contour::captured setup cell_rise}]
+} -result {1 0 0 1 {unknown constraint table 'cell_rise'; accepted: rise_constraint, fall_constraint}}
+
+test contour-band-1 {5% of a positive estimate, or 2 ps where that is wider} -body {
+    list [lmap value [ed::contour::band 100e-12 5 2e-12] {format %.4f [expr {$value * 1e12}]}] \
+        [lmap value [ed::contour::band 10e-12 5 2e-12] {format %.4f [expr {$value * 1e12}]}]
+} -result {{95.2381 105.2632} {8.0000 12.0000}}
+
+test contour-band-2 {the band of a negative estimate is the mirror image} -body {
+    list [lmap value [ed::contour::band -100e-12 5 2e-12] {format %.4f [expr {$value * 1e12}]}] \
+        [lmap value [ed::contour::band -10e-12 5 2e-12] {format %.4f [expr {$value * 1e12}]}]
+} -result {{-105.2632 -95.2381} {-12.0000 -8.0000}}
+
+test contour-band-3 {the ends of the band lie on the budget} -body {
+    lassign [ed::contour::band 100e-12 5 2e-12] low high
+    list [ed::interp::exceeds [expr {$high * 0.999999}] 100e-12 5 2e-12] [ed::interp::exceeds [expr {$high * 1.000001}] 100e-12 5 2e-12] \
+        [ed::interp::exceeds [expr {$low * 1.000001}] 100e-12 5 2e-12] [ed::interp::exceeds [expr {$low * 0.999999}] 100e-12 5 2e-12]
+} -result {0 1 0 1}
+
+test contour-band-4 {a garbled estimate or a budget of 100% fails} -body {
+    list [errorof {ed::contour::band failed 5 2e-12}] [errorof {ed::contour::band 1e-12 100 2e-12}]
+} -result {{estimate 'failed' is not a number} {a budget takes a percentage from 0 to 100 and a positive bound, got 100 and 2e-12}}
+
+# ----------------------------------------------------------------------------
 # Options
 # ----------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# method.test  method hash of committed worst_q files
+# method.test  method hashes of files made outside CI
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
@@ -15,7 +15,7 @@ proc write {path text} {
 # session, so every copy that is edited gets its own folder.
 proc copytree {name} {
     set root [scratch method/$name]
-    foreach path [ed::method::files $::testroot] {
+    foreach path [lsort -unique [concat [ed::method::files $::testroot] [ed::method::files $::testroot nohit]]] {
         file mkdir [file join $root [file dirname $path]]
         file copy [file join $::testroot $path] [file join $root $path]
     }
@@ -134,6 +134,40 @@ test method-flow-1 {a wrong hash exits non-zero and names the file} -body {
 test method-flow-2 {a matching file prints the line} -body {
     set path [stamped [file join $folder right.lib] [ed::method::hash]]
     exec {*}$flow $path
-} -result "method hash [ed::method::hash] matches 1 committed files"
+} -result "method hashes worst [ed::method::hash] match 1 committed files"
+
+# ----------------------------------------------------------------------------
+# No-hit tables
+# ----------------------------------------------------------------------------
+
+test method-nohit-1 {the no-hit method holds the refinement and the flow, and has a hash of its own} -body {
+    set files [ed::method::files {} nohit]
+    list [expr {"lib/edgestrike/refine.tcl" in $files}] [expr {"flows/nohit.tcl" in $files}] \
+        [expr {"lib/edgestrike/worst.tcl" in $files}] [expr {[ed::method::hash {} nohit] ne [ed::method::hash]}]
+} -result {1 1 0 1}
+
+test method-nohit-2 {an edit of the refinement changes the no-hit hash and leaves the worst_q hash} -body {
+    set root [copytree refine]
+    set channel [open [file join $root lib edgestrike refine.tcl] a]
+    puts -nonewline $channel " "
+    close $channel
+    list [expr {[ed::method::hash $root nohit] ne [ed::method::hash {} nohit]}] \
+        [expr {[ed::method::hash $root] eq [ed::method::hash]}]
+} -result {1 1}
+
+test method-nohit-3 {a no-hit library stamped with the worst_q hash is refused and names make nohit} -body {
+    set path [stamped [file join $folder edgestrike_tt_025C_1v80_nohit_rcx.lib] [ed::method::hash]]
+    errorof {ed::method::check [list $path]}
+} -match glob -result "*edgestrike_tt_025C_1v80_nohit_rcx.lib records method hash [ed::method::hash], but the current method hash is [ed::method::hash {} nohit]; rebuild it with make nohit*"
+
+test method-nohit-4 {a no-hit library with its own hash passes, beside a worst_q file} -body {
+    set nohit [stamped [file join $folder edgestrike_tt_025C_1v80_nohit.lib] [ed::method::hash {} nohit]]
+    set worst [stamped [file join $folder worst.lib] [ed::method::hash]]
+    list [ed::method::check [list $nohit $worst]] [exec {*}$flow $nohit $worst]
+} -result [list 2 "method hashes nohit [ed::method::hash {} nohit], worst [ed::method::hash] match 2 committed files"]
+
+test method-nohit-5 {an unknown method is refused} -body {
+    errorof {ed::method::files {} nohits}
+} -result {unknown method 'nohits'; accepted: worst, nohit}
 
 cleanupTests

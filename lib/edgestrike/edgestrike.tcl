@@ -16,7 +16,7 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
 }
 
 # Load order follows the data flow
-foreach part {util method progress kit netlist cell extract strike deck cache run interp search prompt contour history pulse power struck refine capacitance interdependent sweep guard unseen device liberty select classes lut worst derate bench report predict resize study} {
+foreach part {util method progress kit netlist cell extract strike deck cache run interp search prompt contour history pulse power struck refine capacitance interdependent sweep guard unseen constraint device liberty select classes lut worst derate bench report predict resize study} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -181,9 +181,11 @@ proc ed::extract::check {netlist cell kitspice {layout {}}} {
 
 # Netlist, models, cache and netlist folder of a bench. Under signoff the
 # bench runs on signoff's own header and netlist in its folder; run by hand
-# it takes the project's extraction in FOLDER, emptied first. Either way the
-# cache starts empty, so every point is simulated afresh.
-proc ed::extract::bench {cell folder} {
+# it takes the project's extraction in FOLDER, emptied first, or for KIND
+# plain the kit's netlist, returned as empty. Either way the cache starts
+# empty, so every point is simulated afresh.
+proc ed::extract::bench {cell folder {kind extracted}} {
+    ed::util::oneof $kind {plain extracted} "netlist kind"
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
         set kit [ed::util::state kit]
@@ -192,7 +194,7 @@ proc ed::extract::bench {cell folder} {
         set netlist $::env(SIGNOFF_NETLIST)
     } else {
         file delete -force $folder
-        set netlist [ed::extract::run $cell]
+        set netlist [expr {$kind eq "plain" ? "" : [ed::extract::run $cell]}]
     }
     set ::ed::cache::dir [file join $folder cache]
     set ::ed::cell::folder [file join $folder netlists]

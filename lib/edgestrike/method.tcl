@@ -1,22 +1,42 @@
 # ----------------------------------------------------------------------------
-# method.tcl  method hash of worst_q and full SETU files
+# method.tcl  method hashes of the files made outside CI
 # ----------------------------------------------------------------------------
 package require sha256
 
 namespace eval ed::method {
-    # Package files that make up the method, beside every decks/*.sp
+    # Files of each method beside every decks/*.sp: the worst_q and full
+    # SETU files, and the no-hit measurement libraries
     variable packageFiles {
-        lib/edgestrike/search.tcl
-        lib/edgestrike/contour.tcl
-        lib/edgestrike/history.tcl
-        lib/edgestrike/struck.tcl
-        lib/edgestrike/deck.tcl
-        lib/edgestrike/strike.tcl
-        lib/edgestrike/sweep.tcl
-        lib/edgestrike/guard.tcl
-        lib/edgestrike/worst.tcl
-        lib/edgestrike/liberty.tcl
-        lib/edgestrike/derate.tcl
+        worst {
+            lib/edgestrike/search.tcl
+            lib/edgestrike/contour.tcl
+            lib/edgestrike/history.tcl
+            lib/edgestrike/struck.tcl
+            lib/edgestrike/deck.tcl
+            lib/edgestrike/strike.tcl
+            lib/edgestrike/sweep.tcl
+            lib/edgestrike/guard.tcl
+            lib/edgestrike/worst.tcl
+            lib/edgestrike/liberty.tcl
+            lib/edgestrike/derate.tcl
+        }
+        nohit {
+            lib/edgestrike/search.tcl
+            lib/edgestrike/contour.tcl
+            lib/edgestrike/refine.tcl
+            lib/edgestrike/interp.tcl
+            lib/edgestrike/history.tcl
+            lib/edgestrike/pulse.tcl
+            lib/edgestrike/power.tcl
+            lib/edgestrike/capacitance.tcl
+            lib/edgestrike/deck.tcl
+            lib/edgestrike/liberty.tcl
+            flows/nohit.tcl
+        }
+    }
+    variable what {
+        worst "deck templates, search, criterion, worst and writer code"
+        nohit "deck templates, search, criterion, refinement and writer code of the no-hit tables"
     }
     variable hashes [dict create]
 }
@@ -24,10 +44,13 @@ namespace eval ed::method {
 # ----------------------------------------------------------------------------
 # Method files
 # ----------------------------------------------------------------------------
-proc ed::method::files {{root ""}} {
+proc ed::method::files {{root ""} {method worst}} {
     variable packageFiles
     if {$root eq ""} {
         set root $::ed::root
+    }
+    if {![dict exists $packageFiles $method]} {
+        ed::util::fail "unknown method '$method'; accepted: [join [dict keys $packageFiles] {, }]"
     }
 
     set decks [lmap path [glob -nocomplain -types f -directory [file join $root decks] *.sp] {
@@ -37,12 +60,12 @@ proc ed::method::files {{root ""}} {
         ed::util::fail "method files: no deck template decks/*.sp under $root"
     }
 
-    foreach name $packageFiles {
+    foreach name [dict get $packageFiles $method] {
         if {![file isfile [file join $root $name]]} {
             ed::util::fail "method file $name does not exist under $root"
         }
     }
-    return [lsort [concat $decks $packageFiles]]
+    return [lsort [concat $decks [dict get $packageFiles $method]]]
 }
 
 # ----------------------------------------------------------------------------
@@ -50,19 +73,19 @@ proc ed::method::files {{root ""}} {
 # ----------------------------------------------------------------------------
 # The hash is kept for the session, so a method file edited after the first
 # call is not seen until the next session.
-proc ed::method::hash {{root ""}} {
+proc ed::method::hash {{root ""} {method worst}} {
     variable hashes
     if {$root eq ""} {
         set root $::ed::root
     }
-    set key [file normalize $root]
+    set key [list [file normalize $root] $method]
     if {[dict exists $hashes $key]} {
         return [dict get $hashes $key]
     }
 
     # Each file as path, byte length and bytes
     set token [sha2::SHA256Init]
-    foreach name [files $root] {
+    foreach name [files $root $method] {
         set channel [open [file join $root $name] rb]
         set content [read $channel]
         close $channel
@@ -75,8 +98,9 @@ proc ed::method::hash {{root ""}} {
     return $hash
 }
 
-proc ed::method::line {{root ""}} {
-    return "method hash [hash $root] (deck templates, search, criterion, worst and writer code)"
+proc ed::method::line {{root ""} {method worst}} {
+    variable what
+    return "method hash [hash $root $method] ([dict get $what $method])"
 }
 
 # ----------------------------------------------------------------------------
@@ -111,20 +135,28 @@ proc ed::method::recorded {path} {
 # ----------------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------------
-# The full SETU report comes from make setu-full, every other file from
-# make worst-q
+# The no-hit measurement libraries come from make nohit, the full SETU
+# report from make setu-full, and every other file from make worst-q
+proc ed::method::method {path} {
+    expr {[string match *_nohit*.lib [file tail $path]] ? "nohit" : "worst"}
+}
+
 proc ed::method::target {path} {
-    expr {[string match setu_full_* [file tail $path]] ? "make setu-full" : "make worst-q"}
+    set tail [file tail $path]
+    if {[method $path] eq "nohit"} {
+        return "make nohit"
+    }
+    expr {[string match setu_full_* $tail] ? "make setu-full" : "make worst-q"}
 }
 
 proc ed::method::check {paths {root ""}} {
     if {![llength $paths]} {
         ed::util::fail "method check: no file given"
     }
-    set current [hash $root]
 
     set problems {}
     foreach path $paths {
+        set current [hash $root [method $path]]
         if {[catch {recorded $path} hash]} {
             lappend problems "$hash; rebuild it with [target $path]"
         } elseif {$hash ne $current} {

@@ -82,13 +82,12 @@ proc ed::report::contour {path kit cell result statistics} {
         lappend lines "Midpoints outside the refinement budget in the last round probed, which split their intervals:"
         foreach miss $misses {
             lassign $miss table x1 x2 direct estimate
-            set at [format %.2f [expr {$x1 * 1e12}]]
+            set at "[ps $x1] ps"
             if {$x2 ne ""} {
-                append at " ps, [format %.4g $x2]"
-            } else {
-                append at " ps"
+                append at ", [ps $x2] ps"
             }
-            lappend lines [format "  %-16s at %s: direct %s ps, interpolated %s ps" $table $at [ps $direct] [ps $estimate]]
+            set found [expr {$direct eq "" ? "outside the budget" : "direct [ps $direct] ps"}]
+            lappend lines [format "  %-16s at %s: %s, interpolated %s ps" $table $at $found [ps $estimate]]
         }
     } else {
         lappend lines "Every midpoint probed on the final grids lies within the refinement budget."

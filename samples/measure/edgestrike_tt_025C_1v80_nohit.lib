@@ -1,5 +1,5 @@
 /* Made by edgestrike from its own ngspice runs. */
-/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind plain), unfiltered measurement library */
+/* Run: make nohit (flows/nohit.tcl -cell dfxtp_1 -kind plain), unfiltered measurement library; method hash 8be43ecd4fa80a19b7a3d90788191c6e737a0d6187513a9b2324db68110d4af5 (deck templates, search, criterion, refinement and writer code of the no-hit tables) */
 /* Netlist: plain (sky130_fd_sc_hd.spice) */
 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
@@ -77,15 +77,21 @@ library ("edgestrike_tt_025C_1v80_nohit") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_5_5") {
+    lu_table_template ("vio_8_7") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5");
-        index_2("1, 2, 3, 4, 5");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("width_4") {
+    lu_table_template ("vio_10_8") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4");
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("width_9") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
 
     cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -168,13 +174,13 @@ library ("edgestrike_tt_025C_1v80_nohit") {
                 /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                rise_constraint ("width_4") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.098454, 0.425000, 0.833333, 2.500000");
+                rise_constraint ("width_9") {
+                    index_1("0.010000, 0.040625, 0.055937, 0.071250, 0.101875, 0.132500, 0.255000, 0.500000, 1.500000");
+                    values("0.098454, 0.098714, 0.099821, 0.118750, 0.169792, 0.220833, 0.425000, 0.833333, 2.500000");
                 }
-                fall_constraint ("width_4") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.128483, 0.425000, 0.833333, 2.500000");
+                fall_constraint ("width_9") {
+                    index_1("0.010000, 0.040625, 0.055937, 0.071250, 0.101875, 0.132500, 0.255000, 0.500000, 1.500000");
+                    values("0.128483, 0.130941, 0.134977, 0.140723, 0.169792, 0.220833, 0.425000, 0.833333, 2.500000");
                 }
             }
         }
@@ -200,46 +206,62 @@ library ("edgestrike_tt_025C_1v80_nohit") {
                 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.035400, 0.093262, 0.119141, 0.141357, 0.144775", \
-                        "0.010498, 0.060059, 0.080566, 0.096436, 0.095703", \
-                        "0.009277, 0.057129, 0.076172, 0.090332, 0.088623", \
-                        "0.021973, 0.067871, 0.085693, 0.098389, 0.095947", \
-                        "0.043457, 0.088135, 0.105469, 0.117187, 0.114502");
+                rise_constraint ("vio_10_8") {
+                    index_1("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.035400, 0.045898, 0.055176, 0.071045, 0.093262, 0.119141, 0.141357, 0.144775", \
+                        "0.026367, 0.036865, 0.046143, 0.061279, 0.082275, 0.107666, 0.129150, 0.132324", \
+                        "0.021240, 0.031982, 0.041016, 0.055420, 0.075195, 0.099121, 0.119385, 0.121826", \
+                        "0.015625, 0.026123, 0.034912, 0.048828, 0.067383, 0.089355, 0.107178, 0.108154", \
+                        "0.010498, 0.020752, 0.029297, 0.042480, 0.060059, 0.080566, 0.096436, 0.095703", \
+                        "0.008789, 0.018799, 0.027344, 0.040283, 0.057373, 0.076904, 0.091797, 0.090576", \
+                        "0.009277, 0.019287, 0.027344, 0.040283, 0.057129, 0.076172, 0.090332, 0.088623", \
+                        "0.013916, 0.023682, 0.031738, 0.044189, 0.060547, 0.078857, 0.092285, 0.090088", \
+                        "0.021973, 0.031494, 0.039307, 0.051514, 0.067871, 0.085693, 0.098389, 0.095947", \
+                        "0.043457, 0.052734, 0.060303, 0.072266, 0.088135, 0.105469, 0.117187, 0.114502");
                 }
-                fall_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.083008, 0.194092, 0.286621, 0.430908, 0.546875", \
-                        "0.033691, 0.144531, 0.235840, 0.380859, 0.499512", \
-                        "0.015625, 0.125732, 0.216309, 0.361816, 0.481445", \
-                        "0.002441, 0.112305, 0.202148, 0.347412, 0.467529", \
-                        "0.005615, 0.114746, 0.204102, 0.348877, 0.469482");
+                fall_constraint ("vio_10_8") {
+                    index_1("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.083008, 0.095947, 0.110107, 0.138672, 0.194092, 0.286621, 0.430908, 0.546875", \
+                        "0.071045, 0.083984, 0.098145, 0.126953, 0.182617, 0.274658, 0.419189, 0.535156", \
+                        "0.062500, 0.075439, 0.089355, 0.118408, 0.173828, 0.265625, 0.409668, 0.526123", \
+                        "0.050049, 0.062988, 0.077148, 0.105957, 0.161133, 0.252930, 0.397217, 0.514648", \
+                        "0.033691, 0.046875, 0.060791, 0.089844, 0.144531, 0.235840, 0.380859, 0.499512", \
+                        "0.023193, 0.036133, 0.050293, 0.079102, 0.133301, 0.224609, 0.369873, 0.489014", \
+                        "0.015625, 0.028809, 0.043213, 0.071777, 0.125732, 0.216309, 0.361816, 0.481445", \
+                        "0.006348, 0.020020, 0.034180, 0.062988, 0.116211, 0.206543, 0.351807, 0.471924", \
+                        "0.002441, 0.016357, 0.030762, 0.059326, 0.112305, 0.202148, 0.347412, 0.467529", \
+                        "0.005615, 0.019287, 0.033447, 0.062256, 0.114746, 0.204102, 0.348877, 0.469482");
                 }
             }
             timing () {
                 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.020508, -0.070801, -0.088623, -0.097656, -0.089844", \
-                        "-0.002197, -0.047852, -0.063965, -0.072754, -0.066162", \
-                        "-0.003418, -0.047852, -0.063965, -0.072510, -0.066406", \
-                        "-0.019287, -0.062744, -0.078369, -0.087158, -0.081543", \
-                        "-0.042969, -0.086182, -0.101318, -0.110107, -0.104492");
+                rise_constraint ("vio_8_7") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.020508, -0.040283, -0.053711, -0.070801, -0.088623, -0.097656, -0.089844", \
+                        "-0.010010, -0.029297, -0.041748, -0.057617, -0.074707, -0.083496, -0.076172", \
+                        "-0.005859, -0.024414, -0.036621, -0.052490, -0.068848, -0.077637, -0.070801", \
+                        "-0.002197, -0.020264, -0.032471, -0.047852, -0.063965, -0.072754, -0.066162", \
+                        "-0.003418, -0.020996, -0.032959, -0.047852, -0.063965, -0.072510, -0.066406", \
+                        "-0.009766, -0.027100, -0.039062, -0.053955, -0.069580, -0.078369, -0.072510", \
+                        "-0.019287, -0.036133, -0.047852, -0.062744, -0.078369, -0.087158, -0.081543", \
+                        "-0.042969, -0.059570, -0.071289, -0.086182, -0.101318, -0.110107, -0.104492");
                 }
-                fall_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.039307, -0.147705, -0.229004, -0.354004, -0.454102", \
-                        "0.006104, -0.102051, -0.185791, -0.319580, -0.429443", \
-                        "0.024658, -0.084473, -0.167969, -0.303223, -0.414795", \
-                        "0.036621, -0.072021, -0.155518, -0.291504, -0.404785", \
-                        "0.033203, -0.073975, -0.157715, -0.293945, -0.408203");
+                fall_constraint ("vio_8_7") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("-0.039307, -0.066406, -0.095459, -0.147705, -0.229004, -0.354004, -0.454102", \
+                        "-0.021729, -0.048828, -0.077393, -0.130127, -0.212891, -0.342529, -0.447510", \
+                        "-0.010010, -0.037109, -0.065674, -0.117920, -0.201416, -0.333496, -0.441162", \
+                        "0.006104, -0.021484, -0.050049, -0.102051, -0.185791, -0.319580, -0.429443", \
+                        "0.024658, -0.003906, -0.032471, -0.084473, -0.167969, -0.303223, -0.414795", \
+                        "0.033447, 0.005127, -0.023926, -0.075439, -0.159180, -0.294678, -0.407471", \
+                        "0.036621, 0.008301, -0.020508, -0.072021, -0.155518, -0.291504, -0.404785", \
+                        "0.033203, 0.005127, -0.023193, -0.073975, -0.157715, -0.293945, -0.408203");
                 }
             }
         }

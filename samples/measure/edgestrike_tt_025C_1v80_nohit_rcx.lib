@@ -1,5 +1,5 @@
 /* Made by edgestrike from its own ngspice runs. */
-/* Run: make lib (flows/nohit.tcl -cell dfxtp_1 -kind extracted), unfiltered measurement library */
+/* Run: make nohit (flows/nohit.tcl -cell dfxtp_1 -kind extracted), unfiltered measurement library; method hash 8be43ecd4fa80a19b7a3d90788191c6e737a0d6187513a9b2324db68110d4af5 (deck templates, search, criterion, refinement and writer code of the no-hit tables) */
 /* Netlist: extracted (sky130_fd_sc_hd__dfxtp_1.spice) */
 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
 /* tau = 90 ps is taken from a 90 nm study (Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets, section II.A) and is not calibrated for sky130. */
@@ -77,15 +77,21 @@ library ("edgestrike_tt_025C_1v80_nohit_rcx") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_5_5") {
+    lu_table_template ("vio_9_9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5");
-        index_2("1, 2, 3, 4, 5");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("width_4") {
+    lu_table_template ("vio_11_7") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4");
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("width_8") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
     }
 
     cell ("sky130_fd_sc_hd__dfxtp_1") {
@@ -168,13 +174,13 @@ library ("edgestrike_tt_025C_1v80_nohit_rcx") {
                 /* Criterion: minimum pulse width is the least clock pulse, between its input threshold crossings, after which the output reaches the captured value, keeps it, and its delay from the capturing edge is at most (1 + 0.1) times that after a pulse 2 ns wider (10% push-out), taken over both captured values with 1.7 fF on the output. A high pulse captures on its own rising edge, a low pulse on its closing one. No pulse is narrower than its full ramps, so that it reaches the rail. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                rise_constraint ("width_4") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.163883, 0.425000, 0.833333, 2.500000");
+                rise_constraint ("width_8") {
+                    index_1("0.010000, 0.071250, 0.101875, 0.132500, 0.193750, 0.255000, 0.500000, 1.500000");
+                    values("0.163883, 0.171729, 0.179801, 0.220833, 0.322917, 0.425000, 0.833333, 2.500000");
                 }
-                fall_constraint ("width_4") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.500000");
-                    values("0.235173, 0.425000, 0.833333, 2.500000");
+                fall_constraint ("width_8") {
+                    index_1("0.010000, 0.071250, 0.101875, 0.132500, 0.193750, 0.255000, 0.500000, 1.500000");
+                    values("0.235173, 0.245703, 0.256706, 0.272103, 0.322917, 0.425000, 0.833333, 2.500000");
                 }
             }
         }
@@ -200,46 +206,66 @@ library ("edgestrike_tt_025C_1v80_nohit_rcx") {
                 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.072266, 0.142090, 0.182373, 0.229248, 0.253418", \
-                        "0.016113, 0.082275, 0.117676, 0.158203, 0.178467", \
-                        "0.000244, 0.064453, 0.098145, 0.135742, 0.153809", \
-                        "-0.009521, 0.052490, 0.084717, 0.119873, 0.136230", \
-                        "-0.006348, 0.054199, 0.085693, 0.119629, 0.134766");
+                rise_constraint ("vio_11_7") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
+                    index_2("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.072266, 0.093750, 0.112061, 0.142090, 0.182373, 0.229248, 0.253418", \
+                        "0.048584, 0.070068, 0.088623, 0.118408, 0.158203, 0.204346, 0.228027", \
+                        "0.032959, 0.054687, 0.072998, 0.101318, 0.138916, 0.183105, 0.205811", \
+                        "0.016113, 0.037598, 0.055420, 0.082275, 0.117676, 0.158203, 0.178467", \
+                        "0.006592, 0.027588, 0.045166, 0.071533, 0.105957, 0.144531, 0.163330", \
+                        "0.000244, 0.021240, 0.038330, 0.064453, 0.098145, 0.135742, 0.153809", \
+                        "-0.004150, 0.016602, 0.033447, 0.059570, 0.092529, 0.129395, 0.146729", \
+                        "-0.007080, 0.013428, 0.030273, 0.056152, 0.088623, 0.124756, 0.141846", \
+                        "-0.009521, 0.010742, 0.027100, 0.052490, 0.084717, 0.119873, 0.136230", \
+                        "-0.009033, 0.010986, 0.027100, 0.052246, 0.083984, 0.118408, 0.134277", \
+                        "-0.006348, 0.013428, 0.029297, 0.054199, 0.085693, 0.119629, 0.134766");
                 }
-                fall_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("0.113770, 0.226074, 0.335205, 0.518066, 0.666504", \
-                        "0.046143, 0.157959, 0.264648, 0.444336, 0.592773", \
-                        "0.008057, 0.119873, 0.224609, 0.403564, 0.552002", \
-                        "-0.037842, 0.075195, 0.178223, 0.354736, 0.502686", \
-                        "-0.062012, 0.051025, 0.153076, 0.328613, 0.475830");
+                fall_constraint ("vio_11_7") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
+                    index_2("0.010000, 0.071250, 0.132500, 0.255000, 0.500000, 1.000000, 1.500000");
+                    values("0.113770, 0.140137, 0.168457, 0.226074, 0.335205, 0.518066, 0.666504", \
+                        "0.092285, 0.118652, 0.147217, 0.205078, 0.313477, 0.494873, 0.643311", \
+                        "0.074463, 0.100586, 0.128906, 0.186768, 0.294678, 0.475098, 0.623535", \
+                        "0.046143, 0.072266, 0.100586, 0.157959, 0.264648, 0.444336, 0.592773", \
+                        "0.025146, 0.051270, 0.079590, 0.136719, 0.242432, 0.421631, 0.570068", \
+                        "0.008057, 0.034668, 0.062988, 0.119873, 0.224609, 0.403564, 0.552002", \
+                        "-0.006348, 0.020508, 0.049072, 0.105957, 0.209961, 0.388184, 0.536621", \
+                        "-0.018555, 0.008545, 0.037354, 0.093994, 0.197510, 0.375244, 0.523437", \
+                        "-0.037842, -0.010498, 0.018555, 0.075195, 0.178223, 0.354736, 0.502686", \
+                        "-0.052002, -0.024414, 0.004639, 0.061279, 0.163818, 0.339844, 0.487305", \
+                        "-0.062012, -0.034424, -0.005615, 0.051025, 0.153076, 0.328613, 0.475830");
                 }
             }
             timing () {
                 /* Criterion: setup is the least data-to-clock time and hold the least clock-to-data time at which the output reaches the captured value, keeps it, and its delay is at most (1 + 0.1) times the reference delay measured with the data settled 2 ns from the edge at the same slews, load and hit (10% push-out, as the kit's violation_delay_degrade_pct), with 1.7 fF on the output, the header's thresholds and its ramp driver waveform. Each transient starts from the state that a full clock cycle capturing the old value at the same slews and load leaves, simulated once and loaded with .ic */
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.031494, -0.095459, -0.126221, -0.155762, -0.164551", \
-                        "0.010498, -0.051025, -0.079834, -0.108398, -0.117676", \
-                        "0.024414, -0.035889, -0.064453, -0.092773, -0.102295", \
-                        "0.031006, -0.027832, -0.056152, -0.084229, -0.093994", \
-                        "0.025146, -0.032959, -0.061523, -0.089600, -0.099365");
+                rise_constraint ("vio_9_9") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 1.000000, 1.500000");
+                    values("-0.031494, -0.042480, -0.052734, -0.070557, -0.095459, -0.113037, -0.126221, -0.155762, -0.164551", \
+                        "-0.014160, -0.025635, -0.035889, -0.053223, -0.077393, -0.094482, -0.107178, -0.136719, -0.145752", \
+                        "-0.003174, -0.014160, -0.024658, -0.041748, -0.065674, -0.082275, -0.094727, -0.123535, -0.132812", \
+                        "0.010498, -0.000488, -0.010498, -0.027344, -0.051025, -0.067383, -0.079834, -0.108398, -0.117676", \
+                        "0.018799, 0.008057, -0.001709, -0.018311, -0.041992, -0.058350, -0.070557, -0.098877, -0.108398", \
+                        "0.024414, 0.013672, 0.003906, -0.012451, -0.035889, -0.052246, -0.064453, -0.092773, -0.102295", \
+                        "0.030029, 0.019775, 0.010254, -0.005859, -0.029297, -0.045654, -0.057861, -0.085938, -0.095459", \
+                        "0.031006, 0.020752, 0.011475, -0.004150, -0.027832, -0.043945, -0.056152, -0.084229, -0.093994", \
+                        "0.025146, 0.014893, 0.005859, -0.009521, -0.032959, -0.049316, -0.061523, -0.089600, -0.099365");
                 }
-                fall_constraint ("vio_5_5") {
-                    index_1("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    index_2("0.010000, 0.255000, 0.500000, 1.000000, 1.500000");
-                    values("-0.034668, -0.144531, -0.238525, -0.385254, -0.501953", \
-                        "0.028809, -0.081055, -0.176758, -0.331299, -0.457764", \
-                        "0.066162, -0.045898, -0.141846, -0.298096, -0.427246", \
-                        "0.107910, -0.004150, -0.100586, -0.257812, -0.388672", \
-                        "0.128174, 0.017822, -0.078369, -0.235840, -0.367188");
+                fall_constraint ("vio_9_9") {
+                    index_1("0.010000, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
+                    index_2("0.010000, 0.040625, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 1.000000, 1.500000");
+                    values("-0.034668, -0.047119, -0.060791, -0.089355, -0.144531, -0.194336, -0.238525, -0.385254, -0.501953", \
+                        "-0.015869, -0.027832, -0.041260, -0.069336, -0.124512, -0.174805, -0.219238, -0.368652, -0.488281", \
+                        "0.000977, -0.011475, -0.024902, -0.052734, -0.107422, -0.157715, -0.202637, -0.354736, -0.477783", \
+                        "0.028809, 0.015625, 0.001709, -0.026611, -0.081055, -0.131348, -0.176758, -0.331299, -0.457764", \
+                        "0.049561, 0.035889, 0.021729, -0.006836, -0.061523, -0.112061, -0.157471, -0.312988, -0.441406", \
+                        "0.066162, 0.052246, 0.037842, 0.009033, -0.045898, -0.096436, -0.141846, -0.298096, -0.427246", \
+                        "0.090820, 0.077148, 0.062500, 0.033691, -0.021729, -0.072266, -0.117920, -0.274658, -0.405029", \
+                        "0.107910, 0.094238, 0.079834, 0.051025, -0.004150, -0.054688, -0.100586, -0.257812, -0.388672", \
+                        "0.128174, 0.114746, 0.100830, 0.072266, 0.017822, -0.032471, -0.078369, -0.235840, -0.367188");
                 }
             }
         }

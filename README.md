@@ -11,7 +11,7 @@ make lib
 make test
 ```
 
-`make lib` runs `bin/edgestrike flows/nohit.tcl` on the embedded default, dfxtp_1 at tt, once on the kit's plain netlist and once on the project's own C-only Magic extraction of the kit layout. Each run first writes an unfiltered measurement library with every arc class under `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then writes `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib`, which holds only the cells whose classes all come within their bounds, with a contour report and a class report under `out/reports/`. It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`, and `flows/ci_sample.tcl`, the hit sweep of extracted dfxtp_1 that writes the SETU table `out/setu/dfxtp_1_tt_025C_1v80_rcx.csv`, its report `out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt` and a picture under `out/pictures/` (section 3.1), and then the centre entry of the worst_q=10f variant, which it holds to the committed variant of `make worst-q`, and the written variant with its derate files (section 3.3). Before it simulates, `make lib` runs `make method`, which refuses a committed worst_q file whose method hash differs from the sources. `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
+`make lib` runs `bin/edgestrike flows/nohit.tcl -from samples/measure` on the embedded default, dfxtp_1 at tt, once for the kit's plain netlist and once for the project's own C-only Magic extraction of the kit layout. Each run takes the committed unfiltered measurement library of `make nohit`, which holds every arc class, checks its method hash, copies it to `build/measure/lib/` and has signoff compare it with the kit's tables (section 5). It then cuts `out/lib/edgestrike_tt_025C_1v80_nohit.lib` or `out/lib/edgestrike_tt_025C_1v80_nohit_rcx.lib` from it, which holds only the cells whose classes all come within their bounds, and writes a class report under `out/reports/`. `make nohit` characterises the two measurement libraries themselves, outside CI, because their refined grids take about 12 and 15 minutes on two cores (section 3). It then runs `flows/hitstudy.tcl`, a short study of the setup of dfxtp_1 under a 10 fC hit near the onset of upset and at charges between 5 and 10 fC, and writes `out/reports/hitstudy_tt_025C_1v80.txt`, and `flows/ci_sample.tcl`, the hit sweep of extracted dfxtp_1 that writes the SETU table `out/setu/dfxtp_1_tt_025C_1v80_rcx.csv`, its report `out/reports/setu_dfxtp_1_tt_025C_1v80_rcx.txt` and a picture under `out/pictures/` (section 3.1), and then the centre entry of the worst_q=10f variant, which it holds to the committed variant of `make worst-q`, and the written variant with its derate files (section 3.3). Before it simulates, `make lib` runs `make method`, which refuses a committed no-hit measurement library or worst_q file whose method hash differs from the sources. `make test` runs `tclsh tests/all.tcl`, which ends with a line of the form `N passed, N failed`. Some tests read the libraries that `make lib` wrote, so the two commands are run in that order.
 
 The tools listed below must be present.
 
@@ -34,17 +34,18 @@ The Makefile targets are listed below. `JOBS` sets the size of the ngspice pool 
 
 | Target | Action |
 |---|---|
-| `lib` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
+| `lib` | `bin/edgestrike flows/nohit.tcl -kind plain -from samples/measure` and `-kind extracted -from samples/measure`, then `bin/edgestrike flows/hitstudy.tcl` and `flows/ci_sample.tcl`, each with `-jobs $(JOBS)` |
 | `test` | `tclsh tests/all.tcl` |
 | `signoff` | `signoff-plain`, `signoff-rcx`, `signoff-hit`, `signoff-worst-q` and `signoff-device`, each `bin/edgestrike flows/signoff.tcl` on `signoff/edgestrike.toml`, `signoff/edgestrike_rcx.toml`, `signoff/edgestrike_hit.toml`, `signoff/edgestrike_worst_q.toml` or `signoff/edgestrike_device.toml` (section 5) |
 | `bench` | `bin/edgestrike flows/bench.tcl -jobs '$(BENCH_JOBS)'` |
 | `resize` | `bin/edgestrike flows/resize.tcl -jobs $(JOBS)`, the sizing study of section 3.4, outside CI, then copies its report to `samples/` |
 | `tools` | `bin/tools`, which checks every tool of the table and the kit, run first by `lib`, `test`, `bench`, `resize` and each `signoff-*` target |
+| `nohit` | `bin/edgestrike flows/nohit.tcl -kind plain` and `-kind extracted` with `-jobs $(JOBS)`, the no-hit measurement libraries of section 3, outside CI, which copies each to `samples/measure/` |
 | `worst-q` | `bin/edgestrike flows/worst_q.tcl -jobs $(JOBS)`, the full worst_q measurement variant of section 3.3, outside CI, which copies the variant, its derate files and its report to `samples/` |
 | `worst-q-bench` | `bin/edgestrike flows/worst_bench.tcl -points all -jobs $(JOBS)`, the worst_q bench at the unseen point of every grid cell, outside CI |
 | `setu-full` | `bin/edgestrike flows/setu_full.tcl -jobs $(JOBS)`, the full SETU table of section 3.1.3, outside CI, then copies its report to `samples/` |
-| `method` | `bin/edgestrike flows/method.tcl` on the files of `make worst-q` and the report of `make setu-full`, which fails when one records another method hash than the sources give; run first by `lib` |
-| `samples` | copies the three written libraries, the three class reports, the hit study report, the SETU report and the report of the worst_q centre entry to `samples/`, and the two no-hit measurement libraries to `samples/measure/` |
+| `method` | `bin/edgestrike flows/method.tcl` on the libraries of `make nohit`, the files of `make worst-q` and the report of `make setu-full`, which fails when one records another method hash than the sources give; run first by `lib` |
+| `samples` | copies the three written libraries, the three class reports, the hit study report, the SETU report and the report of the worst_q centre entry to `samples/` |
 | `clean` | removes `out/` and `build/` |
 
 Every flow run by `bin/edgestrike`, and `ed::contour` and `ed::sweep` when typed, print a progress line on standard error at most once every 5% of the transients planned and once at the end, of the form `flows/nohit.tcl 35%: searches S of S, transients T of T, model loads L, cache answers C, W s`. A search whose count is known only when it ends, such as a pulse width search whose floor already passes, is planned at its greatest count and then counted as what it spent, so the last line gives every count equal to its plan.
@@ -112,7 +113,17 @@ Each setup, hold, pulse-width and hit transient starts from the state of a cell 
 
 The operating-point decks store the old output by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure. A history runs on the operating-point deck of its stored value, and its `save` command adds every net of the cell to what that worker saves from then on. A measure cache keyed by the SHA-256 of the deck, of every file it includes, of the state and of the point lets a re-run simulate only what changed.
 
-Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then simulated directly and compared with the bilinear value. An interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup and hold, for at most three and one rounds. On dfxtp_1 at tt the 7x7 delay grid needed no split and the 3x3 constraint grid became 5x5 (run `make lib`).
+Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then compared with the bilinear value, and an interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup, hold and pulse width. A delay midpoint and a pulse width midpoint are simulated directly. A setup or hold midpoint is only judged: the reference and at most two transients at the ends of the band of 5% or 2 ps around the bilinear value tell whether the search would land inside it, and the midpoint is searched in full once a split makes it a grid entry. `ed::contour` refines the delay grid for at most three rounds and the constraint grids for one. `make nohit` asks for eight constraint rounds, so the setup, hold and pulse width grids keep splitting until no midpoint misses. On dfxtp_1 at tt the 7x7 delay grid needed no split, and the constraint grids settled as listed below (run `make nohit`).
+
+| Grid | Plain netlist | Extracted netlist |
+|---|---|---|
+| D `setup_rising`, clock by data slew | 10x8 | 11x7 |
+| D `hold_rising`, clock by data slew | 8x7 | 9x9 |
+| CLK `min_pulse_width`, clock slew | 9 | 8 |
+| Searches and transients from an empty cache | 340 and 8634 | 376 and 10079 |
+| Wall time on two cores (`taskset -c 0,1`, two jobs) | 734 s | 878 s |
+
+Every grid starts from the kit's 10, 500 and 1500 ps and gains lines between 40.6 and 1250 ps, most of them below 400 ps. The pulse width lines gain points between 40.6 and 193.8 ps, around the clock slew at which the width meets the floor of its full ramps (between 101.9 and 132.5 ps for the high pulse and between 132.5 and 193.8 ps for the low pulse of the extracted netlist). The worst_q variant of section 3.3 keeps the pulse width line that `make worst-q` took with one round, which stands in `signoff/pending` as `pulse_line:dfxtp_1/worst_q=10f/rcx`.
 
 The hit current is the pulse of Analysis and Optimization of Sequential Circuit Elements to Combat Single-Event Timing Upsets (section II.A, equation 1), attached to the struck net from the top level of the deck. Its tau of 90 ps is a 90 nm figure from that study and is not calibrated for sky130, which every report and Liberty header states. t_skew is the clock edge time minus the hit time, so a positive t_skew is a hit before the edge.
 
@@ -275,23 +286,23 @@ Generated files are placed under `out/` and `build/`, which git ignores. The loc
 | Path | Contents |
 |---|---|
 | `out/lib/` | written Liberty libraries, named from the kit state (`edgestrike_tt_025C_1v80_nohit.lib`, `..._nohit_rcx.lib`, `..._worst_q=10f_rcx.lib`), holding only cells whose classes all pass, and the two late derate files of the worst_q variant (`..._worst_q=10f_late.tcl`, `..._late_kit.tcl`) |
-| `out/reports/` | one contour report and one class report (`classes_tt_025C_1v80_nohit.txt`, `..._nohit_rcx.txt`, `..._worst_q=10f_rcx.txt`) a library, the hit study report, the SETU report, the report of the worst_q centre entry, the path report of `flows/hit_timing.tcl`, the bench report, the report of the full worst_q variant (`make worst-q`) and the report of the sizing study (`resize_dfxtp_1_tt_025C_1v80_rcx.txt`, `make resize`) |
+| `out/reports/` | one class report (`classes_tt_025C_1v80_nohit.txt`, `..._nohit_rcx.txt`, `..._worst_q=10f_rcx.txt`) a library, the contour report of each netlist after `make nohit` (`dfxtp_1_tt_025C_1v80_nohit.txt`, `..._nohit_rcx.txt`), the hit study report, the SETU report, the report of the worst_q centre entry, the path report of `flows/hit_timing.tcl`, the bench report, the report of the full worst_q variant (`make worst-q`) and the report of the sizing study (`resize_dfxtp_1_tt_025C_1v80_rcx.txt`, `make resize`) |
 | `out/setu/` | the SETU tables of the CI sample, one CSV a cell and netlist |
 | `out/setu_full/` | the full SETU table of `make setu-full`, with its report and pending rows under `out/reports/` (`setu_full_dfxtp_1_tt_025C_1v80_rcx.txt` and `.rows`) and one picture a curve of the centre entry under `out/pictures/` |
 | `out/pictures/` | setup and hold against t_skew of the SETU tables, one curve per charge, zones shaded, and the worst setup against charge of each sizing of the study (`make resize`) |
-| `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names |
+| `build/measure/lib/` | the unfiltered measurement libraries, with every cell and class, under the same names (the no-hit ones copied from `samples/measure/` by `make lib`) |
 | `build/measure/` | `edgestrike.rows`, `edgestrike_rcx.rows`, `edgestrike_worst_q.rows` and `setu.rows`, the pending rows of the cells and the SETU rows left out |
 | `build/signoff/` | signoff's folders, among them `edgestrike-measure/models/reference.tt.csv` of the measurement run |
 | `out/netlists/` | resized netlist copies written by `ed::resize` |
 | `build/extract/` | the project's Magic extraction of each cell |
 | `build/` | per-cell netlists, run folders, the measure cache and test scratch folders |
-| `samples/` | committed copies of the written libraries, the class reports, the hit study report, the SETU report and the report of the worst_q centre entry, and under `samples/measure/` of the no-hit measurement libraries, made by `make samples`; the worst_q measurement variant under `samples/measure/`, its derate files and its report, made by `make worst-q`; and the report of the sizing study, made by `make resize` |
+| `samples/` | committed copies of the written libraries, the class reports, the hit study report, the SETU report and the report of the worst_q centre entry, made by `make samples`; the no-hit measurement libraries under `samples/measure/`, made by `make nohit`; the worst_q measurement variant under `samples/measure/`, its derate files and its report, made by `make worst-q`; and the report of the sizing study, made by `make resize` |
 
-Every Liberty header names the run that made it, the netlist kind, the criterion and the borrowed tau. signoff's rebuilt check holds each file that `make samples` copies equal to the file just built, so a sample is refreshed with `make samples` whenever the library changes. The files of `make worst-q` and the report of the sizing study are made outside CI. The worst_q files record the hash of the method that made them, which `make lib` checks before it simulates, and are refreshed with `make worst-q`.
+Every Liberty header names the run that made it, the netlist kind, the criterion and the borrowed tau. signoff's rebuilt check holds each file that `make samples` copies equal to the file just built, so a sample is refreshed with `make samples` whenever the library changes. The no-hit measurement libraries, the files of `make worst-q` and the report of the sizing study are made outside CI. The no-hit libraries and the worst_q files record the hash of the method that made them, which `make lib` checks before it simulates, and are refreshed with `make nohit` or `make worst-q`. The no-hit hash covers the deck templates and the search, contour, refinement, pulse width, energy, capacitance, history, interpolation and writer code and `flows/nohit.tcl`, so an edit of any of them refuses the committed libraries until `make nohit` has run again.
 
 ## 5. Verification
 
-`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. The set-up and the commands are held by tests of their own. `tests/tools.test` runs `make tools` with a PATH of links to every program but gnuplot, with one lacking Magic, Yosys, OpenSTA and signoff, with an ngspice that reports 44.2, a tclsh that reports 8.5 and an empty `PDK_ROOT`, and expects each named. `tests/session.test` types commands in a plain tclsh and at the prompt of `bin/edgestrike` with `PDK_ROOT` and `TCLLIBPATH` unset. `tests/messages.test` holds every `run X first` message, and every `ed::` name in a message, to a command or make target that exists. `tests/units.test` holds each range to values at and just past both of its ends and to garbled and missing input. `tests/commands.test` types the command list of the specification on dfxtp_1, with a contour of the first two slews and loads of the kit's axes and no refinement so that the cache of `make lib` answers most of it, and expects it to stop only at the row `scope:cmd:contour_hit` of section 2. `tests/resize.test` reads each resized netlist back against the factor and the original, line by line, on the kit netlist and on the extraction, and resizes just inside and just past both W limits of each model, and simulates the M1 1.32 row of the committed study report again (resize-5): the worst setup at 10 fC on the n diffusion, before and after, from an empty cache of its own on a netlist whose X5 line the test edits itself, is held to the report within 5% or 2 ps, and so is the change. `tests/study.test` holds the gate area to a hand sum, the growth of the cycle energy with the load to C Vdd^2/2, and the worst on one diffusion to synthetic curves. In CI, the hit sample resizes M1 by 1.32 and searches the struck setup at the worst t_skew of 10 fC on the n diffusion on the original and on the copy, and the SETU report ends with both values. The report of the sizing study itself is made outside CI, so signoff's rebuilt check does not hold it. `tests/progress.test` and `tests/run.test` hold the progress lines, the task groups and the choice of the worker that a full pool closes. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, `tests/worst.test` the worst value of an entry over t_skew and diffusion, its no-hit floor, the tables and header of the worst_q variant and the equality of its two cell groups (its planted fault, the least in place of the greatest, is a `[[fault]]` of `signoff/edgestrike_hit.toml`), `tests/guard.test` the onsets, guard bands, local maximum, slew lines and bench points to synthetic curves with stubbed searches (a guard on the wrong side of an onset, a G doubled and a band that runs into an end of the range among them), `tests/worstq.test` the onset, the guard edge and the worst t_skew of the committed centre setup of a falling D simulated again at and next to them, and the hold of a rising D at 10/1500 ps and t_skew 110 ps against a search over the wide bracket, `tests/method.test` the method hash and the refusal of a committed file after a deck template is edited in a copy, `tests/select.test` the written variant cut from the measurement variant, `tests/bench.test` the worst_q bench on a case library and synthetic classes, `tests/derate.test` the derate factors to hand calculations and their files in OpenSTA, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
+`make test` runs every tcltest file under `tests/`. No test is skipped, and a file that crashes or prints no totals counts as a failure. The set-up and the commands are held by tests of their own. `tests/tools.test` runs `make tools` with a PATH of links to every program but gnuplot, with one lacking Magic, Yosys, OpenSTA and signoff, with an ngspice that reports 44.2, a tclsh that reports 8.5 and an empty `PDK_ROOT`, and expects each named. `tests/session.test` types commands in a plain tclsh and at the prompt of `bin/edgestrike` with `PDK_ROOT` and `TCLLIBPATH` unset. `tests/messages.test` holds every `run X first` message, and every `ed::` name in a message, to a command or make target that exists. `tests/units.test` holds each range to values at and just past both of its ends and to garbled and missing input. `tests/commands.test` types the command list of the specification on dfxtp_1, with a contour of the first two slews and loads of the kit's axes and no refinement so that the cache of a `make nohit` on the same machine answers most of it, and expects it to stop only at the row `scope:cmd:contour_hit` of section 2. `tests/resize.test` reads each resized netlist back against the factor and the original, line by line, on the kit netlist and on the extraction, and resizes just inside and just past both W limits of each model, and simulates the M1 1.32 row of the committed study report again (resize-5): the worst setup at 10 fC on the n diffusion, before and after, from an empty cache of its own on a netlist whose X5 line the test edits itself, is held to the report within 5% or 2 ps, and so is the change. `tests/study.test` holds the gate area to a hand sum, the growth of the cycle energy with the load to C Vdd^2/2, and the worst on one diffusion to synthetic curves. In CI, the hit sample resizes M1 by 1.32 and searches the struck setup at the worst t_skew of 10 fC on the n diffusion on the original and on the copy, and the SETU report ends with both values. The report of the sizing study itself is made outside CI, so signoff's rebuilt check does not hold it. `tests/progress.test` and `tests/run.test` hold the progress lines, the task groups and the choice of the worker that a full pool closes. A failing test is reported without failing the run only when `signoff/pending` lists it as `tests:NAME`. Among the tests, the pulse integral and the strike polarity in ngspice check the hit, `tests/struck.test` runs setup searches under a hit (a zero charge against the no-hit search, an upset point, a pushed-out point simulated again with the pulse written as a source line), `tests/secondsim.test` simulates one setup and one hold entry per data edge, and the high and low pulse widths at a 10 ps clock slew, of each committed measurement sample again at the written value and 1 ps short of it, two leakage states and the clock edge energies against decks of its own within 1% and 2%, and the energy of Q at its largest load against C V^2. `tests/mapping.test` maps a 4-bit counter with an enable with Yosys onto every measurement library and every written library that holds a cell, `tests/sta.test` checks that `sta/link.tcl` stops a design that uses a cell no library read defines, and `tests/classes.test` holds the class medians to hand calculations. `tests/sweep.test` and `tests/lut.test` hold the sweep's rules and the table to synthetic cases and simulate the onset, the push-out and the zone boundaries again, `tests/interdependent.test` the contour, `tests/history.test` the clocked start against a history of two cycles inside every transient, `tests/worst.test` the worst value of an entry over t_skew and diffusion, its no-hit floor, the tables and header of the worst_q variant and the equality of its two cell groups (its planted fault, the least in place of the greatest, is a `[[fault]]` of `signoff/edgestrike_hit.toml`), `tests/guard.test` the onsets, guard bands, local maximum, slew lines and bench points to synthetic curves with stubbed searches (a guard on the wrong side of an onset, a G doubled and a band that runs into an end of the range among them), `tests/worstq.test` the onset, the guard edge and the worst t_skew of the committed centre setup of a falling D simulated again at and next to them, and the hold of a rising D at 10/1500 ps and t_skew 110 ps against a search over the wide bracket, `tests/method.test` the two method hashes and the refusal of a committed file after a deck template or the refinement is edited in a copy, `tests/contour.test` the refinement with judged midpoints against the same refinement with searched ones on a synthetic surface, and the band of 5% or 2 ps at and just past its ends, `tests/constraint.test` the constraint_unseen bench on a case library whose corners all differ (the unseen points off the grid in both axes and in the last interval against hand values, the ratio just inside and past both bounds, the worst in both orders, and a library lacking a check, a table, the clock as related pin, its template order, its time unit or a value, which must fail) and, on the kit's netlist, the bench's narrowed search and the judged midpoints of all four setup and hold tables against full-bracket searches at one unseen point, `tests/select.test` the written variant cut from the measurement variant, `tests/bench.test` the worst_q bench on a case library and synthetic classes, `tests/derate.test` the derate factors to hand calculations and their files in OpenSTA, and `tests/device.test` and `tests/predict.test` the fits, C_node and the Euler model to hand calculations and second simulations.
 
 ### 5.1 Arc classes
 
@@ -301,31 +312,32 @@ The class medians of dfxtp_1 at tt are listed below (run `make lib`, reports `sa
 
 | Class (related pin CLK) | Plain netlist | Extracted netlist |
 |---|---|---|
-| D `setup_rising` `rise_constraint` | 35.8% | 21.8% |
-| D `setup_rising` `fall_constraint` | 14.8% | 12.4% |
-| D `hold_rising` `rise_constraint` | 41.9% | 16.8% |
-| D `hold_rising` `fall_constraint` | 19.3% | 7.3% |
-| CLK `min_pulse_width` `rise_constraint` | 7.6% | 1.4% |
-| CLK `min_pulse_width` `fall_constraint` | 9.2% | 6.5% |
+| D `setup_rising` `rise_constraint` | 37.1% | 26.0% |
+| D `setup_rising` `fall_constraint` | 16.7% | 12.4% |
+| D `hold_rising` `rise_constraint` | 48.0% | 20.9% |
+| D `hold_rising` `fall_constraint` | 17.1% | 8.8% |
+| CLK `min_pulse_width` `rise_constraint` | 41.6% | 19.0% |
+| CLK `min_pulse_width` `fall_constraint` | 39.4% | 16.3% |
 | Q `rising_edge` `cell_rise` | 28.5% | 3.2% |
 | Q `rising_edge` `cell_fall` | 37.8% | 3.8% |
 | Q `rising_edge` `rise_transition` | 13.6% | 14.6% |
 | Q `rising_edge` `fall_transition` | 14.9% | 4.3% |
 | Bound | 25% | 10% |
 
-dfxtp_1 is therefore left out of both written libraries, which hold no cell. The reasons are given in `doc/design_review.rst`, section 3 (L1 and L2). The clocked start of section 3 moved the extracted setup fall class from 11.3% to 12.4% and hold fall from 7.6% to 7.3%, and the plain setup rise class from 37.3% to 35.8%, with no class crossing its bound.
+dfxtp_1 is therefore left out of both written libraries, which hold no cell. The reasons are given in `doc/design_review.rst`, section 3 (L1 and L2). signoff reads the kit's table at each entry of the library by interpolation, so the medians move with the grid. On the lines of one refinement round (10, 255, 500 and 1500 ps) the extracted pulse width classes lay at 1.4% and 6.5%. The refined lines add entries between 40.6 and 193.8 ps, where the kit's own line runs straight from its 10 ps entry to its 500 ps entry. There the kit lies up to 63% above the project's entries (at 101.9 ps, 293.3 ps against 179.8 ps for the high pulse), which the constraint_unseen bench holds within 5% or 2 ps of direct searches. At the kit's three entries the extracted widths lie 2.8% (high pulse) and 13% (low pulse) from the kit's.
 
 ### 5.2 Sign-off
 
-`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells, and of SETU rows left out, that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a part that comes within its bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,spec,rebuilt,faults`, which fails CI when any of those checks fails. The `spec` check runs the project's own benches of the configuration, among them the worst_q bench of section 3.3. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`, `edgestrike_worst_q-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
+`make signoff` runs `flows/signoff.tcl` on each configuration. It first compares the rows of left-out cells, and of SETU rows left out, that `make lib` produced with those committed in `signoff/pending` and fails when they differ, so a part that comes within its bounds is written again at once. A written library that holds a cell is signed off whole with `signoff run CONFIG`, with its locked constraint goal. A written library that holds no cell cannot be signed off, so the flow prints that its configuration was not run and names the pending rows, and runs the measurement run instead with `--only lock,liberty,arcs,logic,reference,spec,rebuilt,faults`, which fails CI when any of those checks fails. The `spec` check runs the project's own benches of the configuration, among them the worst_q bench of section 3.3 and the constraint_unseen bench of the two no-hit configurations. That bench (`flows/constraint_unseen.tcl`) reads the setup, hold and pulse width tables of the library that signoff judges and searches each table afresh, from an empty cache on signoff's header and netlist, a third into both axes of every grid cell and a third into every interval of the pulse width line, where the refinement never simulated. A setup or hold search starts from a bracket of four times the bound either side of the table's value and widens to the full bracket where that does not bracket. It prints `worst_ratio`, the greatest |table - direct| over the larger of 5% of the direct value and 2 ps, which the locked row `constraint_unseen_points` holds to at most 1. The measurement run carries the name `edgestrike-measure` (or `edgestrike_rcx-measure`, `edgestrike_worst_q-measure`), so the rows of the written library do not apply to it. A cell, arc or corner that misses an accuracy bound is left out of the written library and listed by name as above, and the accuracy check itself never stands on the pending list.
 
-The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed below.
+The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed below (run `make signoff-plain` and `make signoff-rcx`, 255 s each on two cores, of which 199 s for the constraint_unseen bench). On the libraries of one refinement round the same bench gave 9.76 (plain) and 8.40 (extracted, CLK `min_pulse_width` `rise_constraint` at 91.67 ps).
 
 | Figure | Plain netlist | Extracted netlist | Bound |
 |---|---|---|---|
 | Median error of delays and transitions against the kit | 24.5% | 5.4% | 25% plain, 10% extracted |
 | Arcs against fresh ngspice (delays and transitions on and off the grid; setup, hold, pulse width, leakage and energy roughly) | 22 of 22 pass | 22 of 22 pass | 5% or 2 ps on delays and transitions |
-| Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 28% | 12% | goal of the written library: 25% plain, 10% extracted |
+| Constraint median against the kit, setup, hold and pulse width (noted by the reference check, not judged) | 31% | 16% | goal of the written library: 25% plain, 10% extracted |
+| Setup, hold and pulse width against direct searches at unseen points (constraint_unseen bench) | 0.875 worst ratio over 226 points (hold fall at 336.67/30.42 ps) | 0.781 worst ratio over 262 points (hold rise at 833.33/666.67 ps) | 1.0 |
 
 The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt`, `arcs` (22 of 22, setup and hold checked only for being long enough) and `spec`, whose bench gives a worst ratio of 0.191 over the classes that stand on no row, with setup rise at its CI point on the row of its miss (section 3.3, run `make signoff-worst-q`, 374 s for the bench on two jobs).
 
