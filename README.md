@@ -216,7 +216,7 @@ The figures of extracted dfxtp_1 at tt are listed below (run `make signoff-devic
 | Fitted over cell current at Vds 0.1 V | 0.895 | 0.979 |
 | Fitted over cell current at Vds 0.9 V | 1.327 | 1.139 |
 
-C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. These transients hold the data and keep the clock low from the operating point, where the master follows the data and its keeper is off, so the clocked start of section 3 leaves them unchanged. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
+C_node of `a_466_413#` is 4.00 fF by charge and 4.06 fF by the ac susceptance at 1 GHz, and the trip voltage is 0.784 V. Over 19 hits of 5 to 30 fC at t_skew 50, 100 and 150 ps on both diffusions, the prediction lies within 47.7 mV of ngspice at the 16 points inside the domain (`predict.worst_mv`, held by the locked spec row). The three points outside it miss by 295 to 801 mV and are listed as misses of the one-node model. The model held up to node excursions of 0.97 V on the n diffusion and 0.60 V on the p diffusion. These transients hold the data and keep the clock low from the operating point until the clock edge, of 10 ps slew, whose 50% point lies t_skew after the hit starts and where the node voltage is read. Until that edge the master follows the data and its keeper is off, so the clocked start of section 3 leaves them unchanged. Held low through the edge, the node lies lower and the model misses 60 mV at 20 fC and t_skew 50 ps on the n diffusion. The fit checks at 0.1 V for master_pd and at 0.9 V miss the 10% of the check and stand in `signoff/pending` as listed test misses (design review, L12).
 
 ### 3.3 worst_q variant
 
