@@ -341,7 +341,7 @@ The results of the measurement runs after `make lib` on dfxtp_1 at tt are listed
 
 The measurement run of the worst_q variant passes `lock`, `liberty`, `reference`, `logic`, `rebuilt`, `arcs` (22 of 22, setup and hold checked only for being long enough) and `spec`, whose bench gives a worst ratio of 0.191 over the classes that stand on no row, with setup rise at its CI point on the row of its miss (section 3.3, run `make signoff-worst-q`, 374 s for the bench on two jobs).
 
-CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run` with the kit's `shared/` folder beside the clone) the job took 1386 s at ed88cdd, before the worst_q variant: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At 0622c24, with the worst_q variant by the guard-band rule, its bench and the sizing study's CI check, it passed in 2115 s, while other simulations ran on the other cores for its first 15 minutes: 1155 s for `make lib`, of which 863 s for the CI hit sample with the worst_q centre entry (368 s) and the variant's classes, derate files and path report, 373 s for `make test` (974 passed, four listed misses), and 106 s, 7 s, 42 s, 367 s and 62 s for the five sign-off steps. The centre entry and the bench add 12.3 minutes on two cores against the 15 allowed, and the whole job stays under 50 minutes. At 23cc810, with the floors of 0.3125 ps and 0.25 fC, every grid cell of the hit sample judged at its unseen point in the sample and again in signoff's bench, and the sample's window narrowed to -10 to 20 ps, it passed in 2769 s while `make setu-full` ran on the other six cores: 1415 s for `make lib`, of which 1087 s for the CI hit sample with the worst_q centre entry (414 s), 503 s for `make test` (1040 passed, four listed misses), and 142 s, 7 s, 172 s, 452 s and 75 s for the five sign-off steps. signoff's bench judged 144 unseen points of the sample with `worst_ratio` 0.979. At a055b61, with the no-hit measurement libraries taken from `make nohit` and the constraint_unseen benches, it passed in 3849 s with nothing else running on the machine: 1785 s for `make lib`, of which 1699 s for the CI hit sample, 592 s for `make test` (1089 passed, four listed misses), and 316 s, 228 s, 214 s, 619 s and 91 s for the five sign-off steps. That is more than the 60 minutes allowed. A clean clone of the unchanged 1dbcf3e, run next on the same two cores, took 2403 s for `make lib` (193 s and 235 s for the two no-hit runs and 1930 s for the same hit sample), so the machine was slower that day than at 23cc810 and the hit sample, which the change does not touch, varies by 14% between the two runs. Against that run the change takes 618 s off `make lib` and adds about 400 s of benches to the two no-hit sign-off steps.
+CI runs `bash .ci/run` from the root of the clone on two cores. The job installs `tcl`, `tcllib`, `tcllib-critcl`, `make`, `patch` and `gnuplot-nox` with apt, stops when ngspice 45 is missing, and prints `signoff/pending`. It then runs `make lib JOBS=2`, `make test JOBS=2`, `make signoff-plain JOBS=2`, `make signoff-rcx JOBS=2`, `make signoff-hit JOBS=2`, `make signoff-worst-q JOBS=2` and `make signoff-device JOBS=2`, prints the elapsed seconds of each step, and fails when any step fails. In a fresh clone with an empty HOME on two cores (run `taskset -c 0,1 bash .ci/run` with the kit's `shared/` folder beside the clone) the job took 1386 s at ed88cdd, before the worst_q variant: 895 s for `make lib`, 276 s for `make test` (799 passed, four listed misses), and 107 s, 7 s, 37 s and 62 s for the four sign-off steps. At 0622c24, with the worst_q variant by the guard-band rule, its bench and the sizing study's CI check, it passed in 2115 s, while other simulations ran on the other cores for its first 15 minutes: 1155 s for `make lib`, of which 863 s for the CI hit sample with the worst_q centre entry (368 s) and the variant's classes, derate files and path report, 373 s for `make test` (974 passed, four listed misses), and 106 s, 7 s, 42 s, 367 s and 62 s for the five sign-off steps. The centre entry and the bench add 12.3 minutes on two cores against the 15 allowed, and the whole job stays under 50 minutes. At 23cc810, with the floors of 0.3125 ps and 0.25 fC, every grid cell of the hit sample judged at its unseen point in the sample and again in signoff's bench, and the sample's window narrowed to -10 to 20 ps, it passed in 2769 s while `make setu-full` ran on the other six cores: 1415 s for `make lib`, of which 1087 s for the CI hit sample with the worst_q centre entry (414 s), 503 s for `make test` (1040 passed, four listed misses), and 142 s, 7 s, 172 s, 452 s and 75 s for the five sign-off steps. signoff's bench judged 144 unseen points of the sample with `worst_ratio` 0.979. At a055b61, with the no-hit measurement libraries taken from `make nohit` and the constraint_unseen benches, it passed in 3849 s with nothing else running on the machine: 1785 s for `make lib`, of which 1699 s for the CI hit sample, 592 s for `make test` (1089 passed, four listed misses), and 316 s, 228 s, 214 s, 619 s and 91 s for the five sign-off steps. That is more than the 60 minutes allowed. A clean clone of the unchanged 1dbcf3e, run next on the same two cores, passed in 4045 s: 2403 s for `make lib` (193 s and 235 s for the two no-hit runs and 1930 s for the same hit sample), 571 s for `make test`, and 153 s, 9 s, 206 s, 616 s and 83 s for the five sign-off steps. The machine was therefore slower that day than at 23cc810, and the hit sample, which the change does not touch, varied by 14% between the two runs. Against that run the change takes 618 s off `make lib` and adds 382 s to the two no-hit sign-off steps, most of it the constraint_unseen benches, and the job is 196 s shorter.
 
 ## 6. Speed
 
