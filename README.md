@@ -60,7 +60,7 @@ The commands are typed at the prompt of `bin/edgestrike` started without a scrip
 | `ed::cell dfxtp_1 -node auto` | Loads a cell subcircuit and picks the struck node. `-kind extracted -netlist PATH` loads an extraction and checks its roles and device counts against the plain netlist. | cell state |
 | `ed::nodes dfxtp_1` | Lists the internal nets of a loaded cell with their roles. | list |
 | `ed::strike -shape freeman -tau 90p -q {0 5f 10f 20f} -tskew {-200p 400p 10p} -diff n -guard 5p` | Defines the hit (shape, tau, charges, t_skew sweep, struck diffusion and the guard width G next to an onset, 5 ps by default; a G that is not positive or is wider than the t_skew range is refused). | strike state |
-| `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with each grid refined where its midpoints need it. `-start clocked` (the default), `inline` or `op` chooses how each constraint transient starts (section 3). | result set, report |
+| `ed::contour dfxtp_1 -edge rise -pushout 0.1` | Clock-to-q delay and transition, setup and hold and pin capacitance of a loaded cell, without a hit, with the delay grid refined for at most three rounds and the setup, hold and pulse width grids for `-constraint_rounds` rounds, one by default. One round leaves the intervals that it splits unprobed, and tables of one round missed 5% or 2 ps between entries by up to 9.76 times (section 5.2). `make nohit` passes 8, which settles them. `-start clocked` (the default), `inline` or `op` chooses how each constraint transient starts (section 3). | result set, report |
 | `ed::contour::start dfxtp_1` | Checks the options of `ed::contour` and returns a context for single searches. | context |
 | `ed::contour::struck_search CONTEXT setup 0 10p 10p {charge 10f tau 90p tskew 250p diff n}` | One setup or hold search under a hit on the struck node, with its status (`ok`, `upset`, `unbounded`, `unconstrained`, `inverted`), the value where ok, the struck and no-hit references and their ratio. | dict |
 | `ed::contour::onset CONTEXT setup 0 10p 10p {charge 10f tau 90p diff n} 150p 250p 0.01p` | Bisects the edge of an upset band in t_skew between an end that upsets with the data settled and one that does not, to the resolution given (0.5 ps by default, 0.01 ps in the sweeps) in a fixed count of transients. | dict |
@@ -113,7 +113,7 @@ Each setup, hold, pulse-width and hit transient starts from the state of a cell 
 
 The operating-point decks store the old output by `.nodeset` on the slave nets of the role table. With the clock low the master follows the data, so only the output level selects the deck, and one ngspice process loads its deck once and then runs every point sent to it. Decks save only the nets they measure. A history runs on the operating-point deck of its stored value, and its `save` command adds every net of the cell to what that worker saves from then on. A measure cache keyed by the SHA-256 of the deck, of every file it includes, of the state and of the point lets a re-run simulate only what changed.
 
-Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then compared with the bilinear value, and an interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup, hold and pulse width. A delay midpoint and a pulse width midpoint are simulated directly. A setup or hold midpoint is only judged: the reference and at most two transients at the ends of the band of 5% or 2 ps around the bilinear value tell whether the search would land inside it, and the midpoint is searched in full once a split makes it a grid entry. `ed::contour` refines the delay grid for at most three rounds and the constraint grids for one. `make nohit` asks for eight constraint rounds, so the setup, hold and pulse width grids keep splitting until no midpoint misses. On dfxtp_1 at tt the 7x7 delay grid needed no split, and the constraint grids settled as listed below (run `make nohit`).
+Every grid starts from the kit's index axes for the same cell. The midpoint of each interval and of each cell is then compared with the bilinear value, and an interval is split where the two differ by more than 2.5% or 1 ps for delay and transition (half of signoff's bound) and 5% or 2 ps for setup, hold and pulse width. A delay midpoint and a pulse width midpoint are simulated directly. A setup or hold midpoint is only judged: the reference and at most two transients at the ends of the band of 5% or 2 ps around the bilinear value tell whether the search would land inside it, and the midpoint is searched in full once a split makes it a grid entry. `ed::contour` refines the delay grid for at most three rounds (`-rounds`) and the constraint grids for `-constraint_rounds` rounds, one by default. `make nohit` passes `-constraint_rounds 8`, so the setup, hold and pulse width grids keep splitting until no midpoint misses. On dfxtp_1 at tt the 7x7 delay grid needed no split, and the constraint grids settled as listed below (run `make nohit`).
 
 | Grid | Plain netlist | Extracted netlist |
 |---|---|---|
